@@ -1,0 +1,1 @@
+"""Measurement, trim search and model tooling for the ocaqps phase shifter."""

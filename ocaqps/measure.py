@@ -1,0 +1,120 @@
+"""Figures of the ngspice benches, read from the tables that each deck writes.
+
+Run as a bench's post step: python3 -m ocaqps.measure BENCH [options]. The tables are
+read from $SIGNOFF_DIR (or --dir) and each figure is printed as 'name = value'.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from . import sinefit
+from .waveform import WaveformError, column, read_table
+
+EXCITATION_HZ = 159e3
+
+
+def load(directory, name):
+    return read_table(os.path.join(directory, name))
+
+
+def output_of(table, path):
+    """vout about vcm where the table has vcm, else vout alone (DC drops out of every fit)."""
+    vout = column(table, "v(vout)", path)
+    if "v(vcm)" in table:
+        return vout - table["v(vcm)"]
+    return vout
+
+
+def gain(arguments):
+    path = os.path.join(arguments.dir, "wave.txt")
+    table = read_table(path)
+    time, vin, vout = table["time"], column(table, "v(vin)", path), output_of(table, path)
+    return {
+        "gain_db": sinefit.gain_db(time, vin, vout, EXCITATION_HZ, arguments.periods),
+        "lag_deg": sinefit.lag_deg(time, vin, vout, EXCITATION_HZ, arguments.periods),
+    }
+
+
+def thd(arguments):
+    path = os.path.join(arguments.dir, "wave.txt")
+    table = read_table(path)
+    time, vout = table["time"], output_of(table, path)
+    peak = sinefit.fit_sine(time, vout, EXCITATION_HZ, arguments.periods).amplitude
+    return {
+        "thd_pct": sinefit.thd_pct(time, vout, EXCITATION_HZ, arguments.periods),
+        "vout_peak_mv": 1e3 * peak,
+    }
+
+
+def sweep(arguments):
+    figures = {}
+    for code in (0, 31):
+        path = os.path.join(arguments.dir, f"code{code}.txt")
+        table = read_table(path)
+        figures[f"lag_code{code}_deg"] = sinefit.lag_deg(
+            table["time"], column(table, "v(vin)", path), output_of(table, path),
+            EXCITATION_HZ, arguments.periods)
+    return figures
+
+
+def rejection_db(directory, case, ripple, periods):
+    """Supply rejection from runs with the ripple's sign flipped; clock feedthrough cancels."""
+    tables = [(load(directory, f"{case}_{sign}.txt"), f"{case}_{sign}.txt") for sign in ("pos", "neg")]
+    (positive, positive_path), (negative, negative_path) = tables
+    time = positive["time"]
+    difference = np.interp(time, negative["time"], output_of(negative, negative_path))
+    difference = output_of(positive, positive_path) - difference
+    amplitude = sinefit.fit_sine(time, difference, EXCITATION_HZ, periods).amplitude / 2
+    if amplitude <= 0:
+        raise WaveformError(f"{case}: no ripple at the output, the runs look identical")
+    return 20 * math.log10(ripple / amplitude)
+
+
+def psrr(arguments):
+    fixed = rejection_db(arguments.dir, "fixed", arguments.ripple, arguments.periods)
+    derived = rejection_db(arguments.dir, "derived", arguments.ripple, arguments.periods)
+    return {
+        "psrr_fixed_db": fixed,
+        "psrr_derived_db": derived,
+        "psrr_db": sinefit.worst_rejection_db(fixed, derived),
+    }
+
+
+def startup(arguments):
+    path = os.path.join(arguments.dir, "wave.txt")
+    table = read_table(path)
+    settle, final = sinefit.settle_time(
+        table["time"], output_of(table, path), arguments.ramp_end,
+        arguments.band, arguments.final_span)
+    return {"settle_us": 1e6 * settle, "vout_settled_mv": 1e3 * final}
+
+
+BENCHES = {"gain": gain, "thd": thd, "sweep": sweep, "psrr": psrr, "startup": startup}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ocaqps.measure")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--periods", type=int, default=2, help="whole periods fitted at the record's end")
+    parser.add_argument("--ripple", type=float, default=0.01, help="supply ripple, volts peak")
+    parser.add_argument("--ramp-end", type=float, default=10e-6, help="end of the supply ramp, s")
+    parser.add_argument("--band", type=float, default=0.01, help="settling band, V")
+    parser.add_argument("--final-span", type=float, default=5e-6, help="span that sets the settled level, s")
+    arguments = parser.parse_args(argv)
+    try:
+        figures = BENCHES[arguments.bench](arguments)
+    except WaveformError as error:
+        print(f"measure {arguments.bench}: {error}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

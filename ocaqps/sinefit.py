@@ -1,0 +1,120 @@
+"""Least-squares sine fits at a known frequency over whole periods."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import linalg
+
+from .waveform import WaveformError, check_time, window
+
+POINTS_PER_PERIOD = 512
+
+
+@dataclass
+class Sine:
+    amplitude: float
+    phase_deg: float  # y = dc + amplitude * sin(w t + phase)
+    dc: float
+    residual: float  # rms misfit
+
+
+def resample(time, values, frequency, periods, end=None):
+    """Uniform samples over whole periods; ngspice steps are uneven, so fit on a grid."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape:
+        raise WaveformError("time and values differ in length")
+    check_time(time)
+    if not np.all(np.isfinite(values)):
+        raise WaveformError("non-finite sample")
+    start, stop = window(time, frequency, periods, end)
+    count = int(periods) * POINTS_PER_PERIOD
+    grid = start + (np.arange(count) + 0.5) * (stop - start) / count
+    return grid, np.interp(grid, time, values)
+
+
+def harmonic_basis(grid, frequency, harmonics):
+    columns = [np.ones_like(grid)]
+    for order in range(1, harmonics + 1):
+        angle = 2 * math.pi * order * frequency * grid
+        columns += [np.sin(angle), np.cos(angle)]
+    return np.column_stack(columns)
+
+
+def fit_harmonics(time, values, frequency, periods, harmonics=1, end=None):
+    """Return (dc, amplitudes, phases in degrees, rms residual) for orders 1..harmonics."""
+    grid, samples = resample(time, values, frequency, periods, end)
+    basis = harmonic_basis(grid, frequency, harmonics)
+    coefficients, _, _, _ = linalg.lstsq(basis, samples)
+    residual = float(np.sqrt(np.mean((samples - basis @ coefficients) ** 2)))
+    sines = coefficients[1::2]
+    cosines = coefficients[2::2]
+    amplitudes = np.hypot(sines, cosines)
+    phases = np.degrees(np.arctan2(cosines, sines))
+    return float(coefficients[0]), amplitudes, phases, residual
+
+
+def fit_sine(time, values, frequency, periods, end=None):
+    dc, amplitudes, phases, residual = fit_harmonics(time, values, frequency, periods, 1, end)
+    return Sine(float(amplitudes[0]), float(phases[0]), dc, residual)
+
+
+def wrap_deg(angle):
+    """Angle folded into (-180, 180]."""
+    folded = math.fmod(angle, 360.0)
+    if folded <= -180.0:
+        folded += 360.0
+    elif folded > 180.0:
+        folded -= 360.0
+    return folded
+
+
+def lag_deg(time, reference, output, frequency, periods, end=None):
+    """How far the output's fundamental lags the reference's, in (-180, 180] degrees."""
+    first = fit_sine(time, reference, frequency, periods, end)
+    second = fit_sine(time, output, frequency, periods, end)
+    if first.amplitude <= 0 or second.amplitude <= 0:
+        raise WaveformError("no signal at the fit frequency")
+    return wrap_deg(first.phase_deg - second.phase_deg)
+
+
+def gain_db(time, reference, output, frequency, periods, end=None):
+    first = fit_sine(time, reference, frequency, periods, end)
+    second = fit_sine(time, output, frequency, periods, end)
+    if first.amplitude <= 0:
+        raise WaveformError("no input signal at the fit frequency")
+    return 20 * math.log10(second.amplitude / first.amplitude)
+
+
+def thd_pct(time, values, frequency, periods, harmonics=9, end=None):
+    """Total harmonic distortion from a fit of the first nine harmonics."""
+    _, amplitudes, _, _ = fit_harmonics(time, values, frequency, periods, harmonics, end)
+    if amplitudes[0] <= 0:
+        raise WaveformError("no fundamental")
+    return 100 * float(np.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0])
+
+
+def worst_rejection_db(*cases_db):
+    """The worse (smaller) of several supply-rejection figures."""
+    if not cases_db:
+        raise ValueError("no supply-rejection case")
+    return min(cases_db)
+
+
+def settle_time(time, values, start, band, final_span):
+    """Time from start until values stay within band of their mean over the last final_span."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    check_time(time)
+    tail = time >= time[-1] - final_span
+    if time[-1] - final_span <= start or tail.sum() < 2:
+        raise WaveformError("record too short to find the settled level")
+    final = float(np.mean(values[tail]))
+    outside = np.nonzero((time >= start) & (np.abs(values - final) > band))[0]
+    if len(outside) == 0:
+        return 0.0, final
+    last = time[outside[-1]]
+    if last >= time[-1] - final_span:
+        raise WaveformError("output still moving at the end of the record")
+    return float(last - start), final
