@@ -1,1 +1,0 @@
-"""Measurement, trim search and model tooling for the ocaqps phase shifter."""

@@ -1,9 +1,3 @@
-"""Figures of the ngspice benches, read from the tables that each deck writes.
-
-Run as a bench's post step: python3 -m ocaqps.measure BENCH [options]. The tables are
-read from $SIGNOFF_DIR (or --dir) and each figure is printed as 'name = value'.
-"""
-
 import argparse
 import math
 import os

@@ -1,5 +1,3 @@
-"""Least-squares sine fits at a known frequency over whole periods."""
-
 import math
 from dataclasses import dataclass
 
@@ -111,6 +109,9 @@ def settle_time(time, values, start, band, final_span):
     if time[-1] - final_span <= start or tail.sum() < 2:
         raise WaveformError("record too short to find the settled level")
     final = float(np.mean(values[tail]))
+    slope = np.polyfit(time[tail], values[tail], 1)[0]
+    if abs(slope) * final_span > band / 4:  # a level still drifting a quarter band is not settled
+        raise WaveformError("output still moving at the end of the record")
     outside = np.nonzero((time >= start) & (np.abs(values - final) > band))[0]
     if len(outside) == 0:
         return 0.0, final

@@ -1,5 +1,3 @@
-"""Reading of ngspice wrdata tables written with wr_singlescale and wr_vecnames."""
-
 import math
 
 import numpy as np

@@ -1,0 +1,31 @@
+ocaqps lag at the ends of the capacitor code range
+.param fexc=159k amp=20m code=0 cal=0
+
+* SUPPLIES AND REFERENCES
+vdda vdda 0 {vdd}
+vccd vccd 0 {vdd}
+vcm vcm_src 0 {vdd/2}
+vindc vin_dc 0 {vdd/2}
+
+.include $ROOT/rtl/ocaqps_ctrl_cosim.spice
+.model ocaqps_ctrl_sim d_cosim simulation="$ROOT/build/cosim/ocaqps_ctrl.so"
+.include $ROOT/cells/apf_core.spice
+.include $ROOT/cells/ocaqps.spice
+.include $ROOT/benches/chain.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vin) v(vout) v(vcm)
+let period = 1/159e3
+let tstop = 6*period
+let tsave = 3*period
+tran 5n $&tstop $&tsave 10n
+wrdata code0.txt v(vin) v(vout) v(vcm)
+alterparam code=31
+reset
+tran 5n $&tstop $&tsave 10n
+wrdata code31.txt v(vin) v(vout) v(vcm)
+.endc
+.end

@@ -1,0 +1,146 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+from . import sinefit
+from .measure import EXCITATION_HZ, output_of
+from .waveform import WaveformError, column, read_table
+
+SPICEINIT = """set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+set norefvalue
+"""
+
+BODY = """
+.param fexc=159k amp=20m code={code} cal=0
+
+* SUPPLIES AND REFERENCES
+vdda vdda 0 {{vdd}}
+vccd vccd 0 {{vdd}}
+vcm vcm_src 0 {{vdd/2}}
+vindc vin_dc 0 {{vdd/2}}
+
+.include {root}/rtl/ocaqps_ctrl_cosim.spice
+.model ocaqps_ctrl_sim d_cosim simulation="{root}/build/cosim/ocaqps_ctrl.so"
+.include {root}/cells/apf_core.spice
+.include {root}/cells/ocaqps.spice
+.include {root}/benches/chain.inc
+"""
+
+DECISION_CONTROL = """
+.control
+save v(decision)
+tran 10n {stop} 0 20n
+meas tran level find v(decision) at={stop}
+echo "decision_level = $&level"
+.endc
+.end
+"""
+
+FIT_CONTROL = """
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vin) v(vout) v(vcm)
+tran 5n {stop} {start} 10n
+wrdata {table} v(vin) v(vout) v(vcm)
+.endc
+.end
+"""
+
+BITS = (16, 8, 4, 2, 1)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run_deck(directory, name, text):
+    path = os.path.join(directory, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(
+        ["ngspice", "-b", path], cwd=directory, capture_output=True, text=True, timeout=1800)
+    with open(os.path.join(directory, name + ".log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
+    return result.stdout
+
+
+def deck(header, netlist, root, code, control):
+    return (f"ocaqps trim at code {code}\n.include {header}\n.include {netlist}\n"
+            + BODY.format(code=code, root=root) + control)
+
+
+def decide(directory, header, netlist, root, code, periods, vdd):
+    """True when the comparator finds the lag short of 90 degrees at this code."""
+    stop = (periods + 0.125) / EXCITATION_HZ
+    output = run_deck(directory, f"decision_code{code}",
+                      deck(header, netlist, root, code, DECISION_CONTROL.format(stop=stop)))
+    found = re.findall(r"^decision_level = (\S+)$", output, re.MULTILINE)
+    if len(found) != 1:
+        raise SimulationError(f"code {code}: no decision level in the ngspice output")
+    level = float(found[0])
+    if 0.1 * vdd < level < 0.9 * vdd:
+        raise SimulationError(f"code {code}: decision pin at {level:.3f} V, not a logic level")
+    return level > 0.5 * vdd
+
+
+def search(decision):
+    """Truncating SAR: keep each bit while the lag is still short of 90 degrees."""
+    code = 0
+    for bit in BITS:
+        if decision(code | bit):
+            code |= bit
+    return code
+
+
+def fit(directory, header, netlist, root, code, periods, fit_periods):
+    table_name = f"fit_code{code}.txt"
+    stop = periods / EXCITATION_HZ
+    start = (periods - fit_periods - 1) / EXCITATION_HZ
+    run_deck(directory, f"fit_code{code}", deck(
+        header, netlist, root, code, FIT_CONTROL.format(stop=stop, start=start, table=table_name)))
+    path = os.path.join(directory, table_name)
+    table = read_table(path)
+    time, vin, vout = table["time"], column(table, "v(vin)", path), output_of(table, path)
+    return (sinefit.lag_deg(time, vin, vout, EXCITATION_HZ, fit_periods),
+            sinefit.gain_db(time, vin, vout, EXCITATION_HZ, fit_periods))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ocaqps.trim")
+    parser.add_argument("--periods", type=int, default=5, help="excitation periods a decision run")
+    parser.add_argument("--fit-periods", type=int, default=2)
+    arguments = parser.parse_args(argv)
+    try:
+        directory = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        print(f"trim: {error.args[0]} is not set; run this through signoff", file=sys.stderr)
+        return 2
+    root = os.getcwd()
+    with open(os.path.join(directory, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+
+    try:
+        code = search(lambda trial: decide(directory, header, netlist, root, trial, arguments.periods, vdd))
+        lag, gain = fit(directory, header, netlist, root, code, arguments.periods + 1,
+                        arguments.fit_periods)
+    except (SimulationError, WaveformError, subprocess.TimeoutExpired) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    print(f"code = {code}")
+    print(f"lag_deg = {lag:.6g}")
+    print(f"gain_db = {gain:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
