@@ -1,5 +1,5 @@
 * Whole-chain fixture shared by the transient benches. The deck supplies vdda, vccd, vcm_src and vin_dc,
-* and the parameters fexc, amp, code and cal.
+* and the parameters fexc, amp, cal, code, code_late and t_late.
 
 * EXCITATION
 vsig vin_s vin_dc sin(0 {amp} {fexc})
@@ -19,14 +19,17 @@ rclk clk_s clk 500
 vrst rst_s 0 pwl(0 0 {0.875/fexc - 1n} 0 {0.875/fexc + 1n} {vdd})
 rrst rst_s rst_n 500
 
-* CODE PINS
+* MODE PINS
 vcal cal_s 0 {cal*vdd}
 rcal cal_s cal_en 500
-vcode0 code_s0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
-vcode1 code_s1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vcode2 code_s2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vcode3 code_s3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-vcode4 code_s4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+
+* CODE PINS
+* The pins hold code, then step to code_late at t_late.
+vcode0 code_s0 0 pwl(0 {vdd*(floor(code/1) - 2*floor(code/2))} {t_late} {vdd*(floor(code/1) - 2*floor(code/2))} {t_late + 2n} {vdd*(floor(code_late/1) - 2*floor(code_late/2))})
+vcode1 code_s1 0 pwl(0 {vdd*(floor(code/2) - 2*floor(code/4))} {t_late} {vdd*(floor(code/2) - 2*floor(code/4))} {t_late + 2n} {vdd*(floor(code_late/2) - 2*floor(code_late/4))})
+vcode2 code_s2 0 pwl(0 {vdd*(floor(code/4) - 2*floor(code/8))} {t_late} {vdd*(floor(code/4) - 2*floor(code/8))} {t_late + 2n} {vdd*(floor(code_late/4) - 2*floor(code_late/8))})
+vcode3 code_s3 0 pwl(0 {vdd*(floor(code/8) - 2*floor(code/16))} {t_late} {vdd*(floor(code/8) - 2*floor(code/16))} {t_late + 2n} {vdd*(floor(code_late/8) - 2*floor(code_late/16))})
+vcode4 code_s4 0 pwl(0 {vdd*(floor(code/16) - 2*floor(code/32))} {t_late} {vdd*(floor(code/16) - 2*floor(code/32))} {t_late + 2n} {vdd*(floor(code_late/16) - 2*floor(code_late/32))})
 rcode0 code_s0 code_in0 500
 rcode1 code_s1 code_in1 500
 rcode2 code_s2 code_in2 500

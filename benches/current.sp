@@ -1,5 +1,5 @@
 ocaqps supply current while calibrating
-.param fexc=159k amp=20m code=16 cal=1
+.param fexc=159k amp=20m cal=1 code=16 code_late=16 t_late=1
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}

@@ -1,5 +1,5 @@
 ocaqps gain and untrimmed lag at 159 kHz
-.param fexc=159k amp=20m code=16 cal=0
+.param fexc=159k amp=20m cal=0 code=16 code_late=16 t_late=1
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}

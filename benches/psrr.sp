@@ -1,14 +1,20 @@
 ocaqps supply rejection at 159 kHz, fixed and supply-derived references
-.param fexc=159k amp=20m code=16 cal=0 ripple=10m sign=1 derived=0
+* One run in four segments of four periods: fixed references with the ripple in phase, then inverted,
+* then supply-derived references with the ripple inverted, then in phase. Each segment's last two
+* periods are fitted; the signal and clock feedthrough cancel between the two ripple signs.
+.param fexc=159k amp=20m cal=0 code=16 code_late=16 t_late=1 ripple=10m
 
 * SUPPLIES WITH RIPPLE
-vdda vdda 0 sin({vdd} {sign*ripple} {fexc})
-vccd vccd 0 sin({vdd} {sign*ripple} {fexc})
+* The ripple's sign flips at whole periods, where the sine is at zero, so the supply stays continuous.
+vsign sign 0 pwl(0 1 {4/fexc} 1 {4/fexc + 1n} -1 {12/fexc} -1 {12/fexc + 1n} 1)
+vderived derived 0 pwl(0 0 {8/fexc} 0 {8/fexc + 1n} 1)
+bdda vdda 0 v = {vdd} + {ripple}*v(sign)*sin(2*pi*{fexc}*time)
+bccd vccd 0 v = {vdd} + {ripple}*v(sign)*sin(2*pi*{fexc}*time)
 
 * REFERENCES
-* derived=1 takes vcm and the input's DC level from half the rippling supply, as a chip's divider would.
-bcm vcm_src 0 v = {derived}*0.5*v(vdda) + {1 - derived}*{vdd/2}
-bindc vin_dc 0 v = {derived}*0.5*v(vdda) + {1 - derived}*{vdd/2}
+* The derived case takes vcm and the input's DC level from half the supply, as a chip's divider would.
+bcm vcm_src 0 v = v(derived)*0.5*v(vdda) + (1 - v(derived))*{vdd/2}
+bindc vin_dc 0 v = v(derived)*0.5*v(vdda) + (1 - v(derived))*{vdd/2}
 
 .include $ROOT/rtl/ocaqps_ctrl_cosim.spice
 .model ocaqps_ctrl_sim d_cosim simulation="$ROOT/build/cosim/ocaqps_ctrl.so"
@@ -22,21 +28,9 @@ set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout) v(vcm)
 let period = 1/159e3
-let tstop = 6*period
-let tsave = 3*period
+let tstop = 16*period
+let tsave = 1.5*period
 tran 5n $&tstop $&tsave 10n
-wrdata fixed_pos.txt v(vin) v(vout) v(vcm)
-alterparam sign=-1
-reset
-tran 5n $&tstop $&tsave 10n
-wrdata fixed_neg.txt v(vin) v(vout) v(vcm)
-alterparam derived=1
-reset
-tran 5n $&tstop $&tsave 10n
-wrdata derived_neg.txt v(vin) v(vout) v(vcm)
-alterparam sign=1
-reset
-tran 5n $&tstop $&tsave 10n
-wrdata derived_pos.txt v(vin) v(vout) v(vcm)
+wrdata wave.txt v(vin) v(vout) v(vcm)
 .endc
 .end

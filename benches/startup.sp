@@ -1,5 +1,5 @@
 ocaqps start-up from a supply ramp with the input at its DC level
-.param fexc=159k amp=0 code=16 cal=0
+.param fexc=159k amp=0 cal=0 code=16 code_late=16 t_late=1
 
 * SUPPLIES
 * The ramp starts every node at zero (uic), away from the operating point.

@@ -1,5 +1,7 @@
 ocaqps lag at the ends of the capacitor code range
-.param fexc=159k amp=20m code=0 cal=0
+* The bank takes code 0 at period 2. Periods 4 to 6 are fitted, the pins step to 31, and the bank takes
+* it at period 7, so periods 9 to 11 are fitted.
+.param fexc=159k amp=20m cal=0 code=0 code_late=31 t_late={6.5/fexc}
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
@@ -19,13 +21,9 @@ set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout) v(vcm)
 let period = 1/159e3
-let tstop = 6*period
-let tsave = 3*period
+let tstop = 11*period
+let tsave = 3.5*period
 tran 5n $&tstop $&tsave 10n
-wrdata code0.txt v(vin) v(vout) v(vcm)
-alterparam code=31
-reset
-tran 5n $&tstop $&tsave 10n
-wrdata code31.txt v(vin) v(vout) v(vcm)
+wrdata wave.txt v(vin) v(vout) v(vcm)
 .endc
 .end

@@ -1,4 +1,5 @@
 import argparse
+import cmath
 import math
 import os
 import sys
@@ -9,10 +10,6 @@ from . import sinefit
 from .waveform import WaveformError, column, read_table
 
 EXCITATION_HZ = 159e3
-
-
-def load(directory, name):
-    return read_table(os.path.join(directory, name))
 
 
 def output_of(table, path):
@@ -45,32 +42,39 @@ def thd(arguments):
 
 
 def sweep(arguments):
-    figures = {}
-    for code in (0, 31):
-        path = os.path.join(arguments.dir, f"code{code}.txt")
-        table = read_table(path)
-        figures[f"lag_code{code}_deg"] = sinefit.lag_deg(
-            table["time"], column(table, "v(vin)", path), output_of(table, path),
-            EXCITATION_HZ, arguments.periods)
-    return figures
+    """Code 0 ends at period 6 and code 31 at period 11 of one run."""
+    path = os.path.join(arguments.dir, "wave.txt")
+    table = read_table(path)
+    time, vin, vout = table["time"], column(table, "v(vin)", path), output_of(table, path)
+    return {
+        f"lag_code{code}_deg": sinefit.lag_deg(time, vin, vout, EXCITATION_HZ, arguments.periods,
+                                               end=periods / EXCITATION_HZ)
+        for code, periods in ((0, 6), (31, 11))
+    }
 
 
-def rejection_db(directory, case, ripple, periods):
-    """Supply rejection from runs with the ripple's sign flipped; clock feedthrough cancels."""
-    tables = [(load(directory, f"{case}_{sign}.txt"), f"{case}_{sign}.txt") for sign in ("pos", "neg")]
-    (positive, positive_path), (negative, negative_path) = tables
-    time = positive["time"]
-    difference = np.interp(time, negative["time"], output_of(negative, negative_path))
-    difference = output_of(positive, positive_path) - difference
-    amplitude = sinefit.fit_sine(time, difference, EXCITATION_HZ, periods).amplitude / 2
-    if amplitude <= 0:
-        raise WaveformError(f"{case}: no ripple at the output, the runs look identical")
-    return 20 * math.log10(ripple / amplitude)
+def phasor(time, values, periods, end_period):
+    sine = sinefit.fit_sine(time, values, EXCITATION_HZ, periods, end=end_period / EXCITATION_HZ)
+    return sine.amplitude * cmath.exp(1j * math.radians(sine.phase_deg))
+
+
+def rejection_db(time, output, ripple, periods, positive_end, negative_end):
+    """Supply rejection from two segments with the ripple's sign flipped; the signal cancels."""
+    response = (phasor(time, output, periods, positive_end)
+                - phasor(time, output, periods, negative_end)) / 2
+    # Past 120 dB the segments differ only by rounding, which means the ripple never reached the bench.
+    if abs(response) < 1e-6 * ripple:
+        raise WaveformError("no ripple at the output, the segments look identical")
+    return 20 * math.log10(ripple / abs(response))
 
 
 def psrr(arguments):
-    fixed = rejection_db(arguments.dir, "fixed", arguments.ripple, arguments.periods)
-    derived = rejection_db(arguments.dir, "derived", arguments.ripple, arguments.periods)
+    """Fixed references in periods 0 to 8, supply-derived ones in 8 to 16, each as +ripple, -ripple."""
+    path = os.path.join(arguments.dir, "wave.txt")
+    table = read_table(path)
+    time, output = table["time"], output_of(table, path)
+    fixed = rejection_db(time, output, arguments.ripple, arguments.periods, 4, 8)
+    derived = rejection_db(time, output, arguments.ripple, arguments.periods, 16, 12)
     return {
         "psrr_fixed_db": fixed,
         "psrr_derived_db": derived,

@@ -7,14 +7,22 @@ FREQUENCY = 159e3
 
 
 def sine_table(path, periods=4.0, lag_deg=90.0, gain=10.0, third=0.0, third_phase_deg=0.0,
-               points=4000, dc=0.9):
-    """Write a wrdata table of vin and a delayed, amplified vout; return its path."""
+               points=4000, dc=0.9, late_lag_deg=None, late_period=None, extra=None):
+    """Write a wrdata table of vin and a delayed, amplified vout; return its path.
+
+    From late_period on, the lag is late_lag_deg. extra(time) is added to vout.
+    """
     time = np.linspace(0, periods / FREQUENCY, points)
     angle = 2 * math.pi * FREQUENCY * time
     vin = dc + 0.02 * np.sin(angle)
-    output_angle = angle - math.radians(lag_deg)
+    lag = np.full_like(time, math.radians(lag_deg))
+    if late_period is not None:
+        lag[time >= late_period / FREQUENCY] = math.radians(late_lag_deg)
+    output_angle = angle - lag
     vout = dc + 0.02 * gain * (np.sin(output_angle)
                                + third * np.sin(3 * output_angle + math.radians(third_phase_deg)))
+    if extra is not None:
+        vout = vout + extra(time)
     vcm = np.full_like(time, dc)
     with open(path, "w") as handle:
         handle.write(" time v(vin) v(vout) v(vcm)\n")

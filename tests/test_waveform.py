@@ -1,9 +1,13 @@
+import math
 import os
 
+import numpy as np
 import pytest
 
 from ocaqps import measure
 from ocaqps.waveform import WaveformError, read_table
+
+from conftest import FREQUENCY
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -52,12 +56,40 @@ def test_gain_bench_figures(make_table, capsys):
 
 
 def test_sweep_bench_figures(make_table, capsys):
-    make_table("code0.txt", lag_deg=80.0)
-    directory = os.path.dirname(make_table("code31.txt", lag_deg=101.0))
+    directory = os.path.dirname(make_table(periods=11, lag_deg=80.0, late_lag_deg=101.0,
+                                           late_period=6.5, points=24000))
     assert measure.main(["sweep", "--dir", directory]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["lag_code0_deg"]) == pytest.approx(80.0, abs=0.01)
     assert float(printed["lag_code31_deg"]) == pytest.approx(101.0, abs=0.01)
+
+
+def ripple_response(fixed_peak, derived_peak, phase_deg=30.0):
+    """Output ripple whose sign follows the psrr bench's segments (+, -, -, +)."""
+    def extra(time):
+        segment = np.floor(time * FREQUENCY / 4).clip(0, 3).astype(int)
+        peak = np.where(segment < 2, fixed_peak, derived_peak)
+        sign = np.array([1, -1, -1, 1])[segment]
+        return sign * peak * np.sin(2 * math.pi * FREQUENCY * time + math.radians(phase_deg))
+    return extra
+
+
+@pytest.mark.parametrize("fixed_peak, derived_peak", [(1e-4, 3e-4), (3e-4, 1e-4)])
+def test_psrr_bench_takes_the_worse_case(make_table, capsys, fixed_peak, derived_peak):
+    directory = os.path.dirname(make_table(
+        periods=16, points=64000, extra=ripple_response(fixed_peak, derived_peak)))
+    assert measure.main(["psrr", "--dir", directory, "--ripple", "0.01"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["psrr_fixed_db"]) == pytest.approx(20 * math.log10(0.01 / fixed_peak), abs=0.01)
+    assert float(printed["psrr_derived_db"]) == pytest.approx(20 * math.log10(0.01 / derived_peak), abs=0.01)
+    assert float(printed["psrr_db"]) == pytest.approx(
+        20 * math.log10(0.01 / max(fixed_peak, derived_peak)), abs=0.01)
+
+
+def test_psrr_without_ripple_fails(make_table, capsys):
+    directory = os.path.dirname(make_table(periods=16, points=64000))
+    assert measure.main(["psrr", "--dir", directory]) != 0
+    assert capsys.readouterr().out == ""
 
 
 def test_truncated_record_exits_nonzero(make_table, capsys):
