@@ -15,7 +15,7 @@ set norefvalue
 """
 
 BODY = """
-.param fexc=159k amp=20m code={code} cal=0
+.param fexc=159k amp=20m cal=0 code={code} code_late={code} t_late=1
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {{vdd}}
