@@ -2,7 +2,7 @@ CONFIG := signoff/ocaqps.toml
 BENCH ?= gain
 CORNER ?= tt
 
-.PHONY: all sim bench test pytest signoff
+.PHONY: all sim bench test pytest signoff code-sweep
 all: cosim
 
 include rtl/cosim.mk
@@ -25,3 +25,9 @@ signoff: cosim
 test: pytest signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Lag and gain at all 32 codes (about 32 runs of 6 periods), with the datasheet's plot
+code-sweep: cosim
+	mkdir -p build
+	printf 'include = "signoff/ocaqps.toml"\n[[bench]]\nname = "codesweep"\ncommand = "python3 -m ocaqps.codesweep --plot doc/lag_vs_code_$(CORNER).png"\ncell = ["ddcc_int", "ddcc_gain", "out_buf", "bias_tree", "cap_bank", "sample_hold", "comparator", "drivers"]\n' > build/codesweep.toml
+	signoff sim build/codesweep.toml codesweep --corner $(CORNER)
