@@ -1,0 +1,48 @@
+.subckt apf_core vdda vssa vin vcm vc vx2 ib_int ib_gain
+
+* DDCC1
+xd1 vdda vssa vin vc vin nx1 nx1 vc ib_int ddcc_int
+
+* DDCC2
+xd2 vdda vssa vc vin vz vx2 vx2 vz ib_gain ddcc_gain
+
+* R1
+xr1 nx1 vcm vssa sky130_fd_pr__res_high_po w=1 l=230.5 $ centres the 90 degree crossing near code 15 at tt
+
+* R2 AND R3 UNITS
+xr2a vx2 r2_1 vssa sky130_fd_pr__res_high_po w=1 l=11.15 $ 4 kohm unit shared with R3 for interdigitation
+xr2b r2_1 r2_2 vssa sky130_fd_pr__res_high_po w=1 l=11.15
+xr2c r2_2 r2_3 vssa sky130_fd_pr__res_high_po w=1 l=11.15
+xr2d r2_3 r2_4 vssa sky130_fd_pr__res_high_po w=1 l=11.15
+xr2e r2_4 r2_5 vssa sky130_fd_pr__res_high_po w=1 l=11.15
+xr2f r2_5 r2_6 vssa sky130_fd_pr__res_high_po w=1 l=11.15
+xr2g r2_6 r2_7 vssa sky130_fd_pr__res_high_po w=1 l=11.15
+xr2h r2_7 r2_8 vssa sky130_fd_pr__res_high_po w=1 l=11.15
+xr2i r2_8 r2_9 vssa sky130_fd_pr__res_high_po w=1 l=11.15
+xr2j r2_9 vcm vssa sky130_fd_pr__res_high_po w=1 l=11.15
+xr3a vz r3_1 vssa sky130_fd_pr__res_high_po w=1 l=11.15 $ nine units against ten sets K = 10
+xr3b r3_1 r3_2 vssa sky130_fd_pr__res_high_po w=1 l=11.15
+xr3c r3_2 r3_3 vssa sky130_fd_pr__res_high_po w=1 l=11.15
+xr3d r3_3 r3_4 vssa sky130_fd_pr__res_high_po w=1 l=11.15
+xr3e r3_4 r3_5 vssa sky130_fd_pr__res_high_po w=1 l=11.15
+xr3f r3_5 r3_6 vssa sky130_fd_pr__res_high_po w=1 l=11.15
+xr3g r3_6 r3_7 vssa sky130_fd_pr__res_high_po w=1 l=11.15
+xr3h r3_7 r3_8 vssa sky130_fd_pr__res_high_po w=1 l=11.15
+xr3i r3_8 vcm vssa sky130_fd_pr__res_high_po w=1 l=11.15
+
+* CZ
+xcz vz vcm sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ R3 Cz above 1.3 g R2 Cx, Cc included
+
+* COMMON-MODE BALANCE
+* These two return to vssa on purpose. They even out the vssa-referred capacitance
+* between the X and Z sides of each DDCC, so a ripple on vcm leaves no net Z current.
+xcb1 nx1 vssa sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcb2 vz vssa sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+
+* WIRING
+cw1 vc vssa 15f $ wire
+cw2 nx1 vssa 10f $ wire
+cw3 vx2 vssa 15f $ wire
+cw4 vz vssa 10f $ wire
+
+.ends apf_core
