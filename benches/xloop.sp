@@ -16,17 +16,17 @@ rrefa vdda ibiasa 10meg
 xbiasa vdda 0 ibiasa ibia ibga ibba ibca bias_tree
 xd1a vdda 0 vina y2a vina nx1a xs1a vca ibia ddcc_int
 xd2a vdda 0 vca vina vza vx2a vx2a vza ibga ddcc_gain
-xr1a nx1a vcma 0 sky130_fd_pr__res_high_po w=1 l=230.5
+xr1a nx1a vcma 0 sky130_fd_pr__res_high_po w=1 l=288.4
 xr2a vx2a vcma 0 sky130_fd_pr__res_high_po w=1 l=122.03
 xr3a vza vcma 0 sky130_fd_pr__res_high_po w=1 l=109.71
-xcza vza vcma sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbanka vca vcma sky130_fd_pr__cap_mim_m3_1 w=72.5 l=72.5
+xcza vza vcma sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xbanka vca vcma sky130_fd_pr__cap_mim_m3_1 w=67.4 l=67.4 $ the bank at code 16
 cw1a vca 0 15f
 cw2a nx1a 0 10f
 cw3a vx2a 0 15f
 cw4a vza 0 10f
 xcb1a nx1a 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xcb2a vza 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+xcb2a vza 0 sky130_fd_pr__cap_mim_m3_1 w=9.75 l=9.75
 xbufa vdda 0 vx2a vouta ibba out_buf
 cla vouta 0 2p
 xsha vouta 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
@@ -49,17 +49,17 @@ rrefb vdda ibiasb 10meg
 xbiasb vdda 0 ibiasb ibib ibgb ibbb ibcb bias_tree
 xd1b vdda 0 vinb vcb vinb nx1b nx1b vcb ibib ddcc_int
 xd2b vdda 0 vcb vinb y3b vx2b xs2b vzb ibgb ddcc_gain
-xr1b nx1b vcmb 0 sky130_fd_pr__res_high_po w=1 l=230.5
+xr1b nx1b vcmb 0 sky130_fd_pr__res_high_po w=1 l=288.4
 xr2b vx2b vcmb 0 sky130_fd_pr__res_high_po w=1 l=122.03
 xr3b vzb vcmb 0 sky130_fd_pr__res_high_po w=1 l=109.71
-xczb vzb vcmb sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbankb vcb vcmb sky130_fd_pr__cap_mim_m3_1 w=72.5 l=72.5
+xczb vzb vcmb sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xbankb vcb vcmb sky130_fd_pr__cap_mim_m3_1 w=67.4 l=67.4
 cw1b vcb 0 15f
 cw2b nx1b 0 10f
 cw3b vx2b 0 15f
 cw4b vzb 0 10f
 xcb1b nx1b 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xcb2b vzb 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+xcb2b vzb 0 sky130_fd_pr__cap_mim_m3_1 w=9.75 l=9.75
 xbufb vdda 0 vx2b voutb ibbb out_buf
 clb voutb 0 2p
 xshb voutb 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
@@ -82,17 +82,17 @@ rrefc vdda ibiasc 10meg
 xbiasc vdda 0 ibiasc ibic ibgc ibbc ibcc bias_tree
 xd1c vdda 0 vinc vcc vinc nx1c nx1c vcc ibic ddcc_int
 xd2c vdda 0 vcc vinc y3c vx2c vx2c vzc ibgc ddcc_gain
-xr1c nx1c vcmc 0 sky130_fd_pr__res_high_po w=1 l=230.5
+xr1c nx1c vcmc 0 sky130_fd_pr__res_high_po w=1 l=288.4
 xr2c vx2c vcmc 0 sky130_fd_pr__res_high_po w=1 l=122.03
 xr3c vzc vcmc 0 sky130_fd_pr__res_high_po w=1 l=109.71
-xczc vzc vcmc sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbankc vcc vcmc sky130_fd_pr__cap_mim_m3_1 w=72.5 l=72.5
+xczc vzc vcmc sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xbankc vcc vcmc sky130_fd_pr__cap_mim_m3_1 w=67.4 l=67.4
 cw1c vcc 0 15f
 cw2c nx1c 0 10f
 cw3c vx2c 0 15f
 cw4c vzc 0 10f
 xcb1c nx1c 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xcb2c vzc 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+xcb2c vzc 0 sky130_fd_pr__cap_mim_m3_1 w=9.75 l=9.75
 xbufc vdda 0 vx2c voutc ibbc out_buf
 clc voutc 0 2p
 xshc voutc 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
@@ -114,13 +114,13 @@ rrefd vdda ibiasd 10meg
 xbiasd vdda 0 ibiasd ibid ibgd ibbd ibcd bias_tree
 xd1d vdda 0 vind vcd vind nx1d nx1d vcd ibid ddcc_int
 xd2d vdda 0 vcd vind vzd vx2d vx2d vzd ibgd ddcc_gain
-xr1d nx1d vcmd 0 sky130_fd_pr__res_high_po w=1 l=230.5
+xr1d nx1d vcmd 0 sky130_fd_pr__res_high_po w=1 l=288.4
 xr2d vx2d vcmd 0 sky130_fd_pr__res_high_po w=1 l=122.03
 xr3d vzd vcmd 0 sky130_fd_pr__res_high_po w=1 l=109.71
-xczd vzd vcmd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xbankd vcd vcmd sky130_fd_pr__cap_mim_m3_1 w=72.5 l=72.5
+xczd vzd vcmd sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xbankd vcd vcmd sky130_fd_pr__cap_mim_m3_1 w=67.4 l=67.4
 xcb1d nx1d 0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xcb2d vzd 0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+xcb2d vzd 0 sky130_fd_pr__cap_mim_m3_1 w=9.75 l=9.75
 cw1d vcd 0 15f
 cw2d nx1d 0 10f
 cw3d vx2d 0 15f

@@ -7,7 +7,7 @@ xd1 vdda vssa vin vc vin nx1 nx1 vc ib_int ddcc_int
 xd2 vdda vssa vc vin vz vx2 vx2 vz ib_gain ddcc_gain
 
 * R1
-xr1 nx1 vcm vssa sky130_fd_pr__res_high_po w=1 l=230.5 $ centres the 90 degree crossing near code 15 at tt
+xr1 nx1 vcm vssa sky130_fd_pr__res_high_po w=1 l=288.4 $ centres the code range on 90 degrees between ss_cold and ff_hot
 
 * R2 AND R3 UNITS
 xr2a vx2 r2_1 vssa sky130_fd_pr__res_high_po w=1 l=11.15 $ 4 kohm unit shared with R3 for interdigitation
@@ -31,13 +31,13 @@ xr3h r3_7 r3_8 vssa sky130_fd_pr__res_high_po w=1 l=11.15
 xr3i r3_8 vcm vssa sky130_fd_pr__res_high_po w=1 l=11.15
 
 * CZ
-xcz vz vcm sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ R3 Cz above 1.3 g R2 Cx, Cc included
+xcz vz vcm sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ R3 Cz above 1.3 g R2 Cx with Cc included, and set with Cc so the gain stays at 20 dB
 
 * COMMON-MODE BALANCE
 * These two return to vssa on purpose. They even out the vssa-referred capacitance
 * between the X and Z sides of each DDCC, so a ripple on vcm leaves no net Z current.
 xcb1 nx1 vssa sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xcb2 vz vssa sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+xcb2 vz vssa sky130_fd_pr__cap_mim_m3_1 w=9.75 l=9.75
 
 * WIRING
 cw1 vc vssa 15f $ wire

@@ -1,6 +1,8 @@
 .subckt cap_bank vdda vssa vc vcm c0 c1 c2 c3 c4 c0_n c1_n c2_n c3_n c4_n
 
 * FIXED PART
+* Eight units (6.0 pF) rather than ten, which widens the span so that it crosses 90 degrees at every
+* corner with the DDCCs' extra lag.
 XCF1 vc vcm sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215 $ 0.750 pF at tt with the 0.15 um edge term
 XCF2 vc vcm sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215
 XCF3 vc vcm sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215
@@ -9,8 +11,6 @@ XCF5 vc vcm sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215
 XCF6 vc vcm sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215
 XCF7 vc vcm sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215
 XCF8 vc vcm sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215
-XCF9 vc vcm sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215
-XCF10 vc vcm sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215
 
 * BIT 0, ONE UNIT
 XC0U1 vc plate0 sky130_fd_pr__cap_mim_m3_1 w=9.686 l=9.686 $ 0.1935 pF at tt with the 0.15 um edge term

@@ -68,3 +68,37 @@ covers it now, or the step that will bring that run.
      - The model takes the detector's flip point and the lag against code from short benches of
        the same circuit.
      - model_check, with the model step
+   * - D1
+     - DDCC2's matching budget and a 40 MHz X2 loop cannot be met together: 1300 um2 of matched
+       output devices put a second pole near 5 MHz.
+     - serious
+     - Held in part. At the plan's sizes the loop needed about 1.8 mS of drive. The X2 and Z2
+       drivers now have long NMOS devices in triode in their sources, which set the copy ratio
+       (sigma of a2 0.14 % at tt, 0.17 % at ss_cold). The X2 loop reaches 13 to 15 MHz with 66 to
+       71 degrees of margin, not 40 MHz. The Z2 offset current (sigma about 110 nA against 28 nA)
+       is still open.
+     - gain with 20 mismatch samples, xloop; the offset stands in the open items
+   * - D2
+     - With vcm and the input's DC level taken from half the supply, the common-mode path misses
+       the 30 dB supply-rejection row.
+     - serious
+     - Held: the derived case read 28.5 dB at ss_cold. The cause was unequal vssa-referred
+       capacitance on the X and Z sides of each DDCC, whose ripple current Z copies. Two MIM
+       capacitors to vssa (60 fF at DDCC1's X node, 300 fF at vz) null it. They are the only
+       passives that return to vssa.
+     - psrr and its own row psrr_derived at every corner
+   * - D3
+     - phase_cal passes at the slow and fast corners with a dead comparator, since the search
+       then ends at code 0 or 31 near 90 degrees.
+     - serious
+     - Not built yet. The calibrate bench will fail unless cal_done is high and cal_err low when
+       the lag is measured, and a planted fault will hold the decision constant.
+     - the open items (calibration logic, phase_cal, the logic fault)
+   * - D4
+     - Odd harmonics of the output move the comparator's balance point, which the phase budget and
+       the detector bench left out.
+     - moderate
+     - Held: a 1 % third harmonic in quadrature moves the flip point by 0.57 degrees at every
+       corner. The budget and the model take it in with the calibration logic, which centres the
+       code step to make room.
+     - detector (flip_lag_h3_deg against flip_lag_deg); the rest stands in the open items
