@@ -74,8 +74,8 @@ covers it now, or the step that will bring that run.
      - serious
      - Held in part. At the plan's sizes the loop needed about 1.8 mS of drive. The X2 and Z2
        drivers now have long NMOS devices in triode in their sources, which set the copy ratio
-       (sigma of a2 0.14 % at tt, 0.17 % at ss_cold). The X2 loop reaches 13 to 15 MHz with 66 to
-       71 degrees of margin, not 40 MHz. The Z2 offset current (sigma about 110 nA against 28 nA)
+       (sigma of a2 0.14 % at tt, 0.17 % at ss_cold). The X2 loop reaches 12 to 13 MHz with 63 to
+       67 degrees of margin, not 40 MHz. The Z2 offset current (sigma about 110 nA against 28 nA)
        is still open.
      - gain with 20 mismatch samples, xloop; the offset stands in the open items
    * - D2
@@ -84,7 +84,7 @@ covers it now, or the step that will bring that run.
      - serious
      - Held: the derived case read 28.5 dB at ss_cold. The cause was unequal vssa-referred
        capacitance on the X and Z sides of each DDCC, whose ripple current Z copies. Two MIM
-       capacitors to vssa (60 fF at DDCC1's X node, 300 fF at vz) null it. They are the only
+       capacitors to vssa (60 fF at DDCC1's X node, 190 fF at vz) null it. They are the only
        passives that return to vssa.
      - psrr and its own row psrr_derived at every corner
    * - D3
