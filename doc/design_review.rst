@@ -27,7 +27,9 @@ covers it now, or the step that will bring that run.
        not cross 90 degrees.
      - serious
      - An extra-lag budget with wu2 of at least 40 MHz, a balanced Z node, and R1 centred on the
-       extra lag. The specification's bank is kept.
+       extra lag. The built DDCCs have 10 to 12.5 degrees of extra lag, and the sweep missed 90
+       degrees at ff_hot, so the plan's fallback was taken: the bank's fixed part is 6.0 pF and R1
+       was centred again.
      - sweep (trim_range_low, trim_range_high) at every corner; the crossing runs come with the
        corner step
    * - R3

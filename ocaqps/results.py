@@ -12,9 +12,12 @@ START = "<!-- results -->"
 END = "<!-- /results -->"
 
 
-def limits_of(path):
-    with open(path, "rb") as handle:
-        return {row["name"]: row for row in tomllib.load(handle)["spec"]}
+def limits_of(*paths):
+    rows = {}
+    for path in paths:
+        with open(path, "rb") as handle:
+            rows.update({row["name"]: row for row in tomllib.load(handle).get("spec", [])})
+    return rows
 
 
 def read_values(path):
@@ -65,16 +68,20 @@ def table(limits, values, pending):
 
 
 def run_seconds(build):
-    """Wall seconds of each single-threaded ngspice run, from its deck's and log's file times."""
+    """Wall seconds of each single-threaded ngspice run, summed over a corner's mismatch samples."""
     seconds = {}
     spec = os.path.join(build, "spec")
     for bench in sorted(os.listdir(spec)):
-        for corner in sorted(os.listdir(os.path.join(spec, bench)) if os.path.isdir(os.path.join(spec, bench)) else []):
-            folder = os.path.join(spec, bench, corner)
+        if not os.path.isdir(os.path.join(spec, bench)):
+            continue
+        for where in sorted(os.listdir(os.path.join(spec, bench))):
+            folder = os.path.join(spec, bench, where)
+            corner = where.split("_sample_")[0]
             for deck, log in (("run.sp", "run.log"), ("header.spice", "command.log")):
                 if os.path.exists(os.path.join(folder, deck)) and os.path.exists(os.path.join(folder, log)):
-                    seconds[(bench, corner)] = (os.path.getmtime(os.path.join(folder, log))
-                                                - os.path.getmtime(os.path.join(folder, deck)))
+                    total, runs = seconds.get((bench, corner), (0.0, 0))
+                    seconds[(bench, corner)] = (total + os.path.getmtime(os.path.join(folder, log))
+                                                - os.path.getmtime(os.path.join(folder, deck)), runs + 1)
     return seconds
 
 
@@ -83,7 +90,13 @@ def seconds_table(seconds):
     benches = sorted({bench for bench, _ in seconds})
     lines = ["| bench | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
     for bench in benches:
-        cells = [f"{seconds[(bench, corner)]:.0f}" if (bench, corner) in seconds else "-" for corner in corners]
+        cells = []
+        for corner in corners:
+            if (bench, corner) not in seconds:
+                cells.append("-")
+                continue
+            total, runs = seconds[(bench, corner)]
+            cells.append(f"{total:.0f}" + (f" ({runs} runs)" if runs > 1 else ""))
         lines.append(f"| {bench} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
@@ -92,6 +105,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ocaqps.results")
     parser.add_argument("--build", default="build/signoff/ocaqps")
     parser.add_argument("--limits", default="signoff/ocaqps.limits.toml")
+    parser.add_argument("--config", default="signoff/ocaqps.toml")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--run", required=True, help="how the run is named in the documents")
     parser.add_argument("--readme", default="README.md")
@@ -102,7 +116,7 @@ def main(argv=None):
     if not os.path.exists(values_path):
         print(f"results: {values_path} is missing; run signoff first", file=sys.stderr)
         return 1
-    limits = limits_of(arguments.limits)
+    limits = limits_of(arguments.limits, arguments.config)
     values = read_values(values_path)
     with open(arguments.pending) as handle:
         pending = {match.group(1) for match in re.finditer(r"^\S+:spec:(\S+)", handle.read(), re.MULTILINE)}
@@ -113,9 +127,11 @@ def main(argv=None):
     with open(arguments.out, "w") as handle:
         handle.write(HEADER + f"\n# Results\n\nEvery figure below comes from one run: {run}.\n"
                      "Least and greatest are taken over corners and mismatch samples.\n\n"
-                     + rows + "\n\n## Run time\n\nSeconds from the start to the end of each single-threaded "
-                     "ngspice run of the same signoff run (the trim search runs several ngspice processes "
-                     "one after another; its figure is their sum).\n\n"
+                     + rows + "\n\n## Run time\n\nSeconds from the start to the end of each ngspice run of the same signoff "
+                     "run, from its deck's and its log's file times, summed over mismatch samples. Every run "
+                     "is single-threaded, so this is close to its CPU time unless the runs outnumbered the "
+                     "cores, which the run does not record. The trim search runs six ngspice processes one "
+                     "after another and counts as one run.\n\n"
                      + seconds_table(run_seconds(arguments.build)) + "\n")
 
     with open(arguments.readme) as handle:
