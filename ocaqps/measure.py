@@ -4,8 +4,6 @@ import math
 import os
 import sys
 
-import numpy as np
-
 from . import sinefit
 from .waveform import WaveformError, column, read_table
 
@@ -20,14 +18,17 @@ def output_of(table, path):
     return vout
 
 
-def gain(arguments):
-    path = os.path.join(arguments.dir, "wave.txt")
+def lag_and_gain(path, periods):
+    """Lag in degrees and gain in dB of vout against vin over the table's last whole periods."""
     table = read_table(path)
     time, vin, vout = table["time"], column(table, "v(vin)", path), output_of(table, path)
-    return {
-        "gain_db": sinefit.gain_db(time, vin, vout, EXCITATION_HZ, arguments.periods),
-        "lag_deg": sinefit.lag_deg(time, vin, vout, EXCITATION_HZ, arguments.periods),
-    }
+    return (sinefit.lag_deg(time, vin, vout, EXCITATION_HZ, periods),
+            sinefit.gain_db(time, vin, vout, EXCITATION_HZ, periods))
+
+
+def gain(arguments):
+    lag, gain_db = lag_and_gain(os.path.join(arguments.dir, "wave.txt"), arguments.periods)
+    return {"gain_db": gain_db, "lag_deg": lag}
 
 
 def thd(arguments):

@@ -4,9 +4,8 @@ import re
 import subprocess
 import sys
 
-from . import sinefit
-from .measure import EXCITATION_HZ, output_of
-from .waveform import WaveformError, column, read_table
+from .measure import EXCITATION_HZ, lag_and_gain
+from .waveform import WaveformError
 
 SPICEINIT = """set num_threads=1
 set ngbehavior=hsa
@@ -105,11 +104,7 @@ def fit(directory, header, netlist, root, code, periods, fit_periods):
     start = (periods - fit_periods - 1) / EXCITATION_HZ
     run_deck(directory, f"fit_code{code}", deck(
         header, netlist, root, code, FIT_CONTROL.format(stop=stop, start=start, table=table_name)))
-    path = os.path.join(directory, table_name)
-    table = read_table(path)
-    time, vin, vout = table["time"], column(table, "v(vin)", path), output_of(table, path)
-    return (sinefit.lag_deg(time, vin, vout, EXCITATION_HZ, fit_periods),
-            sinefit.gain_db(time, vin, vout, EXCITATION_HZ, fit_periods))
+    return lag_and_gain(os.path.join(directory, table_name), fit_periods)
 
 
 def main(argv=None):
