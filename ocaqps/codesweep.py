@@ -30,17 +30,10 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=4)
     parser.add_argument("--plot", help="PNG to write")
     arguments = parser.parse_args(argv)
-    try:
-        directory = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        corner = os.environ["SIGNOFF_CORNER"]
-    except KeyError as error:
-        print(f"codesweep: {error.args[0]} is not set; run this through signoff", file=sys.stderr)
+    settings = trim.environment("codesweep")
+    if settings is None:
         return 2
-    root = os.getcwd()
-    with open(os.path.join(directory, ".spiceinit"), "w") as handle:
-        handle.write(trim.SPICEINIT)
+    directory, header, netlist, root = (settings[key] for key in ("dir", "header", "netlist", "root"))
 
     codes = list(range(32))
     try:
@@ -55,7 +48,7 @@ def main(argv=None):
         print(f"lag_code{code}_deg = {lag:.6g}")
         print(f"gain_code{code}_db = {gain:.6g}")
     if arguments.plot:
-        plot(codes, lags, corner, os.path.join(root, arguments.plot))
+        plot(codes, lags, settings["corner"], os.path.join(root, arguments.plot))
     return 0
 
 

@@ -61,8 +61,11 @@ def run_deck(directory, name, text):
     path = os.path.join(directory, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
-    result = subprocess.run(
-        ["ngspice", "-b", path], cwd=directory, capture_output=True, text=True, timeout=1800)
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", path], cwd=directory, capture_output=True, text=True, timeout=1800)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past 1800 s") from None
     with open(os.path.join(directory, name + ".log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -107,28 +110,36 @@ def fit(directory, header, netlist, root, code, periods, fit_periods):
     return lag_and_gain(os.path.join(directory, table_name), fit_periods)
 
 
+def environment(program):
+    """What signoff hands a command bench, with the run folder's .spiceinit written; None outside signoff."""
+    try:
+        settings = {key: os.environ[f"SIGNOFF_{key.upper()}"]
+                    for key in ("dir", "header", "netlist", "vdd", "corner")}
+    except KeyError as error:
+        print(f"{program}: {error.args[0]} is not set; run this through signoff", file=sys.stderr)
+        return None
+    settings["root"] = os.getcwd()
+    with open(os.path.join(settings["dir"], ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    return settings
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ocaqps.trim")
     parser.add_argument("--periods", type=int, default=5, help="excitation periods a decision run")
     parser.add_argument("--fit-periods", type=int, default=2)
     arguments = parser.parse_args(argv)
-    try:
-        directory = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        print(f"trim: {error.args[0]} is not set; run this through signoff", file=sys.stderr)
+    settings = environment("trim")
+    if settings is None:
         return 2
-    root = os.getcwd()
-    with open(os.path.join(directory, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
+    directory, header, netlist, root = (settings[key] for key in ("dir", "header", "netlist", "root"))
+    vdd = float(settings["vdd"])
 
     try:
         code = search(lambda trial: decide(directory, header, netlist, root, trial, arguments.periods, vdd))
         lag, gain = fit(directory, header, netlist, root, code, arguments.periods + 1,
                         arguments.fit_periods)
-    except (SimulationError, WaveformError, subprocess.TimeoutExpired) as error:
+    except (SimulationError, WaveformError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     print(f"code = {code}")
