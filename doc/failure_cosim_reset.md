@@ -11,3 +11,5 @@ In the d_cosim testbench with rst_n held low from time zero, code read 0 at 100 
 ## Fix
 
 The library is now built with Verilator's `--x-initial-edge` (set in rtl/cosim.mk), which makes the first value of a signal count as an edge, as event-driven simulators do. With the same testbench, code4 reads the supply voltage (code 16) at 100 ns at tt, ss_cold and ff_hot. The RTL was not changed.
+
+These figures come from `signoff sim` runs of a scratch d_cosim deck at tt, ss_cold and ff_hot. The deck is not committed.

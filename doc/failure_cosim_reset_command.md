@@ -19,3 +19,5 @@ halfway through its run. The supply-rejection deck runs four segments of four pe
 references with the ripple in phase and inverted, then supply-derived references inverted and in
 phase) and fits the last two periods of each. The trim search starts a new ngspice process for each
 decision.
+
+The figures in this note come from `signoff sim` runs of scratch decks at tt, with behavioural stand-ins for the analog cells. They are not committed.

@@ -5,3 +5,5 @@ Z2 copies the X2 current into R3, and R3 is 0.9 of R2, so vz normally sits above
 Each X2 and Z2 driver now has an NMOS device in its source (xk*, W = 64 um, L = 4 um, gate on the bias diode). It sits in triode in normal operation and caps the sink current, so vx2 and vz cannot be pulled low enough to starve the pair. The same start-up testbench now settles in all 60 samples (vout within -117 mV and +84 mV of vcm). The device also degenerates the drivers, which brought the Z2/X2 copy error from 0.56 % to 0.14 % (sigma, tt).
 
 A detector that pulled the driver gate down when x fell below vin minus a threshold was tried and removed. It created new DC equilibria with the detector half on. Note that a DC operating point can still land on a latched solution for some mismatch draws. Steering the driver gate nodes (na, nd) to 0.83 V with a nodeset, their working value at every corner, removed this in every AC testbench run here.
+
+The figures in this note are schematic, from `signoff sim` runs of scratch testbenches that are not committed, at the corners named.

@@ -34,3 +34,5 @@ The change moved two things outside this cell, which the owners of those files m
 
 - Tying the pair bodies to their sources removes their gate-to-bulk capacitance from vc, vin, vz and vx2, and this upsets the vssa-referred balance at vz. The derived-vcm PSRR case fell from 40 to 45 dB to 31.0 dB at ss_cold. xcb2 at 9.0 to 10.5 um square (about 190 fF) with Cz at 16.5 to 17.4 um square brings it back to 35 dB, and the fixed case of 34 dB then limits.
 - benches/xloop.sp builds its own copy of the core with Cz at 20 um square. It must follow apf_core's Cz.
+
+The figures in this note are schematic, from `signoff sim` runs of scratch testbenches that are not committed, at the corners named.

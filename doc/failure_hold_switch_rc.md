@@ -8,3 +8,5 @@ At 1.62 V and 0 C, with the input at 1.01 V, the NMOS has 0.61 V of gate drive l
 
 ## Fix
 The PMOS is now 12 um and the NMOS 6 um, with half-size dummies of each type on the hold side. The worst time constant at ss_cold is 1.39 ns with the comparator input attached, and the pedestal stays below 0.25 mV at DC and 0.53 mV on a 200 mV peak sine at every corner.
+
+The figures in this note are schematic, from `signoff sim` runs of scratch testbenches that are not committed, at the corners named.

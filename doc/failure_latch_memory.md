@@ -8,3 +8,5 @@ The NAND input seen by each latch output had a different gate capacitance depend
 
 ## Fix
 Each StrongARM output now drives one small inverter of its own. Both inverters are in the same state at every strobe (both inputs precharged high), so the latch nodes see equal loads. The inverters feed a NOR SR latch, and a dummy inverter on q balances the output inverter on qb. With this change the same sequence decides correctly at every corner. The threshold found by an offset search that starts from a -30 mV or a +30 mV decision differs by at most 0.08 mV (ss_cold, final sizes).
+
+The figures in this note are schematic, from `signoff sim` runs of scratch testbenches that are not committed, at the corners named.

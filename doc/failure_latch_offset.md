@@ -12,3 +12,5 @@ The 40 kohm loads left the preamp outputs, and so the latch inputs, at about vdd
 - The cross-coupled NMOS and PMOS are two 2/0.5 um devices a side.
 
 The threshold sigma is now 1.6 mV at tt and 1.59 mV at ss_cold (20 samples each), and the preamp delay stays below 3.2 ns at ss_cold over the input common-mode range.
+
+The figures in this note are schematic, from `signoff sim` runs of scratch testbenches that are not committed, at the corners named.
