@@ -48,4 +48,4 @@ cload vout 0 2p
 * DDCC2 has a second DC solution with vx2 near the bottom rail. No ramped start-up run has entered it, but
 * the operating point can, so the driver gates and the signal nodes are steered to their working values.
 .nodeset v(xdut.xcore.xd2.na)=0.83 v(xdut.xcore.xd2.nd)=0.83
-.nodeset v(xdut.vc)={vdd/2} v(xdut.vx2)={vdd/2} v(xdut.xcore.vz)={vdd/2} v(vout)={vdd/2}
+.nodeset v(xdut.vc)={vdd/2} v(xdut.vx2)={vdd/2} v(xdut.vz)={vdd/2} v(vout)={vdd/2}

@@ -1,16 +1,18 @@
-.subckt apf_core vdda vssa vin vcm vc vx2 ib_int ib_gain
+.subckt apf_core vdda vssa vin vcm vc x1 xs1 x2 xs2 z2 y3 ib_int ib_gain
+* Each DDCC's X and its sense XS, and DDCC2's Z and Y3, are joined in the level above, so a
+* loop bench can open each loop outside the core.
 
 * DDCC1
-xd1 vdda vssa vin vc vin nx1 nx1 vc ib_int ddcc_int
+xd1 vdda vssa vin vc vin x1 xs1 vc ib_int ddcc_int
 
 * DDCC2
-xd2 vdda vssa vc vin vz vx2 vx2 vz ib_gain ddcc_gain
+xd2 vdda vssa vc vin y3 x2 xs2 z2 ib_gain ddcc_gain
 
 * R1
-xr1 nx1 vcm vssa sky130_fd_pr__res_high_po w=1 l=288.4 $ centres the code range on 90 degrees between ss_cold and ff_hot
+xr1 x1 vcm vssa sky130_fd_pr__res_high_po w=1 l=288.4 $ centres the code range on 90 degrees between ss_cold and ff_hot
 
 * R2 AND R3 UNITS
-xr2a vx2 r2_1 vssa sky130_fd_pr__res_high_po w=1 l=11.15 $ 4 kohm unit shared with R3 for interdigitation
+xr2a x2 r2_1 vssa sky130_fd_pr__res_high_po w=1 l=11.15 $ 4 kohm unit shared with R3 for interdigitation
 xr2b r2_1 r2_2 vssa sky130_fd_pr__res_high_po w=1 l=11.15
 xr2c r2_2 r2_3 vssa sky130_fd_pr__res_high_po w=1 l=11.15
 xr2d r2_3 r2_4 vssa sky130_fd_pr__res_high_po w=1 l=11.15
@@ -20,7 +22,7 @@ xr2g r2_6 r2_7 vssa sky130_fd_pr__res_high_po w=1 l=11.15
 xr2h r2_7 r2_8 vssa sky130_fd_pr__res_high_po w=1 l=11.15
 xr2i r2_8 r2_9 vssa sky130_fd_pr__res_high_po w=1 l=11.15
 xr2j r2_9 vcm vssa sky130_fd_pr__res_high_po w=1 l=11.15
-xr3a vz r3_1 vssa sky130_fd_pr__res_high_po w=1 l=11.15 $ nine units against ten sets K = 10
+xr3a z2 r3_1 vssa sky130_fd_pr__res_high_po w=1 l=11.15 $ nine units against ten sets K = 10
 xr3b r3_1 r3_2 vssa sky130_fd_pr__res_high_po w=1 l=11.15
 xr3c r3_2 r3_3 vssa sky130_fd_pr__res_high_po w=1 l=11.15
 xr3d r3_3 r3_4 vssa sky130_fd_pr__res_high_po w=1 l=11.15
@@ -31,18 +33,18 @@ xr3h r3_7 r3_8 vssa sky130_fd_pr__res_high_po w=1 l=11.15
 xr3i r3_8 vcm vssa sky130_fd_pr__res_high_po w=1 l=11.15
 
 * CZ
-xcz vz vcm sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ R3 Cz above 1.3 g R2 Cx with Cc included, and set with Cc so the gain stays at 20 dB
+xcz z2 vcm sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ R3 Cz above 1.3 g R2 Cx with Cc included, and set with Cc so the gain stays at 20 dB
 
 * COMMON-MODE BALANCE
 * These two return to vssa on purpose. They even out the vssa-referred capacitance
 * between the X and Z sides of each DDCC, so a ripple on vcm leaves no net Z current.
-xcb1 nx1 vssa sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xcb2 vz vssa sky130_fd_pr__cap_mim_m3_1 w=9.75 l=9.75
+xcb1 x1 vssa sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xcb2 z2 vssa sky130_fd_pr__cap_mim_m3_1 w=9.75 l=9.75
 
 * WIRING
 cw1 vc vssa 15f $ wire
-cw2 nx1 vssa 10f $ wire
-cw3 vx2 vssa 15f $ wire
-cw4 vz vssa 10f $ wire
+cw2 x1 vssa 10f $ wire
+cw3 x2 vssa 15f $ wire
+cw4 z2 vssa 10f $ wire
 
 .ends apf_core

@@ -6,7 +6,7 @@
 xbias vdda vssa ibias ib_int ib_gain ib_buf ib_cmp bias_tree
 
 * SIGNAL PATH
-xcore vdda vssa vin vcm vc vx2 ib_int ib_gain apf_core
+xcore vdda vssa vin vcm vc nx1 nx1 vx2 vx2 vz vz ib_int ib_gain apf_core
 xbank vdda vssa vc vcm c0 c1 c2 c3 c4 c0_n c1_n c2_n c3_n c4_n cap_bank
 xbuf vdda vssa vx2 vout ib_buf out_buf
 
