@@ -1,11 +1,12 @@
 ocaqps gain and untrimmed lag at 159 kHz
-.param fexc=159k amp=20m cal=0 code=16 code_late=16 t_late=1
+.param fexc=159k amp=20m cal=0 code=16 code_late=16 t_late=1 t_rst={0.875/fexc}
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
 vccd vccd 0 {vdd}
 vcm vcm_src 0 {vdd/2}
 vindc vin_dc 0 {vdd/2}
+ibias vdda ibias 10u
 
 .include $ROOT/rtl/ocaqps_ctrl_cosim.spice
 .model ocaqps_ctrl_sim d_cosim simulation="$ROOT/build/cosim/ocaqps_ctrl.so"

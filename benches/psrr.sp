@@ -2,7 +2,7 @@ ocaqps supply rejection at 159 kHz, fixed and supply-derived references
 * One run in four segments of four periods: fixed references with the ripple in phase, then inverted,
 * then supply-derived references with the ripple inverted, then in phase. Each segment's last two
 * periods are fitted; the signal and clock feedthrough cancel between the two ripple signs.
-.param fexc=159k amp=20m cal=0 code=16 code_late=16 t_late=1 ripple=10m
+.param fexc=159k amp=20m cal=0 code=16 code_late=16 t_late=1 t_rst={0.875/fexc} ripple=10m
 
 * SUPPLIES WITH RIPPLE
 * The ripple's sign flips at whole periods, where the sine is at zero, so the supply stays continuous.
@@ -15,6 +15,7 @@ bccd vccd 0 v = {vdd} + {ripple}*v(sign)*sin(2*pi*{fexc}*time)
 * The derived case takes vcm and the input's DC level from half the supply, as a chip's divider would.
 bcm vcm_src 0 v = v(derived)*0.5*v(vdda) + (1 - v(derived))*{vdd/2}
 bindc vin_dc 0 v = v(derived)*0.5*v(vdda) + (1 - v(derived))*{vdd/2}
+ibias vdda ibias 10u
 
 .include $ROOT/rtl/ocaqps_ctrl_cosim.spice
 .model ocaqps_ctrl_sim d_cosim simulation="$ROOT/build/cosim/ocaqps_ctrl.so"

@@ -1,12 +1,17 @@
-ocaqps start-up from a supply ramp with the input at its DC level
-.param fexc=159k amp=0 cal=0 code=16 code_late=16 t_late=1
+ocaqps start-up from zero supplies with the input at its DC level
+.param fexc=159k amp=0 cal=0 code=16 code_late=16 t_late=1 ramp=10u
+* Reset is released at 315 degrees of the first period that ends after the ramp.
+.param t_rst={(ceil(ramp*fexc - 0.875) + 0.875)/fexc}
 
 * SUPPLIES
-* The ramp starts every node at zero (uic), away from the operating point.
-vdda vdda 0 pwl(0 0 10u {vdd})
-vccd vccd 0 pwl(0 0 10u {vdd})
-bcm vcm_src 0 v = 0.5*v(vdda)
-bindc vin_dc 0 v = 0.5*v(vdda)
+vdda vdda 0 pwl(0 0 {ramp} {vdd})
+vccd vccd 0 pwl(0 0 {ramp} {vdd})
+
+* REFERENCES
+* The chip's bias reference follows the supply by 1 us, and vcm and the input's DC level by 2 us.
+ibias vdda ibias pwl(0 0 {ramp + 1u} 0 {ramp + 2u} 10u)
+vcm vcm_src 0 pwl(0 0 {ramp + 2u} 0 {ramp + 4u} {vdd/2})
+vindc vin_dc 0 pwl(0 0 {ramp + 2u} 0 {ramp + 4u} {vdd/2})
 
 .include $ROOT/rtl/ocaqps_ctrl_cosim.spice
 .model ocaqps_ctrl_sim d_cosim simulation="$ROOT/build/cosim/ocaqps_ctrl.so"
@@ -19,7 +24,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vcm)
-tran 10n 70u 0 20n uic
+let tstop = 40u
+tran 10n $&tstop 0 20n uic
 wrdata wave.txt v(vout) v(vcm)
 .endc
 .end

@@ -1,13 +1,14 @@
 ocaqps lag at the ends of the capacitor code range
 * The bank takes code 0 at period 2. Periods 4 to 6 are fitted, the pins step to 31, and the bank takes
 * it at period 7, so periods 9 to 11 are fitted.
-.param fexc=159k amp=20m cal=0 code=0 code_late=31 t_late={6.5/fexc}
+.param fexc=159k amp=20m cal=0 code=0 code_late=31 t_late={6.5/fexc} t_rst={0.875/fexc}
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
 vccd vccd 0 {vdd}
 vcm vcm_src 0 {vdd/2}
 vindc vin_dc 0 {vdd/2}
+ibias vdda ibias 10u
 
 .include $ROOT/rtl/ocaqps_ctrl_cosim.spice
 .model ocaqps_ctrl_sim d_cosim simulation="$ROOT/build/cosim/ocaqps_ctrl.so"

@@ -8,6 +8,8 @@ from . import sinefit
 from .waveform import WaveformError, column, read_table
 
 EXCITATION_HZ = 159e3
+NOMINAL_GAIN = 10
+INPUT_FLOOR = 5e-3  # volts peak, a quarter of the excitation
 
 
 def output_of(table, path):
@@ -18,40 +20,73 @@ def output_of(table, path):
     return vout
 
 
-def lag_and_gain(path, periods):
+def check_live(reference, output, label):
+    """A dead input or an output far below the nominal gain gives no figure."""
+    if reference.amplitude < INPUT_FLOOR:
+        raise WaveformError(f"{label}: input {1e3 * reference.amplitude:.3g} mV peak, "
+                            f"below the {1e3 * INPUT_FLOOR:.3g} mV floor")
+    least = reference.amplitude * NOMINAL_GAIN / 10
+    if output.amplitude < least:
+        raise WaveformError(f"{label}: output {1e3 * output.amplitude:.3g} mV peak, "
+                            f"below a tenth of the input times the nominal gain ({1e3 * least:.3g} mV)")
+
+
+def fit_pair(time, vin, vout, periods, end=None, label="fit"):
+    """Lag in degrees, gain in dB and the output's fit of vout against vin."""
+    reference = sinefit.fit_sine(time, vin, EXCITATION_HZ, periods, end)
+    output = sinefit.fit_sine(time, vout, EXCITATION_HZ, periods, end)
+    check_live(reference, output, label)
+    lag = sinefit.wrap_deg(reference.phase_deg - output.phase_deg)
+    return lag, 20 * math.log10(output.amplitude / reference.amplitude), output
+
+
+def lag_and_gain(path, periods, stop):
     """Lag in degrees and gain in dB of vout against vin over the table's last whole periods."""
-    table = read_table(path)
-    time, vin, vout = table["time"], column(table, "v(vin)", path), output_of(table, path)
-    return (sinefit.lag_deg(time, vin, vout, EXCITATION_HZ, periods),
-            sinefit.gain_db(time, vin, vout, EXCITATION_HZ, periods))
+    table = read_table(path, stop)
+    lag, gain_db, _ = fit_pair(table["time"], column(table, "v(vin)", path), output_of(table, path),
+                               periods, label=path)
+    return lag, gain_db
+
+
+def stop_of(arguments):
+    if arguments.stop_periods is not None:
+        return arguments.stop_periods / EXCITATION_HZ
+    return arguments.stop_us * 1e-6
+
+
+def load(arguments):
+    path = os.path.join(arguments.dir, "wave.txt")
+    return path, read_table(path, stop_of(arguments))
 
 
 def gain(arguments):
-    lag, gain_db = lag_and_gain(os.path.join(arguments.dir, "wave.txt"), arguments.periods)
-    return {"gain_db": gain_db, "lag_deg": lag}
+    path, table = load(arguments)
+    lag, gain_db, output = fit_pair(table["time"], column(table, "v(vin)", path),
+                                    output_of(table, path), arguments.periods, label=path)
+    return {"gain_db": gain_db, "lag_deg": lag, "offset_mv": 1e3 * output.dc}
 
 
 def thd(arguments):
-    path = os.path.join(arguments.dir, "wave.txt")
-    table = read_table(path)
+    path, table = load(arguments)
     time, vout = table["time"], output_of(table, path)
-    peak = sinefit.fit_sine(time, vout, EXCITATION_HZ, arguments.periods).amplitude
+    _, _, output = fit_pair(time, column(table, "v(vin)", path), vout, arguments.periods, label=path)
     return {
         "thd_pct": sinefit.thd_pct(time, vout, EXCITATION_HZ, arguments.periods),
-        "vout_peak_mv": 1e3 * peak,
+        "vout_peak_mv": 1e3 * output.amplitude,
+        "offset_mv": 1e3 * output.dc,
     }
 
 
 def sweep(arguments):
     """Code 0 ends at period 6 and code 31 at period 11 of one run."""
-    path = os.path.join(arguments.dir, "wave.txt")
-    table = read_table(path)
+    path, table = load(arguments)
     time, vin, vout = table["time"], column(table, "v(vin)", path), output_of(table, path)
-    return {
-        f"lag_code{code}_deg": sinefit.lag_deg(time, vin, vout, EXCITATION_HZ, arguments.periods,
-                                               end=periods / EXCITATION_HZ)
-        for code, periods in ((0, 6), (31, 11))
-    }
+    figures = {}
+    for code, periods in ((0, 6), (31, 11)):
+        lag, _, _ = fit_pair(time, vin, vout, arguments.periods, end=periods / EXCITATION_HZ,
+                             label=f"{path} code {code}")
+        figures[f"lag_code{code}_deg"] = lag
+    return figures
 
 
 def phasor(time, values, periods, end_period):
@@ -59,10 +94,13 @@ def phasor(time, values, periods, end_period):
     return sine.amplitude * cmath.exp(1j * math.radians(sine.phase_deg))
 
 
-def rejection_db(time, output, ripple, periods, positive_end, negative_end):
+def rejection_db(time, vin, output, ripple, periods, positive_end, negative_end, label):
     """Supply rejection from two segments with the ripple's sign flipped; the signal cancels."""
-    response = (phasor(time, output, periods, positive_end)
-                - phasor(time, output, periods, negative_end)) / 2
+    positive = phasor(time, output, periods, positive_end)
+    negative = phasor(time, output, periods, negative_end)
+    for end in (positive_end, negative_end):
+        fit_pair(time, vin, output, periods, end=end / EXCITATION_HZ, label=f"{label} period {end}")
+    response = (positive - negative) / 2
     # Past 120 dB the segments differ only by rounding, which means the ripple never reached the bench.
     if abs(response) < 1e-6 * ripple:
         raise WaveformError("no ripple at the output, the segments look identical")
@@ -71,38 +109,78 @@ def rejection_db(time, output, ripple, periods, positive_end, negative_end):
 
 def psrr(arguments):
     """Fixed references in periods 0 to 8, supply-derived ones in 8 to 16, each as +ripple, -ripple."""
-    path = os.path.join(arguments.dir, "wave.txt")
-    table = read_table(path)
-    time, output = table["time"], output_of(table, path)
-    fixed = rejection_db(time, output, arguments.ripple, arguments.periods, 4, 8)
-    derived = rejection_db(time, output, arguments.ripple, arguments.periods, 16, 12)
-    return {
-        "psrr_fixed_db": fixed,
-        "psrr_derived_db": derived,
-        "psrr_db": sinefit.worst_rejection_db(fixed, derived),
-    }
+    path, table = load(arguments)
+    time, vin = table["time"], column(table, "v(vin)", path)
+    figures = {}
+    for suffix, output in (("", output_of(table, path)), ("_gnd", column(table, "v(vout)", path))):
+        fixed = rejection_db(time, vin, output, arguments.ripple, arguments.periods, 4, 8, path)
+        derived = rejection_db(time, vin, output, arguments.ripple, arguments.periods, 16, 12, path)
+        figures[f"psrr{suffix}_fixed_db"] = fixed
+        figures[f"psrr{suffix}_derived_db"] = derived
+        figures[f"psrr{suffix}_db"] = sinefit.worst_rejection_db(fixed, derived)
+    return figures
+
+
+def settled(time, output, start, end, arguments, label):
+    """Settling time and level about vcm; a level away from vcm is a latched or dead chip."""
+    settle, final = sinefit.settle_time(time, output, start, arguments.band, arguments.final_span, end)
+    if abs(final) > arguments.working:
+        raise WaveformError(f"{label}: output settles {1e3 * final:.4g} mV from vcm, outside the "
+                            f"{1e3 * arguments.working:.4g} mV working band")
+    return settle, final
+
+
+def check_vcm(table, path, arguments):
+    """vcm itself must have arrived, or the output about vcm says nothing."""
+    vcm = column(table, "v(vcm)", path)[-1]
+    if not math.isfinite(arguments.vdd):
+        raise WaveformError("no supply voltage given (--vdd or SIGNOFF_VDD)")
+    if abs(vcm - arguments.vdd / 2) > 0.05 * arguments.vdd / 2:
+        raise WaveformError(f"{path}: vcm ends at {vcm:.4g} V, not at half of {arguments.vdd:.4g} V")
 
 
 def startup(arguments):
-    path = os.path.join(arguments.dir, "wave.txt")
-    table = read_table(path)
-    settle, final = sinefit.settle_time(
-        table["time"], output_of(table, path), arguments.ramp_end,
-        arguments.band, arguments.final_span)
+    path, table = load(arguments)
+    check_vcm(table, path, arguments)
+    settle, final = settled(table["time"], output_of(table, path), arguments.ramp_end, None,
+                            arguments, path)
     return {"settle_us": 1e6 * settle, "vout_settled_mv": 1e3 * final}
 
 
-BENCHES = {"gain": gain, "thd": thd, "sweep": sweep, "psrr": psrr, "startup": startup}
+def recovery(arguments):
+    """Late references settle before the dip starts; the dip's recovery runs to the record's end."""
+    path, table = load(arguments)
+    check_vcm(table, path, arguments)
+    time, output = table["time"], output_of(table, path)
+    late, late_final = settled(time, output, arguments.reference_end, arguments.dip_start,
+                               arguments, f"{path} late references")
+    dip, dip_final = settled(time, output, arguments.dip_end, None, arguments, f"{path} dip")
+    return {"late_settle_us": 1e6 * late, "late_settled_mv": 1e3 * late_final,
+            "dip_settle_us": 1e6 * dip, "dip_settled_mv": 1e3 * dip_final}
+
+
+BENCHES = {"gain": gain, "thd": thd, "sweep": sweep, "psrr": psrr, "startup": startup,
+           "recovery": recovery}
+NOTES = {"psrr": "psrr: every psrr figure but psrr_gnd takes the output as vout against vcm; "
+                 "psrr_gnd takes vout against ground"}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ocaqps.measure")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    stop = parser.add_mutually_exclusive_group(required=True)
+    stop.add_argument("--stop-periods", type=float, help="the bench's stop time in excitation periods")
+    stop.add_argument("--stop-us", type=float, help="the bench's stop time, us")
     parser.add_argument("--periods", type=int, default=2, help="whole periods fitted at the record's end")
     parser.add_argument("--ripple", type=float, default=0.01, help="supply ripple, volts peak")
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--ramp-end", type=float, default=10e-6, help="end of the supply ramp, s")
+    parser.add_argument("--reference-end", type=float, default=22e-6, help="late references' arrival, s")
+    parser.add_argument("--dip-start", type=float, default=42e-6, help="start of the input dip, s")
+    parser.add_argument("--dip-end", type=float, default=47.1e-6, help="end of the input dip, s")
     parser.add_argument("--band", type=float, default=0.01, help="settling band, V")
+    parser.add_argument("--working", type=float, default=0.15, help="working band about vcm, V")
     parser.add_argument("--final-span", type=float, default=5e-6, help="span that sets the settled level, s")
     arguments = parser.parse_args(argv)
     try:
@@ -110,6 +188,8 @@ def main(argv=None):
     except WaveformError as error:
         print(f"measure {arguments.bench}: {error}", file=sys.stderr)
         return 2
+    if arguments.bench in NOTES:
+        print(NOTES[arguments.bench])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

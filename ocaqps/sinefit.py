@@ -100,22 +100,28 @@ def worst_rejection_db(*cases_db):
     return min(cases_db)
 
 
-def settle_time(time, values, start, band, final_span):
-    """Time from start until values stay within band of their mean over the last final_span."""
+def settle_time(time, values, start, band, final_span, end=None):
+    """Time from start until values stay within band of their mean over the final_span before end.
+
+    end defaults to the record's end. Returns (settle time, settled level).
+    """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     check_time(time)
-    tail = time >= time[-1] - final_span
-    if time[-1] - final_span <= start or tail.sum() < 2:
+    end = time[-1] if end is None else end
+    if end > time[-1] + 1e-15:
+        raise WaveformError("record ends before the settling window")
+    tail = (time >= end - final_span) & (time <= end)
+    if end - final_span <= start or tail.sum() < 2:
         raise WaveformError("record too short to find the settled level")
     final = float(np.mean(values[tail]))
     slope = np.polyfit(time[tail], values[tail], 1)[0]
     if abs(slope) * final_span > band / 4:  # a level still drifting a quarter band is not settled
         raise WaveformError("output still moving at the end of the record")
-    outside = np.nonzero((time >= start) & (np.abs(values - final) > band))[0]
+    outside = np.nonzero((time >= start) & (time <= end) & (np.abs(values - final) > band))[0]
     if len(outside) == 0:
         return 0.0, final
     last = time[outside[-1]]
-    if last >= time[-1] - final_span:
+    if last >= end - final_span:
         raise WaveformError("output still moving at the end of the record")
     return float(last - start), final

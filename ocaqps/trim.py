@@ -14,13 +14,14 @@ set norefvalue
 """
 
 BODY = """
-.param fexc=159k amp=20m cal=0 code={code} code_late={code} t_late=1
+.param fexc=159k amp=20m cal=0 code={code} code_late={code} t_late=1 t_rst={{0.875/fexc}}
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {{vdd}}
 vccd vccd 0 {{vdd}}
 vcm vcm_src 0 {{vdd/2}}
 vindc vin_dc 0 {{vdd/2}}
+ibias vdda ibias 10u
 
 .include {root}/rtl/ocaqps_ctrl_cosim.spice
 .model ocaqps_ctrl_sim d_cosim simulation="{root}/build/cosim/ocaqps_ctrl.so"
@@ -107,7 +108,7 @@ def fit(directory, header, netlist, root, code, periods, fit_periods):
     start = (periods - fit_periods - 1) / EXCITATION_HZ
     run_deck(directory, f"fit_code{code}", deck(
         header, netlist, root, code, FIT_CONTROL.format(stop=stop, start=start, table=table_name)))
-    return lag_and_gain(os.path.join(directory, table_name), fit_periods)
+    return lag_and_gain(os.path.join(directory, table_name), fit_periods, stop)
 
 
 def environment(program):

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 
@@ -7,13 +8,23 @@ class WaveformError(ValueError):
     """A waveform that is missing, garbled or too short for the measurement."""
 
 
-def read_table(path):
-    """Return a dict of column name to numpy array from one wrdata file."""
+# wrdata writes every field as d.ddddde+XX; a cut field loses its exponent or some digits
+FIELD = re.compile(r"[-+]?\d\.(\d+)[eE][-+]\d{2,3}")
+
+
+def read_table(path, stop=None):
+    """Return a dict of column name to numpy array from one wrdata file.
+
+    With stop given, the record must end at that time, so a run cut short fails.
+    """
     try:
         with open(path) as handle:
-            lines = [line for line in handle if line.strip()]
+            text = handle.read()
     except OSError as error:
         raise WaveformError(f"{path}: cannot read ({error.strerror})") from None
+    if text and not text.endswith("\n"):
+        raise WaveformError(f"{path}: last row is cut (no line end)")
+    lines = [line for line in text.splitlines() if line.strip()]
     if len(lines) < 2:
         raise WaveformError(f"{path}: no data rows")
 
@@ -21,21 +32,29 @@ def read_table(path):
     if len(set(names)) != len(names) or not names or names[0] != "time":
         raise WaveformError(f"{path}: header must start with 'time' and name each column once")
 
+    digits = None
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
         if len(fields) != len(names):
             raise WaveformError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise WaveformError(f"{path}:{number}: not a number") from None
+        matches = [FIELD.fullmatch(field) for field in fields]
+        if not all(matches):
+            raise WaveformError(f"{path}:{number}: not a number")
+        widths = [len(match.group(1)) for match in matches]
+        if digits is None:
+            digits = widths
+        elif widths != digits:
+            raise WaveformError(f"{path}:{number}: a field has lost digits")
+        rows.append([float(field) for field in fields])
 
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: non-finite sample")
     table = dict(zip(names, data.T))
     check_time(table["time"], path)
+    if stop is not None:
+        check_stop(table["time"], stop, path)
     return table
 
 
@@ -44,6 +63,12 @@ def check_time(time, label="waveform"):
         raise WaveformError(f"{label}: only {len(time)} samples")
     if not np.all(np.diff(time) > 0):
         raise WaveformError(f"{label}: time does not increase")
+
+
+def check_stop(time, stop, label="waveform"):
+    """The record must end at the bench's stop time, to a part in a million."""
+    if abs(time[-1] - stop) > 1e-6 * stop:
+        raise WaveformError(f"{label}: record ends at {time[-1]:.6g} s, the bench stops at {stop:.6g} s")
 
 
 def column(table, name, path="waveform"):

@@ -7,10 +7,11 @@ FREQUENCY = 159e3
 
 
 def sine_table(path, periods=4.0, lag_deg=90.0, gain=10.0, third=0.0, third_phase_deg=0.0,
-               points=4000, dc=0.9, late_lag_deg=None, late_period=None, extra=None):
+               points=4000, dc=0.9, late_lag_deg=None, late_period=None, extra=None, lags=()):
     """Write a wrdata table of vin and a delayed, amplified vout; return its path.
 
-    From late_period on, the lag is late_lag_deg. extra(time) is added to vout.
+    From late_period on, the lag is late_lag_deg, and from each (period, lag) of lags on, that lag.
+    extra(time) is added to vout.
     """
     time = np.linspace(0, periods / FREQUENCY, points)
     angle = 2 * math.pi * FREQUENCY * time
@@ -18,6 +19,8 @@ def sine_table(path, periods=4.0, lag_deg=90.0, gain=10.0, third=0.0, third_phas
     lag = np.full_like(time, math.radians(lag_deg))
     if late_period is not None:
         lag[time >= late_period / FREQUENCY] = math.radians(late_lag_deg)
+    for start, value in lags:
+        lag[time >= start / FREQUENCY] = math.radians(value)
     output_angle = angle - lag
     vout = dc + 0.02 * gain * (np.sin(output_angle)
                                + third * np.sin(3 * output_angle + math.radians(third_phase_deg)))

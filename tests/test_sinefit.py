@@ -55,6 +55,14 @@ def test_known_third_harmonic(make_table, phase):
     assert thd == pytest.approx(3.0, abs=0.01)
 
 
+def test_harmonics_add_as_root_sum_square(make_table):
+    # 3 % third and 4 % fifth harmonic make 5 %, where a plain sum would read 7 %
+    def fifth(time):
+        return 0.2 * 0.04 * np.sin(5 * (2 * math.pi * FREQUENCY * time - math.radians(90.0)) + 0.4)
+    table = read_table(make_table(third=0.03, extra=fifth))
+    assert sinefit.thd_pct(table["time"], table["v(vout)"], FREQUENCY, 2) == pytest.approx(5.0, abs=0.01)
+
+
 def test_pure_sine_has_no_distortion(make_table):
     table = read_table(make_table())
     assert sinefit.thd_pct(table["time"], table["v(vout)"], FREQUENCY, 2) < 0.01

@@ -1,0 +1,32 @@
+ocaqps recovery from late references and from a dip of the input's DC level
+.param fexc=159k amp=0 cal=0 code=16 code_late=16 t_late=1 ramp=10u
+* Reset is released at 315 degrees of the first period that ends after the ramp.
+.param t_rst={(ceil(ramp*fexc - 0.875) + 0.875)/fexc}
+
+* SUPPLIES
+vdda vdda 0 pwl(0 0 {ramp} {vdd})
+vccd vccd 0 pwl(0 0 {ramp} {vdd})
+
+* REFERENCES
+* vcm and the input's DC level arrive 10 us after the supply, from 20 to 22 us. The input's DC level
+* then dips by 40 mV from 42 to 47 us.
+ibias vdda ibias pwl(0 0 {ramp + 1u} 0 {ramp + 2u} 10u)
+vcm vcm_src 0 pwl(0 0 {ramp + 10u} 0 {ramp + 12u} {vdd/2})
+vindc vin_dc 0 pwl(0 0 {ramp + 10u} 0 {ramp + 12u} {vdd/2} 42u {vdd/2} 42.1u {vdd/2 - 40m} 47u {vdd/2 - 40m} 47.1u {vdd/2})
+
+.include $ROOT/rtl/ocaqps_ctrl_cosim.spice
+.model ocaqps_ctrl_sim d_cosim simulation="$ROOT/build/cosim/ocaqps_ctrl.so"
+.include $ROOT/cells/apf_core.spice
+.include $ROOT/cells/ocaqps.spice
+.include $ROOT/benches/chain.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(vcm)
+let tstop = 62.5u
+tran 10n $&tstop 0 20n uic
+wrdata wave.txt v(vout) v(vcm)
+.endc
+.end
