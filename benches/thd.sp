@@ -1,6 +1,8 @@
 ocaqps distortion at 200 mV peak output, with the output's DC level shifted
-* A first run fits the gain, and the input is then set for 200 mV peak at the output. The input's DC
-* level sits shift/10 from vcm, which moves the output's DC level by shift through the DC gain of 10.
+* One transient, since the co-simulated logic does not survive an ngspice reset. Periods 2 to 4 at
+* 20 mV give the gain, the input is then set for 200 mV peak at the output, and the last two of
+* periods 4 to 8 are fitted. The input's DC level sits shift/10 from vcm, which moves the output's DC
+* level by shift through the DC gain of 10.
 .param fexc=159k amp=20m cal=0 code=16 code_late=16 t_late=1 t_rst={0.875/fexc} shift=0
 
 * SUPPLIES AND REFERENCES
@@ -22,31 +24,38 @@ set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout) v(vcm)
 let period = 1/159e3
-let tstop = 6*period
-let tsave = 4*period
-
-* GAIN RUN
-tran 5n $&tstop $&tsave 10n
-linearize v(vin) v(vout) v(vcm)
+let tstop = 8*period
+let t_from = 2*period
+let t_to = 4*period
 let w = 2*pi*159e3
+
+* GAIN AT 20 MV
+stop when time = $&t_to
+tran 5n $&tstop 0 10n
 let output = v(vout) - v(vcm)
-let output = output - mean(output)
-let input = v(vin) - mean(v(vin))
-let out_peak = 2*sqrt(mean(output*sin(w*time))^2 + mean(output*cos(w*time))^2)
-let in_peak = 2*sqrt(mean(input*sin(w*time))^2 + mean(input*cos(w*time))^2)
+let out_sin = output*sin(w*time)
+let out_cos = output*cos(w*time)
+let in_sin = v(vin)*sin(w*time)
+let in_cos = v(vin)*cos(w*time)
+meas tran out_s integ out_sin from=$&t_from to=$&t_to
+meas tran out_c integ out_cos from=$&t_from to=$&t_to
+meas tran in_s integ in_sin from=$&t_from to=$&t_to
+meas tran in_c integ in_cos from=$&t_from to=$&t_to
+let out_peak = 2*sqrt(out_s^2 + out_c^2)/(t_to - t_from)
+let in_peak = 2*sqrt(in_s^2 + in_c^2)/(t_to - t_from)
 if in_peak < 5m or out_peak < in_peak
-  echo "thd: dead input or output in the gain run"
+  echo "thd: dead input or output in the gain periods"
   quit 1
 end
+
+* 200 MV PEAK AT THE OUTPUT
+* The step falls on a zero of the sine, so the input stays continuous.
 let amplitude = in_peak*0.2/out_peak
 let amplitude_mv = 1e3*amplitude
-set amplitude = "$&amplitude"
 echo "input_peak_mv = $&amplitude_mv"
-
-* RUN AT 200 MV PEAK
-alterparam amp = $amplitude
-reset
-tran 5n $&tstop $&tsave 10n
+alter @vsig[sin] = [ 0 $&amplitude 159k ]
+delete all
+resume
 wrdata wave.txt v(vin) v(vout) v(vcm)
 .endc
 .end

@@ -66,8 +66,11 @@ def check_time(time, label="waveform"):
 
 
 def check_stop(time, stop, label="waveform"):
-    """The record must end at the bench's stop time, to a part in a million."""
-    if abs(time[-1] - stop) > 1e-6 * stop:
+    """The record must end at the bench's stop time, to ten parts in a million.
+
+    ngspice substitutes a computed stop time ($&tstop) with six digits, so the record may end 2 ppm early.
+    """
+    if abs(time[-1] - stop) > 1e-5 * stop:
         raise WaveformError(f"{label}: record ends at {time[-1]:.6g} s, the bench stops at {stop:.6g} s")
 
 
