@@ -1,5 +1,6 @@
 ocaqps start-up from zero supplies with the input at its DC level
 .param fexc=159k amp=0 cal=0 code=16 code_late=16 t_late=1 ramp=10u
+.csparam tstop={ramp + 30u}
 * Reset is released at 315 degrees of the first period that ends after the ramp.
 .param t_rst={(ceil(ramp*fexc - 0.875) + 0.875)/fexc}
 
@@ -24,7 +25,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vcm)
-let tstop = 40u
 tran 10n $&tstop 0 20n uic
 wrdata wave.txt v(vout) v(vcm)
 .endc

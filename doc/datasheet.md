@@ -41,7 +41,10 @@ sequencer two clock edges later, and the quadrant counter is preset for that lat
 ## Characteristics
 
 The table of results, with the run that made each figure, is in doc/results.md, generated from the
-sign-off run. The main curve is the lag against code at tt, from `make code-sweep CORNER=tt` on the
+sign-off run. Supply rejection is given for the output taken as vout against vcm, since the
+demodulator that uses vout shares vcm. The supply-rejection bench also prints vout against ground
+(psrr_gnd_db) for the record. That figure is much lower when vcm is derived from the supply, because
+vcm then carries half of the ripple. The main curve is the lag against code at tt, from `make code-sweep CORNER=tt` on the
 circuits of commit 926d22e (schematic, code on pins, each point a sine fit over two periods):
 
 ![Lag against code at tt](lag_vs_code_tt.png)

@@ -4,6 +4,7 @@
 
 Every figure below comes from one run: the CI run (.ci/run, signoff run signoff/ocaqps.toml) on a fresh clone of commit 926d22e, finished 2026-12-25 06:25 UTC.
 Least and greatest are taken over corners and mismatch samples.
+Supply rejection (psrr, psrr_stretch and psrr_derived) takes the output as vout against vcm, the reference that the synchronous demodulator shares. The psrr bench also prints psrr_gnd_db, vout against ground, for the record.
 
 | row | limit | least | greatest | unit | runs | netlist | status |
 |---|---|---|---|---|---|---|---|
