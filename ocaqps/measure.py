@@ -123,7 +123,10 @@ def psrr(arguments):
 
 def settled(time, output, start, end, arguments, label):
     """Settling time and level about vcm; a level away from vcm is a latched or dead chip."""
-    settle, final = sinefit.settle_time(time, output, start, arguments.band, arguments.final_span, end)
+    try:
+        settle, final = sinefit.settle_time(time, output, start, arguments.band, arguments.final_span, end)
+    except WaveformError as error:
+        raise WaveformError(f"{label}: {error}") from None
     if abs(final) > arguments.working:
         raise WaveformError(f"{label}: output settles {1e3 * final:.4g} mV from vcm, outside the "
                             f"{1e3 * arguments.working:.4g} mV working band")
