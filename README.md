@@ -83,6 +83,8 @@ listed in signoff/pending, and the run prints them.
 make sim     # the comparator-driven trim search at tt, printing the code, lag and gain
 make test    # what CI runs: the measurement tests and the whole signoff run
 make bench BENCH=gain CORNER=ss_cold    # one bench at one corner
+make startup-ramps   # start-up from 1 us and 100 us supply ramps at every CI corner (outside CI)
+make psrr-mismatch   # supply rejection over 10 mismatch samples at tt (outside CI)
 ```
 
 ## Layout of the repository
