@@ -4,7 +4,7 @@
 
 The first version of the distortion testbench fitted the gain in one transient, set the input
 amplitude with `alterparam`, and ran a second transient after `reset`. The co-simulated sequencer
-does not come back after a reset (see the note on the co-simulation and ngspice reset), so the bank
+does not come back after a reset (see "Co-simulated logic stopped after an ngspice reset"), so the bank
 read code 0 in the second transient instead of code 16. The gain at code 0 is lower, and the output
 landed short of 200 mV.
 
