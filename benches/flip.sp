@@ -28,10 +28,10 @@ if $short_low = 0 or $short_high = 1
   set failed = 1
 end
 
-* BISECTION TO 0.1 DEGREE
+* BISECTION TO 0.2 DEGREE
 set count = 0
 let width = $high - $low
-while width gt 0.1
+while width gt 0.2
   if $failed = 1
     break
   end
