@@ -9,37 +9,37 @@ xd1 vdda vssa vin vc vin x1 xs1 vc ib_int ddcc_int
 xd2 vdda vssa vc vin y3 x2 xs2 z2 ib_gain ddcc_gain
 
 * R1
-xr1 x1 vcm vssa sky130_fd_pr__res_high_po w=1 l=288.4 $ centres the code range on 90 degrees between ss_cold and ff_hot
+xr1 x1 vcm vssa sky130_fd_pr__res_high_po w=1.41 l=406.6 $ centres the code range on 90 degrees between ss_cold and ff_hot
 
 * R2 AND R3 UNITS
-xr2a x2 r2_1 vssa sky130_fd_pr__res_high_po w=1 l=11.15 $ 4 kohm unit shared with R3 for interdigitation
-xr2b r2_1 r2_2 vssa sky130_fd_pr__res_high_po w=1 l=11.15
-xr2c r2_2 r2_3 vssa sky130_fd_pr__res_high_po w=1 l=11.15
-xr2d r2_3 r2_4 vssa sky130_fd_pr__res_high_po w=1 l=11.15
-xr2e r2_4 r2_5 vssa sky130_fd_pr__res_high_po w=1 l=11.15
-xr2f r2_5 r2_6 vssa sky130_fd_pr__res_high_po w=1 l=11.15
-xr2g r2_6 r2_7 vssa sky130_fd_pr__res_high_po w=1 l=11.15
-xr2h r2_7 r2_8 vssa sky130_fd_pr__res_high_po w=1 l=11.15
-xr2i r2_8 r2_9 vssa sky130_fd_pr__res_high_po w=1 l=11.15
-xr2j r2_9 vcm vssa sky130_fd_pr__res_high_po w=1 l=11.15
-xr3a z2 r3_1 vssa sky130_fd_pr__res_high_po w=1 l=11.15 $ nine units against ten sets K = 10
-xr3b r3_1 r3_2 vssa sky130_fd_pr__res_high_po w=1 l=11.15
-xr3c r3_2 r3_3 vssa sky130_fd_pr__res_high_po w=1 l=11.15
-xr3d r3_3 r3_4 vssa sky130_fd_pr__res_high_po w=1 l=11.15
-xr3e r3_4 r3_5 vssa sky130_fd_pr__res_high_po w=1 l=11.15
-xr3f r3_5 r3_6 vssa sky130_fd_pr__res_high_po w=1 l=11.15
-xr3g r3_6 r3_7 vssa sky130_fd_pr__res_high_po w=1 l=11.15
-xr3h r3_7 r3_8 vssa sky130_fd_pr__res_high_po w=1 l=11.15
-xr3i r3_8 vcm vssa sky130_fd_pr__res_high_po w=1 l=11.15
+xr2a x2 r2_1 vssa sky130_fd_pr__res_high_po w=1.41 l=7.86 $ 4 kohm unit shared with R3 for interdigitation
+xr2b r2_1 r2_2 vssa sky130_fd_pr__res_high_po w=1.41 l=7.86
+xr2c r2_2 r2_3 vssa sky130_fd_pr__res_high_po w=1.41 l=7.86
+xr2d r2_3 r2_4 vssa sky130_fd_pr__res_high_po w=1.41 l=7.86
+xr2e r2_4 r2_5 vssa sky130_fd_pr__res_high_po w=1.41 l=7.86
+xr2f r2_5 r2_6 vssa sky130_fd_pr__res_high_po w=1.41 l=7.86
+xr2g r2_6 r2_7 vssa sky130_fd_pr__res_high_po w=1.41 l=7.86
+xr2h r2_7 r2_8 vssa sky130_fd_pr__res_high_po w=1.41 l=7.86
+xr2i r2_8 r2_9 vssa sky130_fd_pr__res_high_po w=1.41 l=7.86
+xr2j r2_9 vcm vssa sky130_fd_pr__res_high_po w=1.41 l=7.86
+xr3a z2 r3_1 vssa sky130_fd_pr__res_high_po w=1.41 l=7.86 $ nine units against ten sets K = 10
+xr3b r3_1 r3_2 vssa sky130_fd_pr__res_high_po w=1.41 l=7.86
+xr3c r3_2 r3_3 vssa sky130_fd_pr__res_high_po w=1.41 l=7.86
+xr3d r3_3 r3_4 vssa sky130_fd_pr__res_high_po w=1.41 l=7.86
+xr3e r3_4 r3_5 vssa sky130_fd_pr__res_high_po w=1.41 l=7.86
+xr3f r3_5 r3_6 vssa sky130_fd_pr__res_high_po w=1.41 l=7.86
+xr3g r3_6 r3_7 vssa sky130_fd_pr__res_high_po w=1.41 l=7.86
+xr3h r3_7 r3_8 vssa sky130_fd_pr__res_high_po w=1.41 l=7.86
+xr3i r3_8 vcm vssa sky130_fd_pr__res_high_po w=1.41 l=7.86
 
 * CZ
-xcz z2 vcm sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ R3 Cz above 1.3 g R2 Cx with Cc included, and set with Cc so the gain stays at 20 dB
+xcz z2 vcm sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ R3 Cz above 1.3 g R2 Cx with Cc included, and set with Cc so the gain stays at 20 dB
 
 * COMMON-MODE BALANCE
-* These two return to vssa on purpose. They even out the vssa-referred capacitance
-* between the X and Z sides of each DDCC, so a ripple on vcm leaves no net Z current.
+* These give x1 the vssa- and vdda-referred capacitance that vc carries in DDCC2's Y1 gates and
+* the bank's plates, so a ripple on either rail leaves no net Z1 current in the bank.
 xcb1 x1 vssa sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xcb2 z2 vssa sky130_fd_pr__cap_mim_m3_1 w=9.75 l=9.75
+xcb3 x1 vdda sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * WIRING
 cw1 vc vssa 15f $ wire

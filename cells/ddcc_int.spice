@@ -1,11 +1,11 @@
 .subckt ddcc_int vdda vssa y1 y2 y3 x xs z ib
 
 * BIAS
-xmb ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmb ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * TAILS
-xta ta ib vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtb tb ib vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xta ta ib vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xtb tb ib vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * INPUT PAIRS
 xa1a na y1 ta vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -32,15 +32,21 @@ xlba na nb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58
 xlbb na nb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * COMPENSATION
-xrz na nc vssa sky130_fd_pr__res_high_po w=1 l=30
-xcc nc vdda sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ shunt to vdda, no Miller cap whose current Z would copy into the bank
+xrz na nc vssa sky130_fd_pr__res_high_po w=1.41 l=42.3
+xcc nc vdda sky130_fd_pr__cap_mim_m3_1 w=58 l=58 $ shunt to vdda, no Miller cap whose current Z would copy into the bank
 
 * X STAGE
-xpx x na vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ load current density, about 2 uA
-xnx x ib vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Each top and sink is two 32/8 units in series, 2 uA at the mirror's current density. The area
+* keeps the Z offset current, which R1 turns into vc offset, near 10 nA.
+xpxa x na pxm vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpxb pxm na vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xnxa x ib nxm vssa sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xnxb nxm ib vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * Z COPY
-xpz z na vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ large for the Z offset current, which R1 turns into vc offset
-xnz z ib vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpza z na pzm vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpzb pzm na vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xnza z ib nzm vssa sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xnzb nzm ib vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 .ends ddcc_int
