@@ -1,37 +1,38 @@
 .subckt ddcc_gain vdda vssa y1 y2 y3 x xs z ib
 
 * BIAS
-* Every NMOS that copies ib has L = 4 um and runs at the diode's 0.125 uA per um of width.
+* Every NMOS copy of ib has the diode's L of 8 um, except the sink limiters below.
 xmb ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmc pb ib vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2.5 uA, one PMOS unit
 xmd pb pb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same unit as the folding sources and X/Z tops
-xme pc ib vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmf pc pc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.2 V more than a cascode's gate drive, the folding sources' margin
+xme pc ib vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ saturated with pc at 0.46 V, ss_cold
+xmf pc pc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.14 V or more above the folding sources' saturation voltage at every corner
 
 * HANDOVER REFERENCE
-* vb sits one pair gate drive plus 0.1 V above vssa, so the N tails stay saturated while they hand over.
+* vb is one pair side's gate drive plus 25 mV, so the N pair hands its tail current over to the
+* P pair at a common mode of about vb (0.37 V at ff_hot to 0.47 V at ss_cold).
 xmg vb pb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmha vb vb vr vr sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ replica of one pair side
-xmhb vb vb vr vr sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xrv vr vssa vssa sky130_fd_pr__res_high_po w=1.41 l=40
+xmha vb vb vr vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ replica of one pair side
+xmhb vb vb vr vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xrv vr vssa vssa sky130_fd_pr__res_high_po w=1.41 l=40 $ a larger drop moves the handover into the working swing and costs THD
 
 * TAILS
 xta ta ib vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one tail per side, so the degeneration resistor carries no DC
 xtc tc ib vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xtb tb ib vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ weak inversion, 80 mV of saturation voltage
+xtb tb ib vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ long for output resistance, which keeps the tail current still as the common mode swings
 xtd td ib vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * INPUT PAIRS
-* Each side sits in its own p-well on deep n-well with the body on its source, so the
-* common-mode swing of the Y3/X pair leaves the slope factor, and with it gm, unchanged.
-xa1a fr y1 ta ta sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xa1b fr y1 ta ta sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xa2a fl y2 tc tc sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xa2b fl y2 tc tc sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xb3a fr y3 tb tb sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xb3b fr y3 tb tb sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xb4a fl xs td td sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xb4b fl xs td td sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* The bodies sit on vssa. Wells tied to the sources gave no better THD once the P pair took the
+* bottom of the swing, so the pairs need no deep n-well.
+xa1a fr y1 ta vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xa1b fr y1 ta vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xa2a fl y2 tc vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xa2b fl y2 tc vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xb3a fr y3 tb vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xb3b fr y3 tb vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xb4a fl xs td vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xb4b fl xs td vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * DEGENERATION
 * The Y3/X pair carries the whole output swing as common mode, which moves its tail current and
@@ -41,12 +42,13 @@ xra ta tc vssa sky130_fd_pr__res_high_po w=1.41 l=70 $ 16 kohm, near 1/gm of one
 xrb tb td vssa sky130_fd_pr__res_high_po w=1.41 l=70
 
 * Y3/X HANDOVER
-* Below vb the N tail current moves through these to the P pair, so the Y3/X comparison keeps its
-* transconductance down to the bottom rail and no DC state exists with the loops dead.
-xeba hb vb tb tb sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xebb hb vb tb tb sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xeda hd vb td td sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xedb hd vb td td sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* When y3 and xs fall toward vb these devices take the N tails' current and mirror it into the P
+* pair's tails. The Y3/X comparison keeps its transconductance down to the bottom rail, so no DC
+* state exists with x and z low and the loops dead.
+xeba hb vb tb vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xebb hb vb tb vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xeda hd vb td vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xedb hd vb td vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xhb hb hb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xqb qb hb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xhd hd hd vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -57,9 +59,10 @@ xp3a ub y3 qb qb sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 p
 xp3b ub y3 qb qb sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xp4a ud xs qd qd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xp4b ud xs qd qd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xrp qb qd vssa sky130_fd_pr__res_high_po w=1.41 l=70 $ same degeneration as the N pair
+xrp qb qd vssa sky130_fd_pr__res_high_po w=1.41 l=70 $ same degeneration as the N pair, so gm holds through the handover
 
 * P PAIR TURNAROUND
+* The P pair's drain currents return to the folding nodes through these, with the N pair's sign.
 xub ub ub vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvb fl ub vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xud ud ud vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -80,16 +83,20 @@ xcl nd pc fl vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 xcr na pc fr vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * MIRROR
+* Long for matching. The folded cascode's output resistance lets na sit away from nd.
 xmla nd nd vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmlb nd nd vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmra na nd vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrb na nd vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * COMPENSATION
-xrz na nc vssa sky130_fd_pr__res_high_po w=1.41 l=150
+xrz na nc vssa sky130_fd_pr__res_high_po w=1.41 l=150 $ 35 kohm, a nulling zero that buys X2 phase margin
 xcc nc x sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * X STAGE
+* Ten 2.5 uA tops give 25 uA, which with R2 at 21 kohm limits x at vcm + 0.52 V on current
+* before the tops leave saturation. Z then limits with X near either rail, and the Z2-to-Y3 loop
+* gain stays below one there. The sinks limit at twice their unit current in xk.
 xpxa x pb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpxb x pb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpxc x pb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -101,7 +108,7 @@ xpxh x pb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 p
 xpxi x pb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpxj x pb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnxa x na sxa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkxa sxa ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xkxa sxa ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ L = 4 um against the diode's 8 um, since a limit needs no precision
 xnxb x na sxb vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xkxb sxb ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xnxc x na sxc vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -33,20 +33,14 @@ xlbb na nb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58
 
 * COMPENSATION
 xrz na nc vssa sky130_fd_pr__res_high_po w=1.41 l=42.3
-xcc nc vdda sky130_fd_pr__cap_mim_m3_1 w=58 l=58 $ shunt to vdda, no Miller cap whose current Z would copy into the bank
+xcc nc vdda sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ shunt to vdda, no Miller cap whose current Z would copy into the bank
 
 * X STAGE
-* Each top and sink is two 32/8 units in series, 2 uA at the mirror's current density. The area
-* keeps the Z offset current, which R1 turns into vc offset, near 10 nA.
-xpxa x na pxm vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpxb pxm na vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xnxa x ib nxm vssa sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xnxb nxm ib vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpx x na vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnx x ib vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Z COPY
-xpza z na pzm vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xpzb pzm na vdda vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xnza z ib nzm vssa sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xnzb nzm ib vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xpz z na vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnz z ib vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 .ends ddcc_int
