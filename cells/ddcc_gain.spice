@@ -9,16 +9,21 @@ xme pc ib vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps
 xmf pc pc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.14 V or more above the folding sources' saturation voltage at every corner
 
 * HANDOVER REFERENCE
-* vb is one pair side's gate drive plus 25 mV, so the N pair hands its tail current over to the
-* P pair at a common mode of about vb (0.37 V at ff_hot to 0.47 V at ss_cold).
+* vb is the gate drive of eight pair units at 2.5 uA, 0.29 V at ff_hot to 0.40 V at ss_cold. The
+* N pair hands its tail current to the P pair near that common mode, below the working swing.
 xmg vb pb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmha vb vb vr vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ replica of one pair side
-xmhb vb vb vr vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xrv vr vssa vssa sky130_fd_pr__res_high_po w=1.41 l=40 $ a larger drop moves the handover into the working swing and costs THD
+xmha vb vb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ half a pair side's current density
+xmhb vb vb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmhc vb vb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmhd vb vb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmhe vb vb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmhf vb vb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmhg vb vb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xmhh vb vb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * TAILS
-xta ta ib vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one tail per side, so the degeneration resistor carries no DC
-xtc tc ib vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xta ta ib vssa vssa sky130_fd_pr__nfet_01v8 w=44 l=8 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ 10 % above the Y3/X tails, for 6 % more Gm that makes up the X2 loop's tracking loss at 159 kHz
+xtc tc ib vssa vssa sky130_fd_pr__nfet_01v8 w=44 l=8 ad=12.76 as=12.76 pd=88.58 ps=88.58
 xtb tb ib vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ long for output resistance, which keeps the tail current still as the common mode swings
 xtd td ib vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
@@ -27,12 +32,20 @@ xtd td ib vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps
 * bottom of the swing, so the pairs need no deep n-well.
 xa1a fr y1 ta vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xa1b fr y1 ta vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xa1c fr y1 ta vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xa1d fr y1 ta vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xa2a fl y2 tc vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xa2b fl y2 tc vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xa2c fl y2 tc vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xa2d fl y2 tc vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xb3a fr y3 tb vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xb3b fr y3 tb vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xb3c fr y3 tb vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xb3d fr y3 tb vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xb4a fl xs td vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xb4b fl xs td vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xb4c fl xs td vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xb4d fl xs td vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * DEGENERATION
 * The Y3/X pair carries the whole output swing as common mode, which moves its tail current and
@@ -91,7 +104,7 @@ xmrb na nd vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=
 
 * COMPENSATION
 xrz na nc vssa sky130_fd_pr__res_high_po w=1.41 l=150 $ 35 kohm, a nulling zero that buys X2 phase margin
-xcc nc x sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcc nc x sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * X STAGE
 * Ten 2.5 uA tops give 25 uA, which with R2 at 21 kohm limits x at vcm + 0.52 V on current

@@ -36,8 +36,8 @@ xrz na nc vssa sky130_fd_pr__res_high_po w=1.41 l=42.3
 xcc nc vdda sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ shunt to vdda, no Miller cap whose current Z would copy into the bank
 
 * X STAGE
-xpx x na vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnx x ib vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpx x na vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 uA at the mirror's current density
+xnx x ib vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 uA, the bias diode's L
 
 * Z COPY
 xpz z na vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -4,8 +4,8 @@
 xmb ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * TAIL
-* Four copies of the diode give 20 uA at weak inversion, so the tail stays saturated with
-* vout at vcm - 0.26 V at ss_cold.
+* Four copies of the diode give 20 uA near weak inversion, for a low saturation voltage at the
+* bottom of the swing at ss_cold.
 xmta tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmtb tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmtc tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
