@@ -20,6 +20,7 @@ TRUNK_PITCH = 0.8
 EDGE = 0.16       # via centre to the end of a metal 1 terminal
 ROW_GAP = 2.5     # ring to the next row's ring, clear of wells and implants
 GROUP_GAP = 2.0   # between device groups of unlike height in one row
+MIM_CLEAR = 1.7   # MIM bottom plate to other metal 3
 
 PORTS = ["vdda", "vssa", "vin", "vcm", "vc", "x1", "xs1", "x2", "xs2", "z2", "y3", "ib_int", "ib_gain"]
 
@@ -258,7 +259,7 @@ def mim_terminals(layout, cell, device):
     plate = max(boxes(layout, cell, M3), key=lambda b: b.area())
     top, strip = sorted(boxes(layout, cell, M4), key=lambda b: -b.area())
     return [Terminal(device.bottom, "mim_bottom", strip.center().x, plate.bottom, plate.top),
-            Terminal(device.top, "mim_top", top.center().x, plate.top + 0.55)], [], plate
+            Terminal(device.top, "mim_top", top.center().x, plate.top + MIM_CLEAR)], [], plate
 
 
 # DRAWING
@@ -315,16 +316,16 @@ class Core:
     def row(self, row, base, multi, spine):
         placed = []
         if isinstance(row[0], Mim):
-            edges = {"left": -spine - 1.0, "right": spine + 1.0}
+            edges = {"left": -spine - MIM_CLEAR, "right": spine + MIM_CLEAR}
             for device in row:
                 cell, terminals, shapes, plate = self.device(device)
                 if device.side == "left":
                     edges["left"] -= plate.width()
                     x = edges["left"]
-                    edges["left"] -= 2.0
+                    edges["left"] -= MIM_CLEAR
                 else:
                     x = edges["right"]
-                    edges["right"] += plate.width() + 2.0
+                    edges["right"] += plate.width() + MIM_CLEAR
                 placed.append((device, cell, terminals, shapes, x - plate.left, base - plate.bottom))
         else:
             widths, x = [], 0.0
@@ -402,7 +403,7 @@ class Core:
                 if t.kind == "mim_bottom":
                     vias.append(("via2", x, y))
                 elif t.kind == "mim_top":
-                    self.box(M4, x - 0.25, low - 1.05, x + 0.25, y + 0.25)
+                    self.box(M4, x - 0.25, low - MIM_CLEAR - 0.5, x + 0.25, y + 0.25)
                     self.square(M3, x, y, 0.5)
                     vias += [("via3", x, y), ("via2", x, y)]
                 else:
