@@ -22,6 +22,9 @@ ROW_GAP = 2.5     # ring to the next row's ring, clear of wells and implants
 GROUP_GAP = 2.0   # between device groups of unlike height in one row
 MIM_CLEAR = 1.7   # MIM bottom plate to other metal 3
 
+# X sides to the left of the spine and Z sides to the right, DDCC2's outermost
+SPINE_LEFT = ["x2", "xs2", "x1", "xs1", "vin", "ib_int"]
+SPINE_RIGHT = ["ib_gain", "vcm", "vc", "y3", "z2"]
 PORTS = ["vdda", "vssa", "vin", "vcm", "vc", "x1", "xs1", "x2", "xs2", "z2", "y3", "ib_int", "ib_gain"]
 
 
@@ -154,35 +157,30 @@ def ddcc2():
     return rows
 
 
-def passives():
-    r2r3 = [("vssa", "vssa")]
-    r2 = series(1.41, 15.75, "x2", "vcm", "r2_", 10, dummies=0).ends
-    r3 = series(1.41, 15.75, "z2", "vcm", "r3_", 9, dummies=0).ends
-    for i in range(10):
-        r2r3.append(r2[i])
-        if i < 9:
-            r2r3.append(r3[i])
-    r2r3.append(("vssa", "vssa"))
+def passives_int():
     return [
         [series(1.41, 50.8, "x1", "vcm", "r1_", 8)],
-        [Res(1.41, 15.75, r2r3, "vssa")],
-        [series(1.41, 42.3, "d1_na", "d1_nc", "rz1_", 1),
-         series(1.41, 35.25, "d2_ta", "d2_tc", "rd1_", 2), series(1.41, 35.25, "d2_tb", "d2_td", "rd2_", 2),
-         series(1.41, 35.25, "d2_na", "d2_nc", "rz2_", 3)],
+        [series(1.41, 42.3, "d1_na", "d1_nc", "rz1_", 1)],
+        [Mim(22.5, 22.5, "d1_nc", "vdda", "left"), Mim(22.5, 22.5, "d1_nc", "vdda", "left"),
+         Mim(22.5, 22.5, "d1_nc", "vdda", "right"), Mim(22.5, 22.5, "d1_nc", "vdda", "right")],
+        [Mim(5.5, 5.5, "x1", "vssa", "left")],
     ]
 
 
-def mims():
+def passives_gain():
+    r2 = series(1.41, 15.75, "x2", "vcm", "r2_", 10, dummies=0).ends
+    r3 = series(1.41, 15.75, "z2", "vcm", "r3_", 9, dummies=0).ends
+    r2r3 = [("vssa", "vssa")] + [unit for pair in zip(r2, r3 + [None]) for unit in pair if unit] + [("vssa", "vssa")]
     return [
-        [Mim(22.5, 22.5, "d1_nc", "vdda", "left"), Mim(22.5, 22.5, "d1_nc", "vdda", "left"),
-         Mim(22.5, 22.5, "d1_nc", "vdda", "right"), Mim(22.5, 22.5, "d1_nc", "vdda", "right")],
-        [Mim(14, 14, "d2_nc", "x2", "left"), Mim(5.5, 5.5, "x1", "vssa", "left"),
-         Mim(9.75, 9.75, "z2", "vssa", "right"), Mim(17, 17, "z2", "vcm", "right")],
+        [Res(1.41, 15.75, r2r3, "vssa")],
+        [series(1.41, 35.25, "d2_ta", "d2_tc", "rd1_", 2), series(1.41, 35.25, "d2_na", "d2_nc", "rz2_", 3),
+         series(1.41, 35.25, "d2_tb", "d2_td", "rd2_", 2)],
+        [Mim(14, 14, "d2_nc", "x2", "left"), Mim(17, 17, "z2", "vcm", "right"), Mim(9.75, 9.75, "z2", "vssa", "right")],
     ]
 
 
 def floorplan():
-    return ddcc1() + ddcc2() + passives() + mims()
+    return ddcc1() + passives_int() + ddcc2() + passives_gain()
 
 
 # MAGIC DEVICE SCRIPT
@@ -310,7 +308,10 @@ class Core:
                     places.setdefault(terminal.net, set()).add((index, terminal.kind.replace("ring", "sd")))
                 if isinstance(device, Mos):
                     places.setdefault(device.nets["b"], set()).add((index, "body"))
-        nets = sorted(net for net, where in places.items() if len(where) > 1 or net in PORTS)
+        nets = [net for net, where in places.items() if len(where) > 1 or net in PORTS]
+        edge = {net: i for i, net in enumerate(SPINE_LEFT)}
+        edge.update({net: 100 + i for i, net in enumerate(SPINE_RIGHT)})
+        nets.sort(key=lambda net: (edge.get(net, 50), net))
         return {net: (i - (len(nets) - 1) / 2) * TRUNK_PITCH for i, net in enumerate(nets)}
 
     def row(self, row, base, multi, spine):
