@@ -1,5 +1,6 @@
 """Draws apf_core from Magic's sky130 device cells with klayout.db."""
 
+import math
 import sys
 
 import klayout.db as db
@@ -142,25 +143,31 @@ def ddcc2():
          nmos(2, 4, 1, "d2_nd", "d2_nd", "vssa"), nmos(2, 4, 1, "d2_na", "d2_nd", "vssa")],
         # tails
         [nmos(26, 8, 4, t, "ib_gain", "vssa") for t in ("d2_ta", "d2_tb", "d2_td", "d2_tc")],
-        # input pairs
-        [a(), c(), d(), b()],
-        [c(), a(), b(), d()],
+        # input pairs, each pair common-centroid
+        [a(), b(), d(), c()],
+        [b(), a(), c(), d()],
         # cascodes and bias diodes
         [pmos(8, 1, 1, "d2_nd", "d2_pc", "d2_fl"), pmos(1, 8, 1, "d2_pc", "d2_pc"),
          pmos(8, 1, 1, "d2_na", "d2_pc", "d2_fr")],
         # folding sources and their bias diode
         [pmos(16, 16, 1, "d2_fl", "d2_pb"), pmos(16, 16, 1, "d2_fr", "d2_pb"), pmos(16, 16, 1, "d2_pb", "d2_pb"),
          pmos(16, 16, 1, "d2_fr", "d2_pb"), pmos(16, 16, 1, "d2_fl", "d2_pb")],
-        # X and Z tops
-        tops("xzxzxzxzxz"),
+        # X and Z tops, common-centroid over two rows
+        tops("xzxzx"),
+        tops("zxzxz"),
     ]
     return rows
 
 
+def split(w, l, first, last, prefix, longest=16.0):
+    """A resistor of length l as an even number of equal straight units, so both ends are on top."""
+    count = 2 * math.ceil(l / longest / 2)
+    return series(w, round(l / count, 3), first, last, prefix, count)
+
+
 def passives_int():
     return [
-        [series(1.41, 50.8, "x1", "vcm", "r1_", 8)],
-        [series(1.41, 42.3, "d1_na", "d1_nc", "rz1_", 1)],
+        [split(1.41, 406.4, "x1", "vcm", "r1_", 26), split(1.41, 42.3, "d1_na", "d1_nc", "rz1_")],
         [Mim(22.5, 22.5, "d1_nc", "vdda", "left"), Mim(22.5, 22.5, "d1_nc", "vdda", "left"),
          Mim(22.5, 22.5, "d1_nc", "vdda", "right"), Mim(22.5, 22.5, "d1_nc", "vdda", "right")],
         [Mim(5.5, 5.5, "x1", "vssa", "left")],
@@ -172,9 +179,8 @@ def passives_gain():
     r3 = series(1.41, 15.75, "z2", "vcm", "r3_", 9, dummies=0).ends
     r2r3 = [("vssa", "vssa")] + [unit for pair in zip(r2, r3 + [None]) for unit in pair if unit] + [("vssa", "vssa")]
     return [
-        [Res(1.41, 15.75, r2r3, "vssa")],
-        [series(1.41, 35.25, "d2_ta", "d2_tc", "rd1_", 2), series(1.41, 35.25, "d2_na", "d2_nc", "rz2_", 3),
-         series(1.41, 35.25, "d2_tb", "d2_td", "rd2_", 2)],
+        [split(1.41, 105.75, "d2_na", "d2_nc", "rz2_"), split(1.41, 70.5, "d2_ta", "d2_tc", "rd1_"),
+         Res(1.41, 15.75, r2r3, "vssa"), split(1.41, 70.5, "d2_tb", "d2_td", "rd2_")],
         [Mim(14, 14, "d2_nc", "x2", "left"), Mim(17, 17, "z2", "vcm", "right"), Mim(9.75, 9.75, "z2", "vssa", "right")],
     ]
 
