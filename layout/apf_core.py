@@ -1,6 +1,6 @@
 """Draws apf_core from Magic's sky130 device cells with klayout.db."""
 
-import math
+import glob
 import sys
 
 import klayout.db as db
@@ -26,7 +26,6 @@ MIM_CLEAR = 1.7   # MIM bottom plate to other metal 3
 # X sides to the left of the spine and Z sides to the right, DDCC2's outermost
 SPINE_LEFT = ["x2", "xs2", "x1", "xs1", "vin", "ib_int"]
 SPINE_RIGHT = ["ib_gain", "vcm", "vc", "y3", "z2"]
-PORTS = ["vdda", "vssa", "vin", "vcm", "vc", "x1", "xs1", "x2", "xs2", "z2", "y3", "ib_int", "ib_gain"]
 
 
 # DEVICES
@@ -76,12 +75,81 @@ def cellname(*parts):
     return "_".join(f"{p:g}" if isinstance(p, float) else str(p) for p in parts).replace(".", "p")
 
 
-def nmos(w, l, nf, d, g, s, b="vssa", lvt=False):
-    return Mos("nfet_01v8_lvt" if lvt else "nfet_01v8", w, l, nf, d, g, s, b)
+# NETLIST
+def read_cells(folder):
+    """Subcircuits of the cells' SPICE files, as name -> (ports, [(instance, nets, model, params)])."""
+    cells, current = {}, None
+    for path in sorted(glob.glob(f"{folder}/*.spice")):
+        lines = []
+        for line in open(path):
+            line = line.split("$")[0].rstrip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+        for line in lines:
+            words = line.lower().split()
+            if words[0] == ".subckt":
+                current = cells[words[1]] = (words[2:], [])
+            elif words[0] == ".ends":
+                current = None
+            elif current is not None and words[0][0] in "xc":
+                params = dict(w.split("=") for w in words if "=" in w)
+                names = [w for w in words[1:] if "=" not in w]
+                current[1].append((words[0], names[:-1], names[-1], {k: float(v) for k, v in params.items()}))
+    return cells
 
 
-def pmos(w, l, nf, d, g, s="vdda", b="vdda", lvt=False):
-    return Mos("pfet_01v8_lvt" if lvt else "pfet_01v8", w, l, nf, d, g, s, b)
+def flatten(cells, name, prefix="", mapping=None):
+    ports, body = cells[name]
+    mapping = mapping or {port: port for port in ports}
+    devices = {}
+    for instance, nets, model, params in body:
+        nets = [mapping.get(net, f"{prefix}{net}") for net in nets]
+        if model in cells:
+            inner = f"{prefix}{instance}_"
+            devices.update(flatten(cells, model, inner, dict(zip(cells[model][0], nets))))
+        else:
+            devices[prefix.replace("_", ".") + instance if prefix else instance] = (model, nets, params)
+    return devices
+
+
+class Netlist:
+    def __init__(self, folder):
+        cells = read_cells(folder)
+        self.ports = cells["apf_core"][0]
+        self.devices = flatten(cells, "apf_core")
+
+    def get(self, name):
+        return self.devices[name]
+
+    def mos(self, name, finger):
+        model, (d, g, s, b), params = self.get(name)
+        nf = max(1, round(params["w"] / finger))
+        return Mos(model.replace("sky130_fd_pr__", ""), params["w"], params["l"], nf, d, g, s, b)
+
+    def resistors(self, names):
+        """Units in a row, each chain turned so that neighbours in it meet alternately at the top and bottom."""
+        ends, body, width, length, seen = [], None, None, None, {}
+        for name in names:
+            if name is None:
+                ends.append(None)
+                continue
+            model, (first, second, body), params = self.get(name)
+            width, length = params["w"], params["l"]
+            chain = name.rstrip("abcdefghijklmnopqrstuvwxyz")
+            index = seen[chain] = seen.get(chain, -1) + 1
+            ends.append((second, first) if index % 2 == 0 else (first, second))
+        return Res(width, length, [(body, body) if e is None else e for e in ends], body)
+
+    def split(self, name, count):
+        """One resistor drawn as count equal straight units in series, with a dummy at each end."""
+        model, (first, second, body), params = self.get(name)
+        return series(params["w"], round(params["l"] / count, 3), first, second, f"{name}_", count, body)
+
+    def mim(self, name, side, pieces=1):
+        model, (top, bottom), params = self.get(name)
+        return [Mim(params["w"] / pieces, params["l"] / pieces, top, bottom, side) for _ in range(pieces * pieces)]
 
 
 def series(w, l, first, last, prefix, count, body="vssa", dummies=1):
@@ -94,105 +162,59 @@ def series(w, l, first, last, prefix, count, body="vssa", dummies=1):
 
 
 # FLOORPLAN
-# Rows from the bottom up, each listed left to right and centred on the spine.
-def quad(pair_a, pair_b, order):
-    return [pair_a if c == "a" else pair_b for c in order]
+# Rows from the bottom up, each listed left to right and centred on the spine. Each DDCC is
+# followed by its resistors and MIMs.
+def ddcc1(net):
+    def mos(names, finger):
+        return [net.mos(f"xd1.{name}", finger) for name in names.split()]
 
-
-def ddcc1():
-    def a(): return nmos(25, 1, 2, "d1_na", "vin", "d1_ta", lvt=True)  # Y1
-    def b(): return nmos(25, 1, 2, "d1_nb", "vc", "d1_ta", lvt=True)   # Y2
-    def c(): return nmos(25, 1, 2, "d1_na", "vin", "d1_tb", lvt=True)  # Y3
-    def d(): return nmos(25, 1, 2, "d1_nb", "xs1", "d1_tb", lvt=True)  # X sense
     return [
-        # X and Z outputs, sinks
-        [nmos(16, 8, 2, "x1", "ib_int", "vssa"), nmos(16, 8, 2, "vc", "ib_int", "vssa")],
-        # bias and tails
-        [nmos(10, 2, 2, "d1_ta", "ib_int", "vssa"), nmos(10, 2, 2, "ib_int", "ib_int", "vssa"),
-         nmos(10, 2, 2, "d1_tb", "ib_int", "vssa")],
-        # input quads, common-centroid over two rows
-        [f() for f in (a, b, b, a, c, d, d, c)],
-        [f() for f in (b, a, a, b, d, c, c, d)],
-        # mirror load
-        [pmos(20, 8, 2, "d1_na", "d1_nb", lvt=True), pmos(20, 8, 2, "d1_nb", "d1_nb", lvt=True),
-         pmos(20, 8, 2, "d1_nb", "d1_nb", lvt=True), pmos(20, 8, 2, "d1_na", "d1_nb", lvt=True)],
-        # X and Z outputs, sources
-        [pmos(16, 8, 2, "x1", "d1_na", lvt=True), pmos(16, 8, 2, "vc", "d1_na", lvt=True)],
+        mos("xnx xnz", 8),                                  # X and Z sinks
+        mos("xta xmb xtb", 5),                              # bias and tails
+        mos("xa1a xa2a xa2b xa1b xb3a xb4a xb4b xb3b", 12.5),  # input quads, common-centroid over two rows
+        mos("xa2c xa1c xa1d xa2d xb4c xb3c xb3d xb4d", 12.5),
+        mos("xlaa xlba xlbb xlab", 10),                     # mirror load
+        mos("xpx xpz", 8),                                  # X and Z sources
+        [net.split("xr1", 16), net.split("xd1.xrz", 2)],
+        net.mim("xd1.xcc", "left", 2)[:2] + net.mim("xd1.xcc", "right", 2)[2:],
+        net.mim("xcb1", "left"),
     ]
 
 
-def ddcc2():
-    def a(): return nmos(25, 1, 2, "d2_fr", "vc", "d2_ta", lvt=True)
-    def b(): return nmos(25, 1, 2, "d2_fl", "vin", "d2_tc", lvt=True)
-    def c(): return nmos(25, 1, 2, "d2_fr", "y3", "d2_tb", lvt=True)
-    def d(): return nmos(25, 1, 2, "d2_fl", "xs2", "d2_td", lvt=True)
-    def stage(side, i):
-        out = "x2" if side == "x" else "z2"
-        return [nmos(64, 4, 4, f"d2_s{side}{i}", "ib_gain", "vssa"), nmos(2, 4, 1, out, "d2_na", f"d2_s{side}{i}")]
+def ddcc2(net):
+    def mos(names, finger):
+        return [net.mos(f"xd2.{name}", finger) for name in names.split()]
 
-    def tops(sides):
-        return [pmos(16, 16, 1, "x2" if side == "x" else "z2", "d2_pb") for side in sides]
-
-    rows = [
-        # drivers on their current-limit units, X and Z interleaved
-        sum((stage(side, i) for i, side in enumerate("xzxzx")), []),
-        sum((stage(side, i) for i, side in enumerate("zxzxz", 5)), []),
-        # bias and mirror
-        [nmos(20, 2, 4, "ib_gain", "ib_gain", "vssa"), nmos(20, 2, 4, "d2_pb", "ib_gain", "vssa"),
-         nmos(10, 2, 2, "d2_pc", "ib_gain", "vssa"),
-         nmos(2, 4, 1, "d2_nd", "d2_nd", "vssa"), nmos(2, 4, 1, "d2_na", "d2_nd", "vssa")],
-        # tails
-        [nmos(26, 8, 4, t, "ib_gain", "vssa") for t in ("d2_ta", "d2_tb", "d2_td", "d2_tc")],
-        # input pairs, each pair common-centroid
-        [a(), b(), d(), c()],
-        [b(), a(), c(), d()],
-        # cascodes and bias diodes
-        [pmos(8, 1, 1, "d2_nd", "d2_pc", "d2_fl"), pmos(1, 8, 1, "d2_pc", "d2_pc"),
-         pmos(8, 1, 1, "d2_na", "d2_pc", "d2_fr")],
-        # folding sources and their bias diode
-        [pmos(16, 16, 1, "d2_fl", "d2_pb"), pmos(16, 16, 1, "d2_fr", "d2_pb"), pmos(16, 16, 1, "d2_pb", "d2_pb"),
-         pmos(16, 16, 1, "d2_fr", "d2_pb"), pmos(16, 16, 1, "d2_fl", "d2_pb")],
-        # X and Z tops, common-centroid over two rows
-        tops("xzxzx"),
-        tops("zxzxz"),
-    ]
-    return rows
-
-
-def split(w, l, first, last, prefix, longest=16.0):
-    """A resistor of length l as an even number of equal straight units, so both ends are on top."""
-    count = 2 * math.ceil(l / longest / 2)
-    return series(w, round(l / count, 3), first, last, prefix, count)
-
-
-def passives_int():
+    r2 = [f"xr2{u}" for u in "abcdefghij"]
+    r3 = [f"xr3{u}" for u in "abcdefghi"]
     return [
-        [split(1.41, 406.4, "x1", "vcm", "r1_", 26), split(1.41, 42.3, "d1_na", "d1_nc", "rz1_")],
-        [Mim(22.5, 22.5, "d1_nc", "vdda", "left"), Mim(22.5, 22.5, "d1_nc", "vdda", "left"),
-         Mim(22.5, 22.5, "d1_nc", "vdda", "right"), Mim(22.5, 22.5, "d1_nc", "vdda", "right")],
-        [Mim(5.5, 5.5, "x1", "vssa", "left")],
+        # drivers on their current-limit units, X and Z interleaved, common-centroid over two rows
+        sum((mos(f"xk{s}{u}", 16) + mos(f"xn{s}{u}", 2) for s, u in zip("xzxzx", "aabbc")), []),
+        sum((mos(f"xk{s}{u}", 16) + mos(f"xn{s}{u}", 2) for s, u in zip("zxzxz", "cddee")), []),
+        mos("xmb xmc xme", 5) + mos("xml xmr", 2),          # bias and mirror
+        mos("xta xtb xtd xtc", 6.5),                        # tails
+        mos("xa1a xa2a xb4a xb3a", 12.5),                   # input pairs, each pair common-centroid
+        mos("xa2b xa1b xb3b xb4b", 12.5),
+        mos("xcl", 8) + mos("xmf", 1) + mos("xcr", 8),      # cascodes and bias diodes
+        mos("xsla xsra xmd xsrb xslb", 16),                 # folding sources and their bias diode
+        mos("xpxa xpza xpxb xpzb xpxc", 16),                # X and Z tops, common-centroid over two rows
+        mos("xpzc xpxd xpzd xpxe xpze", 16),
+        [net.split("xd2.xrz", 8), net.split("xd2.xra", 6),
+         net.resistors([None] + [u for pair in zip(r2, r3 + [None]) for u in pair if u] + [None]),
+         net.split("xd2.xrb", 6)],
+        net.mim("xd2.xcc", "left") + net.mim("xcz", "right") + net.mim("xcb2", "right"),
     ]
 
 
-def passives_gain():
-    r2 = series(1.41, 15.75, "x2", "vcm", "r2_", 10, dummies=0).ends
-    r3 = series(1.41, 15.75, "z2", "vcm", "r3_", 9, dummies=0).ends
-    r2r3 = [("vssa", "vssa")] + [unit for pair in zip(r2, r3 + [None]) for unit in pair if unit] + [("vssa", "vssa")]
-    return [
-        [split(1.41, 105.75, "d2_na", "d2_nc", "rz2_"), split(1.41, 70.5, "d2_ta", "d2_tc", "rd1_"),
-         Res(1.41, 15.75, r2r3, "vssa"), split(1.41, 70.5, "d2_tb", "d2_td", "rd2_")],
-        [Mim(14, 14, "d2_nc", "x2", "left"), Mim(17, 17, "z2", "vcm", "right"), Mim(9.75, 9.75, "z2", "vssa", "right")],
-    ]
-
-
-def floorplan():
-    return ddcc1() + passives_int() + ddcc2() + passives_gain()
+def floorplan(folder):
+    net = Netlist(folder)
+    return net.ports, ddcc1(net) + ddcc2(net)
 
 
 # MAGIC DEVICE SCRIPT
-def write_tcl(path, folder):
+def write_tcl(path, folder, cells):
     seen = {}
-    for row in floorplan():
+    for row in floorplan(cells)[1]:
         for device in row:
             name, generator, params = device.gencell()
             seen[name] = (generator, params)
@@ -268,7 +290,8 @@ def mim_terminals(layout, cell, device):
 
 # DRAWING
 class Core:
-    def __init__(self, folder):
+    def __init__(self, folder, cells):
+        self.ports, self.rows = floorplan(cells)
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.folder = folder
@@ -296,7 +319,7 @@ class Core:
 
     def draw(self):
         y = 0.0
-        rows = floorplan()
+        rows = self.rows
         multi = self.multi_segment_nets(rows)
         spine = TRUNK_PITCH * (len(multi) + 1) / 2
         for row in rows:
@@ -314,7 +337,7 @@ class Core:
                     places.setdefault(terminal.net, set()).add((index, terminal.kind.replace("ring", "sd")))
                 if isinstance(device, Mos):
                     places.setdefault(device.nets["b"], set()).add((index, "body"))
-        nets = [net for net, where in places.items() if len(where) > 1 or net in PORTS]
+        nets = [net for net, where in places.items() if len(where) > 1 or net in self.ports]
         edge = {net: i for i, net in enumerate(SPINE_LEFT)}
         edge.update({net: 100 + i for i, net in enumerate(SPINE_RIGHT)})
         nets.sort(key=lambda net: (edge.get(net, 50), net))
@@ -451,7 +474,7 @@ class Core:
                 self.via("via2", x, y)
 
     def labels(self, multi):
-        for net in PORTS:
+        for net in self.ports:
             ys = [y for n, y in self.segments if n == net]
             if not ys:
                 raise RuntimeError(f"port {net} is not drawn")
@@ -459,10 +482,11 @@ class Core:
 
 
 if __name__ == "__main__":
+    cells = sys.argv[4] if len(sys.argv) > 4 else "cells"
     if sys.argv[1] == "devices":
-        write_tcl(sys.argv[2], sys.argv[3])
+        write_tcl(sys.argv[2], sys.argv[3], cells)
     else:
-        layout = Core(sys.argv[2]).draw()
+        layout = Core(sys.argv[2], cells).draw()
         top = layout.cell("apf_core")
         top.shapes(layout.layer(*BOUNDARY)).insert(top.bbox())
         layout.write(sys.argv[3])
