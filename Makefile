@@ -18,7 +18,8 @@ bench: cosim
 pytest:
 	python3 -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
+	signoff run signoff/apf_core.toml
 	signoff run $(CONFIG)
 
 # What CI runs
