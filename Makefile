@@ -18,9 +18,9 @@ bench: cosim
 pytest:
 	python3 -m pytest -q tests
 
+# Both configurations run even when the first fails
 signoff: cosim layout
-	signoff run signoff/apf_core.toml
-	signoff run $(CONFIG)
+	status=0; signoff run signoff/apf_core.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 # What CI runs
 test: pytest signoff
