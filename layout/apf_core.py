@@ -1,18 +1,12 @@
-"""Draws apf_core from Magic's sky130 device cells with klayout.db."""
-
 import glob
 import sys
 
 import klayout.db as db
 
-# Wiring plan: metal 1 stays inside the devices, metal 2 runs horizontal tracks along each row,
-# and metal 3 runs vertical trunks in a spine on the core's centre line. The MIMs keep clear of
-# the spine, since their bottom plates are on metal 3.
-
 # LAYERS
 LI, MCON, M1, VIA1, M2, VIA2, M3, VIA3, M4 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
 NWELL, DNWELL, TAP, NSDM, LICON, BOUNDARY = (64, 20), (64, 18), (65, 44), (93, 44), (66, 44), (235, 4)
-TEXT = {M2: (69, 5), M3: (70, 5)}
+M2_TEXT = (69, 5)
 
 TRACK = 0.3       # metal 2 track width
 PITCH = 0.6       # track pitch
@@ -243,11 +237,6 @@ class Terminal:
         self.net, self.kind, self.x, self.low = net, kind, x, low
         self.high = high  # None: a stub may be drawn upwards from low
 
-    def fits(self, y):
-        if y < self.low + EDGE:
-            return False
-        return self.high is None or y <= self.high - EDGE
-
 
 def mos_terminals(layout, cell, device):
     metal = boxes(layout, cell, M1)
@@ -297,6 +286,9 @@ def isolated(device):
 
 
 # DRAWING
+# Metal 1 stays inside the devices, metal 2 runs tracks along each row, and metal 3 runs upright
+# trunks in a spine on the centre line. The MIMs keep clear of the spine, since their bottom
+# plates are metal 3.
 class Core:
     def __init__(self, folder, cells):
         self.ports, self.rows = floorplan(cells)
@@ -304,8 +296,7 @@ class Core:
         self.layout.dbu = 0.001
         self.folder = folder
         self.top = self.layout.create_cell("apf_core")
-        self.segments = []   # (net, y, x0, x1)
-        self.vias = []       # (kind, x, y)
+        self.segments = []   # (net, y) of every track that meets the spine
 
     def box(self, layer, x0, y0, x1, y1):
         self.top.shapes(self.layout.layer(*layer)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -366,8 +357,7 @@ class Core:
                     edges["right"] += plate.width() + MIM_CLEAR
                 placed.append((device, cell, terminals, shapes, x - plate.left, base - plate.bottom))
         else:
-            widths, x = [], 0.0
-            previous = None
+            x, previous = 0.0, None
             for device in row:
                 cell, terminals, shapes, ring = self.device(device)
                 pitch = ring.width() - 0.17
@@ -434,7 +424,6 @@ class Core:
         draw(TAP, ring(POCKET + 0.45, POCKET + 0.98))
         draw(NSDM, ring(POCKET + 0.325, POCKET + 1.105))
         draw(LI, ring(POCKET + 0.55, POCKET + 0.88))
-        outer = region(POCKET + WALL).bbox().to_dtype(dbu)
         middle = POCKET + 0.715
         walls = sorted(set([round(g[1].left - middle, 3) for g in groups] + [round(groups[-1][1].right + middle, 3)]))
         bottom = min(g[1].bottom for g in groups) - middle
@@ -453,7 +442,6 @@ class Core:
             for i in range(int((top - bottom - 0.8) / 0.5) + 1):
                 self.square(MCON, x, bottom + 0.4 + i * 0.5, 0.17)
             terminals.append((Terminal("vdda", "ring", x, bottom + 0.2, top - 0.2), x, bottom + 0.2, top - 0.2))
-        del outer
         return terminals
 
     def route_row(self, terminals, body, base, top, multi, spine):
@@ -475,6 +463,7 @@ class Core:
             groups.setdefault((t.net, t.kind.replace("head_bottom", "hb")), []).append((t, x, low, high))
         start = min(low for t, x, low, high in terminals) + EDGE
         grid = [start + i * PITCH for i in range(400)]
+
         def ceiling(item):
             return min(1e9 if high is None else high for t, x, low, high in item[1])
         order = sorted(groups.items(), key=lambda item: (ceiling(item), min(x for t, x, low, high in item[1])))
@@ -544,7 +533,7 @@ class Core:
             ys = [y for n, y in self.segments if n == net]
             if not ys:
                 raise RuntimeError(f"port {net} is not drawn")
-            self.top.shapes(self.layout.layer(*TEXT[M2])).insert(db.DText(net, db.DTrans(multi[net], ys[0])))
+            self.top.shapes(self.layout.layer(*M2_TEXT)).insert(db.DText(net, db.DTrans(multi[net], ys[0])))
 
 
 if __name__ == "__main__":
