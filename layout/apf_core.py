@@ -167,15 +167,15 @@ def ddcc1(net):
         return [net.mos(f"xd1.{name}", finger) for name in names.split()]
 
     return [
-        mos("xnx xnz", 8),                                  # X and Z sinks
-        mos("xta xmb xtb", 5),                              # bias and tails
-        mos("xa1a xa2a xa2b xa1b xb3a xb4a xb4b xb3b", 12.5),  # input quads, common-centroid over two rows
-        mos("xa2c xa1c xa1d xa2d xb4c xb3c xb3d xb4d", 12.5),
+        mos("xnxa xnxb xnzb xnza", 16),                     # X and Z sinks, two in series each
+        mos("xta xmb xtb", 20),                             # bias and tails
+        # input quads, each common-centroid in one row
+        mos("xa1a xa2a xa2b xa1b xa2c xa1c xa1d xa2d xb3a xb4a xb4b xb3b xb4c xb3c xb3d xb4d", 12.5),
         mos("xlaa xlba xlbb xlab", 10),                     # mirror load
-        mos("xpx xpz", 8),                                  # X and Z sources
+        mos("xpxa xpxb xpzb xpza", 16),                     # X and Z sources, two in series each
         [net.split("xr1", 16), net.split("xd1.xrz", 2)],
-        net.mim("xd1.xcc", "left", 2)[:2] + net.mim("xd1.xcc", "right", 2)[2:],
-        net.mim("xcb1", "left"),
+        net.mim("xcb1", "left") + net.mim("xcb3", "left") + net.mim("xd1.xcc", "left", 2)[:2]
+        + net.mim("xd1.xcc", "right", 2)[2:],
     ]
 
 
@@ -183,24 +183,31 @@ def ddcc2(net):
     def mos(names, finger):
         return [net.mos(f"xd2.{name}", finger) for name in names.split()]
 
+    def stage(side, unit):
+        return mos(f"xk{side}{unit}", 20) + mos(f"xn{side}{unit}", 2)
+
     r2 = [f"xr2{u}" for u in "abcdefghij"]
     r3 = [f"xr3{u}" for u in "abcdefghi"]
     return [
+        # bias, mirror and P pair turnaround
+        mos("xmla xmra xmrb xmlb", 4) + mos("xme xmc xmb", 20) + mos("xub xvb xvd xud", 4),
+        mos("xta xtb xtd xtc", 20),                         # tails
+        # N pairs and handover devices in isolated p-wells, each pair common-centroid
+        mos("xa1a xa2a xa2b xa1b xb4a xb3a xb3b xb4b xeda xeba xebb xedb xmha xmhb", 12.5),
+        # P pair and its sources, cascodes
+        mos("xhb xqb", 8) + mos("xp3a xp4a xp4b xp3b", 12.5) + mos("xqd xhd", 8)
+        + mos("xcl", 8) + mos("xmf", 1) + mos("xcr", 8),
+        mos("xmd xsla xsra xslb xsrb xsrc xslc xsrd xsld xmg", 16),  # folding sources and bias diodes
         # drivers on their current-limit units, X and Z interleaved, common-centroid over two rows
-        sum((mos(f"xk{s}{u}", 16) + mos(f"xn{s}{u}", 2) for s, u in zip("xzxzx", "aabbc")), []),
-        sum((mos(f"xk{s}{u}", 16) + mos(f"xn{s}{u}", 2) for s, u in zip("zxzxz", "cddee")), []),
-        mos("xmb xmc xme", 5) + mos("xml xmr", 2),          # bias and mirror
-        mos("xta xtb xtd xtc", 6.5),                        # tails
-        mos("xa1a xa2a xb4a xb3a", 12.5),                   # input pairs, each pair common-centroid
-        mos("xa2b xa1b xb3b xb4b", 12.5),
-        mos("xcl", 8) + mos("xmf", 1) + mos("xcr", 8),      # cascodes and bias diodes
-        mos("xsla xsra xmd xsrb xslb", 16),                 # folding sources and their bias diode
-        mos("xpxa xpza xpxb xpzb xpxc", 16),                # X and Z tops, common-centroid over two rows
-        mos("xpzc xpxd xpzd xpxe xpze", 16),
-        [net.split("xd2.xrz", 8), net.split("xd2.xra", 6),
+        sum((stage(s, u) for s, u in zip("xzxzx", "aabbc")), []),
+        sum((stage(s, u) for s, u in zip("zxzxz", "cddee")), []),
+        # X and Z tops, common-centroid over two rows
+        mos("xpxa xpza xpxb xpzb xpxc xpzc xpxd xpzd xpxe xpze", 16),
+        mos("xpzf xpxf xpzg xpxg xpzh xpxh xpzi xpxi xpzj xpxj", 16),
+        [net.split("xd2.xrz", 10), net.split("xd2.xra", 4),
          net.resistors([None] + [u for pair in zip(r2, r3 + [None]) for u in pair if u] + [None]),
-         net.split("xd2.xrb", 6)],
-        net.mim("xd2.xcc", "left") + net.mim("xcz", "right") + net.mim("xcb2", "right"),
+         net.split("xd2.xrb", 4), net.split("xd2.xrp", 4), net.split("xd2.xrv", 2)],
+        net.mim("xd2.xcc", "left") + net.mim("xcz", "right"),
     ]
 
 
