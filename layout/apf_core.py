@@ -24,6 +24,7 @@ ISOLATION = 6.0   # clearance around a row of isolated p-wells, for the deep n-w
 # X sides to the left of the spine and Z sides to the right, DDCC2's outermost
 SPINE_LEFT = ["x2", "xs2", "x1", "xs1", "vin", "ib_int"]
 SPINE_RIGHT = ["ib_gain", "vcm", "vc", "y3", "z2"]
+SPACED = {"x1", "xs1", "vc", "x2", "xs2", "z2", "y3"}
 
 
 # DEVICES
@@ -452,7 +453,7 @@ class Core:
         return terminals
 
     def route_row(self, terminals, body, base, top, multi, spine):
-        slots = {}
+        slots, kept = {}, {}
         # body bar on the rings' bottom metal 1
         body_y = base - 0.045
         # more than one body net in a row takes further tracks below the rings
@@ -473,23 +474,28 @@ class Core:
 
         def ceiling(item):
             return min(1e9 if high is None else high for t, x, low, high in item[1])
-        order = sorted(groups.items(), key=lambda item: (ceiling(item), min(x for t, x, low, high in item[1])))
+        order = sorted(groups.items(), key=lambda item: (ceiling(item), item[0][0] not in SPACED,
+                                                         min(x for t, x, low, high in item[1])))
         highest = top
         for (net, kind), members in order:
             xs = [x for t, x, low, high in members]
             x0, x1 = min(xs) - 0.25, max(xs) + 0.25
             if net in multi:
                 x0, x1 = min(x0, -spine), max(x1, spine)
-            for y in grid:
-                if y - TRACK / 2 < body_y + TRACK / 2 + 0.3:
-                    continue
-                if not all(low + EDGE <= y and (high is None or y <= high - EDGE) for t, x, low, high in members):
-                    continue
-                if any(x0 < b + 0.3 and a - 0.3 < x1 for a, b in slots.get(round(y, 3), [])):
-                    continue
-                break
-            else:
+            def free(y, table):
+                return not any(x0 < b + 0.3 and a - 0.3 < x1 for a, b in table.get(round(y, 3), []))
+
+            fits = [y for y in grid if y - TRACK / 2 >= body_y + TRACK / 2 + 0.3 and free(y, slots)
+                    and all(low + EDGE <= y and (high is None or y <= high - EDGE) for t, x, low, high in members)]
+            if not fits:
                 raise RuntimeError(f"no track for {net} in the row at {base:.2f}")
+            # Signal nodes keep the tracks on either side empty where the row has room, for less
+            # coupling. Those tracks are only lent to a net that finds no other.
+            spaced = [y for y in fits if free(y - PITCH, slots) and free(y + PITCH, slots)] if net in SPACED else []
+            y = (spaced or [y for y in fits if free(y, kept)] or fits)[0]
+            if spaced:
+                for side in (y - PITCH, y + PITCH):
+                    kept.setdefault(round(side, 3), []).append((x0, x1))
             vias = []
             for t, x, low, high in members:
                 if t.kind == "mim_bottom":
