@@ -5,7 +5,7 @@ import klayout.db as db
 
 # LAYERS
 LI, MCON, M1, VIA1, M2, VIA2, M3, VIA3, M4 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
-NWELL, DNWELL, TAP, NSDM, LICON, BOUNDARY = (64, 20), (64, 18), (65, 44), (93, 44), (66, 44), (235, 4)
+NWELL, BOUNDARY = (64, 20), (235, 4)
 M2_TEXT = (69, 5)
 
 TRACK = 0.3       # metal 2 track width
@@ -16,10 +16,6 @@ EDGE = 0.16       # via centre to the end of a metal 1 terminal
 ROW_GAP = 2.5     # ring to the next row's ring, clear of wells and implants
 GROUP_GAP = 2.0   # between device groups of unlike height in one row
 MIM_CLEAR = 1.7   # MIM bottom plate to other metal 3
-SUBSTRATE = "vssa"
-POCKET = 0.6      # device group to the n-well wall of its isolated p-well
-WALL = 1.43       # n-well wall: 1.03 inside the deep n-well and 0.4 outside
-ISOLATION = 6.0   # clearance around a row of isolated p-wells, for the deep n-well's spacing rules
 
 # X sides to the left of the spine and Z sides to the right, DDCC2's outermost
 SPINE_LEFT = ["x2", "xs2", "x1", "xs1", "vin", "ib_int"]
@@ -168,12 +164,12 @@ def ddcc1(net):
         return [net.mos(f"xd1.{name}", finger) for name in names.split()]
 
     return [
-        mos("xnxa xnxb xnzb xnza", 16),                     # X and Z sinks, two in series each
+        mos("xnx xnz", 8),                                  # X and Z sinks
         mos("xta xmb xtb", 20),                             # bias and tails
         # input quads, each common-centroid in one row
         mos("xa1a xa2a xa2b xa1b xa2c xa1c xa1d xa2d xb3a xb4a xb4b xb3b xb4c xb3c xb3d xb4d", 12.5),
         mos("xlaa xlba xlbb xlab", 10),                     # mirror load
-        mos("xpxa xpxb xpzb xpza", 16),                     # X and Z sources, two in series each
+        mos("xpx xpz", 8),                                  # X and Z sources
         [net.split("xr1", 16), net.split("xd1.xrz", 2)],
         net.mim("xcb1", "left") + net.mim("xcb3", "left") + net.mim("xd1.xcc", "left", 2)[:2]
         + net.mim("xd1.xcc", "right", 2)[2:],
@@ -193,7 +189,7 @@ def ddcc2(net):
         # bias, mirror and P pair turnaround
         mos("xmla xmra xmrb xmlb", 4) + mos("xme xmc xmb", 20) + mos("xub xvb xvd xud", 4),
         mos("xta xtb xtd xtc", 20),                         # tails
-        # N pairs and handover devices in isolated p-wells, each pair common-centroid
+        # N pairs and handover devices, each pair common-centroid
         mos("xa1a xa2a xa2b xa1b xb4a xb3a xb3b xb4b xeda xeba xebb xedb xmha xmhb", 12.5),
         # P pair and its sources, cascodes
         mos("xhb xqb", 8) + mos("xp3a xp4a xp4b xp3b", 12.5) + mos("xqd xhd", 8)
@@ -289,10 +285,6 @@ def mim_terminals(layout, cell, device):
             Terminal(device.top, "mim_top", top.center().x, plate.top + MIM_CLEAR)], [], plate
 
 
-def isolated(device):
-    return isinstance(device, Mos) and device.kind.startswith("nfet") and device.nets["b"] != SUBSTRATE
-
-
 # DRAWING
 # Metal 1 stays inside the devices, metal 2 runs tracks along each row, and metal 3 runs upright
 # trunks in a spine on the centre line. The MIMs keep clear of the spine, since their bottom
@@ -371,19 +363,13 @@ class Core:
                 pitch = ring.width() - 0.17
                 share = isinstance(device, Mos) and previous == (device.kind, ring.height(), device.nets["b"])
                 if placed and not share:
-                    # Isolated groups stand so that their n-well walls coincide, with one tap between
-                    x += (WALL + 2 * POCKET + 2 * 0.21 - 0.17 if isolated(device) else GROUP_GAP) + 0.17
+                    x += GROUP_GAP + 0.17
                 placed.append([device, cell, terminals, shapes, x - ring.left - 0.085, base - ring.bottom - 0.085])
                 x += pitch
                 previous = (device.kind, ring.height(), device.nets["b"]) if isinstance(device, Mos) else None
             shift = -x / 2
             for entry in placed:
                 entry[4] += shift
-        wells = any(isolated(entry[0]) for entry in placed)
-        if wells:
-            base += ISOLATION
-            for entry in placed:
-                entry[5] += ISOLATION
         top = base
         body = []
         for device, cell, terminals, shapes, dx, dy in placed:
@@ -402,55 +388,7 @@ class Core:
                              cell.dbbox().right + dx, cell.dbbox().top + dy)
         terminals = [(t, t.x + dx, t.low + dy, None if t.high is None else t.high + dy)
                      for device, cell, terminals, shapes, dx, dy in placed for t in terminals]
-        if wells:
-            terminals += self.wells(placed)
-        top = self.route_row(terminals, body, base, top, multi, spine)
-        return top + ISOLATION if wells else top
-
-    def wells(self, placed):
-        """Deep n-well under the row, with an n-well wall and an n-tap around each body's group."""
-        groups = []
-        for device, cell, terminals, shapes, dx, dy in placed:
-            box = cell.dbbox().moved(dx, dy)
-            if groups and groups[-1][0] == device.nets["b"] and box.left - groups[-1][1].right < 0.1:
-                groups[-1][1] += box
-            else:
-                groups.append([device.nets["b"], box])
-        dbu = self.layout.dbu
-
-        def region(grow):
-            return db.Region([g[1].enlarged(grow, grow).to_itype(dbu) for g in groups]).merged()
-
-        def ring(inner, outer):
-            return region(outer) - region(inner)
-
-        def draw(layer, shapes):
-            self.top.shapes(self.layout.layer(*layer)).insert(shapes)
-
-        draw(DNWELL, region(POCKET + 1.03))
-        draw(NWELL, ring(POCKET, POCKET + WALL))
-        draw(TAP, ring(POCKET + 0.45, POCKET + 0.98))
-        draw(NSDM, ring(POCKET + 0.325, POCKET + 1.105))
-        draw(LI, ring(POCKET + 0.55, POCKET + 0.88))
-        middle = POCKET + 0.715
-        walls = sorted(set([round(g[1].left - middle, 3) for g in groups] + [round(groups[-1][1].right + middle, 3)]))
-        bottom = min(g[1].bottom for g in groups) - middle
-        top = max(g[1].top for g in groups) + middle
-        # licons all round on the tap, metal 1 only on the upright walls, clear of the gate stubs
-        for _, box in groups:
-            for x in (box.left - middle, box.right + middle):
-                for i in range(int((top - bottom - 0.6) / 0.5)):
-                    self.square(LICON, x, bottom + 0.3 + i * 0.5, 0.17)
-            for y in (bottom, top):
-                for i in range(int((box.width() + 0.6) / 0.5)):
-                    self.square(LICON, box.left - 0.3 + i * 0.5 + 0.25, y, 0.17)
-        terminals = []
-        for x in walls:
-            self.box(M1, x - 0.165, bottom + 0.2, x + 0.165, top - 0.2)
-            for i in range(int((top - bottom - 0.8) / 0.5) + 1):
-                self.square(MCON, x, bottom + 0.4 + i * 0.5, 0.17)
-            terminals.append((Terminal("vdda", "ring", x, bottom + 0.2, top - 0.2), x, bottom + 0.2, top - 0.2))
-        return terminals
+        return self.route_row(terminals, body, base, top, multi, spine)
 
     def route_row(self, terminals, body, base, top, multi, spine):
         slots, kept = {}, {}

@@ -8,3 +8,5 @@ The schematic ties each input device's body to its own tail (ta, tb, tc, td). Ma
 
 ## Fix
 A device whose body is not vssa now sits in its own p-well on deep n-well, walled by n-well with an n-tap to vdda. Neighbouring wells share one wall and tap, and the row keeps 6 um clear for the deep n-well's spacing rules. Each further body net in a row takes its own track below the rings. The rerun had no DRC errors in either deck and LVS matched.
+
+DDCC2's pairs were later given vssa bodies, since wells tied to the sources gave no better THD once the P pair took the bottom of the swing. The script no longer draws deep n-well, and each P pair side keeps its own n-well on its own body track.
