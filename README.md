@@ -91,6 +91,7 @@ make bench BENCH=gain CORNER=ss_cold    # one bench at one corner
 |---|---|
 | cells/ | one SPICE subcircuit a block, written by hand (the bank's regular unit rows were first typed out by a one-off script, since edited by hand) |
 | rtl/ | the sequencer in SystemVerilog, its d_cosim wrapper and build |
+| layout/ | the klayout.db script that draws apf_core from Magic's device cells, the core's own testbench and the picture script |
 | benches/ | ngspice testbenches |
 | ocaqps/ | sine fit, THD, supply rejection and settling measurements, and the trim search |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
