@@ -8,6 +8,7 @@ LI, MCON, M1, VIA1, M2, VIA2, M3, VIA3, M4 = (67, 20), (67, 44), (68, 20), (68, 
 NWELL, BOUNDARY = (64, 20), (235, 4)
 M2_TEXT = (69, 5)
 
+GRID = 0.005      # manufacturing grid
 TRACK = 0.3       # metal 2 track width
 PITCH = 0.6       # track pitch
 TRUNK = 0.4       # metal 3 trunk width
@@ -41,8 +42,8 @@ class Mos:
 class Res:
     """One gencell of parallel stripes; ends lists (bottom, top) nets a stripe."""
 
-    def __init__(self, w, l, ends, body):
-        self.w, self.l, self.ends, self.body = w, l, ends, body
+    def __init__(self, w, l, ends, body, turned=False):
+        self.w, self.l, self.ends, self.body, self.turned = w, l, ends, body, turned
 
     @property
     def cell(self):
@@ -137,10 +138,12 @@ class Netlist:
             ends.append((second, first) if index % 2 == 0 else (first, second))
         return Res(width, length, [(body, body) if e is None else e for e in ends], body)
 
-    def split(self, name, count):
+    def split(self, name, count, turned=False):
         """One resistor drawn as count equal straight units in series, with a dummy at each end."""
         model, (first, second, body), params = self.get(name)
-        return series(params["w"], round(params["l"] / count, 3), first, second, f"{name}_", count, body)
+        units = series(params["w"], round(params["l"] / count, 3), first, second, f"{name}_", count, body)
+        units.turned = turned
+        return units
 
     def mim(self, name, side, pieces=1):
         model, (top, bottom), params = self.get(name)
@@ -170,7 +173,7 @@ def ddcc1(net):
         mos("xa1a xa2a xa2b xa1b xa2c xa1c xa1d xa2d xb3a xb4a xb4b xb3b xb4c xb3c xb3d xb4d", 12.5),
         mos("xlaa xlba xlbb xlab", 10),                     # mirror load
         mos("xpx xpz", 8),                                  # X and Z sources
-        [net.split("xr1", 16), net.split("xd1.xrz", 2)],
+        [net.split("xr1", 3, turned=True), net.split("xd1.xrz", 1)],
         net.mim("xcb1", "left") + net.mim("xcb3", "left") + net.mim("xd1.xcc", "left", 2)[:2]
         + net.mim("xd1.xcc", "right", 2)[2:],
     ]
@@ -201,9 +204,9 @@ def ddcc2(net):
         # X and Z tops, common-centroid over two rows
         mos("xpxa xpza xpxb xpzb xpxc xpzc xpxd xpzd xpxe xpze", 16),
         mos("xpzf xpxf xpzg xpxg xpzh xpxh xpzi xpxi xpzj xpxj", 16),
-        [net.split("xd2.xrz", 10), net.split("xd2.xra", 4),
-         net.resistors([None] + [u for pair in zip(r2, r3 + [None]) for u in pair if u] + [None]),
-         net.split("xd2.xrb", 4), net.split("xd2.xrp", 4), net.split("xd2.xrv", 2)],
+        [net.split("xd2.xrz", 2, turned=True), net.split("xd2.xra", 2), net.split("xd2.xrp", 2),
+         net.split("xd2.xrb", 2), net.split("xd2.xrv", 1)],
+        [net.resistors([None] + [u for pair in zip(r2, r3 + [None]) for u in pair if u] + [None])],
         net.mim("xd2.xcc", "left") + net.mim("xcz", "right"),
     ]
 
@@ -278,6 +281,34 @@ def res_terminals(layout, cell, device):
     return terminals, shapes, ring
 
 
+def turned_res_terminals(layout, cell, device):
+    """A resistor row turned a quarter left, so its stripes run along the row and the heads stand at both ends."""
+    turn = db.DTrans(db.DTrans.R90)
+    metal = [b.transformed(turn) for b in boxes(layout, cell, M1)]
+    ring = max(boxes(layout, cell, LI), key=lambda b: b.area()).transformed(turn)
+    sides = sorted(metal, key=lambda b: -b.width())[:2]
+    heads = [b for b in metal if b not in sides]
+    ends = {"left": sorted((b for b in heads if b.center().x < ring.center().x), key=lambda b: b.bottom),
+            "right": sorted((b for b in heads if b.center().x > ring.center().x), key=lambda b: b.bottom)}
+    nets = [n for pair in device.ends for n in pair]
+    terminals, shapes, joined = [], [], {}
+    for stripe, (right_net, left_net) in enumerate(device.ends):
+        for end, net in (("left", left_net), ("right", right_net)):
+            head = ends[end][stripe]
+            if right_net == left_net == device.body:
+                side = min(sides, key=lambda b: abs(b.center().y - head.center().y))
+                shapes.append((M1, db.DBox(head.left, min(side.bottom, head.bottom), head.right, max(side.top, head.top))))
+                if end == "left" and stripe == 0:
+                    terminals.append(Terminal(net, "ring", head.center().x, head.bottom, head.top))
+            elif nets.count(net) == 2:
+                joined.setdefault(net, []).append(head)
+            else:
+                terminals.append(Terminal(net, "head", head.center().x, head.bottom, head.top))
+    for pair in joined.values():
+        shapes.append((M1, db.DBox(pair[0].left, min(b.bottom for b in pair), pair[0].right, max(b.top for b in pair))))
+    return terminals, shapes, ring
+
+
 def mim_terminals(layout, cell, device):
     plate = max(boxes(layout, cell, M3), key=lambda b: b.area())
     top, strip = sorted(boxes(layout, cell, M4), key=lambda b: -b.area())
@@ -299,9 +330,11 @@ class Core:
         self.segments = []   # (net, y) of every track that meets the spine
 
     def box(self, layer, x0, y0, x1, y1):
+        x0, y0, x1, y1 = (round(v / GRID) * GRID for v in (x0, y0, x1, y1))
         self.top.shapes(self.layout.layer(*layer)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
     def square(self, layer, x, y, size):
+        x, y = round(x / GRID) * GRID, round(y / GRID) * GRID
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def device(self, device):
@@ -310,11 +343,15 @@ class Core:
             self.layout.read(f"{self.folder}/{name}.gds")
         cell = self.layout.cell(name)
         reader = {Mos: mos_terminals, Res: res_terminals, Mim: mim_terminals}[type(device)]
+        if getattr(device, "turned", False):
+            reader = turned_res_terminals
         terminals, shapes, ring = reader(self.layout, cell, device)
         return cell, terminals, shapes, ring
 
-    def place(self, cell, x, y):
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    def place(self, cell, device, x, y):
+        turn = db.DTrans.R90 if getattr(device, "turned", False) else db.DTrans.R0
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(turn, x, y)))
+        return cell.dbbox().transformed(db.DTrans(turn, x, y))
 
     def draw(self):
         y = 0.0
@@ -373,8 +410,7 @@ class Core:
         top = base
         body = []
         for device, cell, terminals, shapes, dx, dy in placed:
-            self.place(cell, dx, dy)
-            top = max(top, cell.dbbox().top + dy)
+            top = max(top, self.place(cell, device, dx, dy).top)
             for layer, shape in shapes:
                 self.box(layer, shape.left + dx, shape.bottom + dy, shape.right + dx, shape.top + dy)
             if isinstance(device, Mos):

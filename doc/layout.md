@@ -18,7 +18,7 @@ The rows run from DDCC1 at the bottom to DDCC2 at the top, each DDCC followed by
 - DDCC2's N pairs, handover devices and P pair are each common-centroid (ABBA).
 - DDCC2's X2 and Z2 drivers and their current-limit units alternate X and Z over two rows, and so do the twenty X and Z tops.
 - R2 and R3 are one row of 1.41 um stripes, R2 and R3 units alternating, with a dummy stripe tied to vssa at each end.
-- R1 and the compensation, degeneration and reference resistors, each one device in the schematic, are drawn as an even number of equal straight units in series (R1 as 16, DDCC2's compensation resistor as 10, the others as 2 or 4), with dummies at both ends.
+- R1 and the compensation, degeneration and reference resistors are each one device in the schematic. Every extra unit in the layout adds about 280 ohm of head resistance that LVS does not see, so they are drawn with few units: R1 as three straight units turned along its row, DDCC2's compensation resistor as two turned units, its degeneration resistors as two units each, and DDCC1's compensation resistor and DDCC2's reference resistor as one unit each, all with dummies at both ends.
 - MIMs wider than the generator's 30 um are split into four equal parts (DDCC1's Cc).
 - Every MOSFET and resistor has the generator's guard ring. Devices of one kind, size and body share ring sides, so each row is a tap-ringed strip, and the pfet rows share one n-well.
 
