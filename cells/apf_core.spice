@@ -41,10 +41,4 @@ xcz z2 vcm sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ R3 Cz about 1.3 g R2 Cx, Cc an
 xcb1 x1 vssa sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xcb3 x1 vdda sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
-* WIRING
-cw1 vc vssa 15f $ wire
-cw2 x1 vssa 10f $ wire
-cw3 x2 vssa 15f $ wire
-cw4 z2 vssa 10f $ wire
-
 .ends apf_core
