@@ -191,9 +191,10 @@ def ddcc2(net):
     return [
         # bias, mirror and P pair turnaround
         mos("xmla xmra xmrb xmlb", 4) + mos("xme xmc xmb", 20) + mos("xub xvb xvd xud", 4),
-        mos("xta xtb xtd xtc", 20),                         # tails
-        # N pairs and handover devices, each pair common-centroid
-        mos("xa1a xa2a xa2b xa1b xb4a xb3a xb3b xb4b xeda xeba xebb xedb xmha xmhb", 12.5),
+        mos("xta", 22) + mos("xtb xtd", 20) + mos("xtc", 22),  # tails
+        # N pairs and handover devices, each pair common-centroid, and the handover reference
+        mos("xa1a xa2a xa2b xa1b xa2c xa1c xa1d xa2d xeda xeba xebb xedb "
+            "xb3a xb4a xb4b xb3b xb4c xb3c xb3d xb4d xmha xmhb xmhc xmhd xmhe xmhf xmhg xmhh", 12.5),
         # P pair and its sources, cascodes
         mos("xhb xqb", 8) + mos("xp3a xp4a xp4b xp3b", 12.5) + mos("xqd xhd", 8)
         + mos("xcl", 8) + mos("xmf", 1) + mos("xcr", 8),
@@ -205,7 +206,7 @@ def ddcc2(net):
         mos("xpxa xpza xpxb xpzb xpxc xpzc xpxd xpzd xpxe xpze", 16),
         mos("xpzf xpxf xpzg xpxg xpzh xpxh xpzi xpxi xpzj xpxj", 16),
         [net.split("xd2.xrz", 2, turned=True), net.split("xd2.xra", 2), net.split("xd2.xrp", 2),
-         net.split("xd2.xrb", 2), net.split("xd2.xrv", 1)],
+         net.split("xd2.xrb", 2)],
         [net.resistors([None] + [u for pair in zip(r2, r3 + [None]) for u in pair if u] + [None])],
         net.mim("xd2.xcc", "left") + net.mim("xcz", "right"),
     ]
