@@ -8,11 +8,11 @@ all: cosim layout
 include rtl/cosim.mk
 
 # Trim search at the typical corner, printing the chosen code, lag and gain
-sim: cosim
+sim: cosim layout
 	signoff sim $(CONFIG) trim --corner tt
 
 # One bench at one corner while designing
-bench: cosim
+bench: cosim layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 pytest:
@@ -28,9 +28,9 @@ test: pytest signoff
 	@cat signoff/pending
 
 # Lag and gain at all 32 codes (about 32 runs of 6 periods), with the datasheet's plot
-code-sweep: cosim
+code-sweep: cosim layout
 	mkdir -p build
-	printf 'include = "signoff/ocaqps.toml"\n[[bench]]\nname = "codesweep"\ncommand = "python3 -m ocaqps.codesweep --plot doc/lag_vs_code_$(CORNER).png"\ncell = ["ddcc_int", "ddcc_gain", "out_buf", "bias_tree", "cap_bank", "sample_hold", "comparator", "drivers"]\n' > build/codesweep.toml
+	printf 'include = "signoff/ocaqps.toml"\n[[bench]]\nname = "codesweep"\ncommand = "python3 -m ocaqps.codesweep --plot doc/lag_vs_code_$(CORNER).png"\ncell = ["apf_core", "out_buf", "bias_tree", "cap_bank", "sample_hold", "comparator", "drivers"]\n' > build/codesweep.toml
 	signoff sim build/codesweep.toml codesweep --corner $(CORNER)
 
 # Drawn apf_core: Magic's device generator writes each device, then the script places and wires them
