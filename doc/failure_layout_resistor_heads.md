@@ -1,7 +1,7 @@
 # Split resistors gained their head resistance
 
 ## What was seen
-With R1 drawn as 16 straight units of 24.3 um in series, the core's own testbench gave 98.42 degrees of lag at tt on the extracted core against 94.00 degrees on the schematic (`signoff sim` of the core bench on a scratch configuration, extracted and `--schematic`). Removing every extracted wiring capacitor from the netlist took back only 1.7 degrees of the difference.
+With R1 drawn as 16 straight units of 24.3 um in series, the core's own testbench gave 98.42 degrees of lag at tt on the extracted core against 94.00 degrees on the schematic (`signoff sim` of the core bench on a scratch configuration with the DDCC2 design of that time, extracted and `--schematic`, both without wire loads). Removing every extracted wiring capacitor from the netlist took back only 1.7 degrees of the difference.
 
 ## Cause
 The kit's res_high_po model adds a head resistance of about 220 ohm and 0.25 um of body length at each device. The schematic's R1 is one device, so every further unit in the layout adds about 280 ohm, and LVS does not see it because it compares the summed length. Fifteen extra units made R1 about 4.6 % larger than the schematic's. The compensation, degeneration and reference resistors, split into 2 to 10 units, were off in the same way by 3 to 7 %.
