@@ -57,7 +57,7 @@ Extracted wiring capacitance on the signal nodes, in fF, with each loop port cou
 | x2 with xs2 | 41.1 | 36.8 | 0.3 | 192.4 | 15 |
 | z2 with y3 | 38.8 | 35.0 | 86.5 | 258.1 | 10 |
 
-Most of z2's capacitance to vcm lies along Cz's edges, and most of x2's capacitance to DDCC2's compensation node along Cc's (20.8 fF). The X side less the Z side, to vssa, is +4.7 fF in DDCC1 and +2.3 fF in DDCC2, against -5 fF and +5 fF in the estimates. To vssa and vdda together it is +6.4 fF and +4.1 fF.
+z2's capacitance to vcm grew with Cz's edge (57 fF with Cz at 24 um, 86 fF at 30 um), so most of it lies along Cz's perimeter. x2 also carries 20.8 fF to DDCC2's compensation node, the top plate of Cc. The X side less the Z side, to vssa, is +4.7 fF in DDCC1 and +2.3 fF in DDCC2, against -5 fF and +5 fF in the estimates. To vssa and vdda together it is +6.4 fF and +4.1 fF.
 
 The core's own testbench, gain and lag from vin to x2 at 159 kHz:
 
@@ -76,4 +76,4 @@ The whole chain at tt with the extracted core, against the schematic:
 | psrr | fixed references (dB) | 37.60 | 32.86 |
 | psrr | references from half the supply (dB) | 35.33 | 32.57 |
 
-The drawn core lags about 2.2 degrees more than the schematic at every corner, which the trim takes up. Most of it is the wiring on z2, and the rest the head resistance of R1's three units. The other corners of the whole chain were not run on the extracted core here.
+The drawn core lags about 2.2 degrees more than the schematic at every corner, which the trim takes up. On an earlier version of DDCC2, removing z2's extracted capacitance from the netlist took back most of such a difference, and R1's two extra heads add about 0.4 degrees. The other corners of the whole chain were not run on the extracted core here.
