@@ -76,4 +76,4 @@ The whole chain at tt with the extracted core, against the schematic:
 | psrr | fixed references (dB) | 37.60 | 32.86 |
 | psrr | references from half the supply (dB) | 35.33 | 32.57 |
 
-The drawn core lags about 2.2 degrees more than the schematic at every corner, which the trim takes up. On an earlier version of DDCC2, removing z2's extracted capacitance from the netlist took back most of such a difference, and R1's two extra heads add about 0.4 degrees. The other corners of the whole chain were not run on the extracted core here.
+The drawn core lags about 2.2 degrees more than the schematic at every corner, which the trim takes up. On an earlier version of DDCC2, removing z2's extracted capacitance from the netlist took back most of such a difference, and R1's two extra heads add about 0.4 degrees. With the extracted core, psrr (the worse of its two reference cases) is also 31.41 dB at ss_cold and 32.84 dB at ff_hot. The whole chain's other benches and corners were not run on the extracted core here.
