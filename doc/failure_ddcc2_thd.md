@@ -36,3 +36,7 @@ The change moved two things outside this cell, which the owners of those files m
 - benches/xloop.sp builds its own copy of the core with Cz at 20 um square. It must follow apf_core's Cz.
 
 The figures in this note are schematic, from `signoff sim` runs of scratch testbenches that are not committed, at the corners named.
+
+## Later change
+
+The deep n-well went out when DDCC2 gained its P pair. With the P pair taking the bottom of the swing, THD at 200 mV peak with the pair bodies on vssa read 0.71 % at ss_cold and 0.61 % at ff_hot, against 0.65 % and 0.84 % with the bodies on the sources (scratch gain bench without nodesets, harmonics fitted at vout, schematic). The tails are now 40/8 from an 80/8 diode, so they keep the equal L of the mirror. See the notes on the latched states and on THD from the Y3/X handover.
