@@ -39,4 +39,4 @@ The figures in this note are schematic, from `signoff sim` runs of scratch testb
 
 ## Later change
 
-The deep n-well went out when DDCC2 gained its P pair. With the P pair taking the bottom of the swing, THD at 200 mV peak with the pair bodies on vssa read 0.71 % at ss_cold and 0.61 % at ff_hot, against 0.65 % and 0.84 % with the bodies on the sources (scratch gain bench without nodesets, harmonics fitted at vout, schematic). The tails are now 40/8 from an 80/8 diode, so they keep the equal L of the mirror. See the notes on the latched states and on THD from the Y3/X handover.
+The deep n-well went out when DDCC2 gained its P pair. With the P pair taking the bottom of the swing, THD at 189 to 195 mV peak with the pair bodies on vssa read 0.71 % at ss_cold and 0.61 % at ff_hot, against 0.65 % and 0.84 % with the bodies on the sources (scratch gain bench without nodesets, harmonics fitted at vout, schematic, the netlist of commit ab82b32). The tails are now 40/8 from an 80/8 diode, so they keep the equal L of the mirror. See the notes on the latched states and on THD from the Y3/X handover.

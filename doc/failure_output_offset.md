@@ -8,11 +8,11 @@ Every DC error in the core reaches vout multiplied by the gain of ten. The three
 
 The op scratch deck (plain .op of the whole chain, `signoff sim build/scratch/circuit.toml op --corner C --samples 20 -j 2`) prints each term over 20 mismatch samples. Sink sizes tried for the X2 and Z2 stages, tt:
 
-| sinks | Z2 term at vz (sigma) | wu2 | pm2 |
-|---|---|---|---|
-| 2/16, 2.5 uA | 1.15 mV | 3.6 MHz | 31 degrees |
-| 2/8, 2.5 uA | 1.71 mV | 5.5 to 6.7 MHz | 30 to 68 degrees, Z2 loop margin below 0.5 dB |
-| 2/4, 5 uA (kept) | 1.9 to 2.3 mV | 8.2 MHz | 64 degrees |
+| sinks | R3 | Z2 term at vz (sigma) | wu2 | pm2 |
+|---|---|---|---|---|
+| five 2/16 at 2.5 uA | 37 kohm | 1.15 mV | 3.6 MHz | 31 degrees |
+| five 2/8 at 2.5 uA | 37 kohm | 1.71 mV | 5.5 to 6.7 MHz | 30 to 68 degrees, Z2 loop margin below 0.5 dB |
+| five 2/4 at 5 uA (kept) | 18.8 kohm | 1.9 to 2.3 mV | 8.2 MHz | 64 degrees |
 
 Stacking two 32/8 units for each of DDCC1's X1 and Z1 devices halved the Z1 term (vx1 sigma 0.88 mV against 1.75 mV), but the gate capacitance on DDCC1's na cost the X1 loop its gain at 159 kHz. vc then held 0.12 mV of second harmonic against 0.03 mV, and pm1 fell to 45 to 49 degrees. DDCC1 went back to single 16/8 devices.
 
