@@ -104,3 +104,116 @@ covers it now, or the step that will bring that run.
        corner. The budget and the model take it in with the calibration logic, which centres the
        code step to make room.
      - detector (flip_lag_h3_deg against flip_lag_deg); the rest stands in the open items
+
+Review of the first build
+-------------------------
+
+The first build (schematic, every block as transistors) was measured at its three corners, at two
+crossings and over mismatch samples, with the whole chain and no nodesets. Its findings are F1 to
+F13 below. The runs named in the last column are in the failure notes, doc/crossings.md and the
+signoff configurations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - DDCC2 locks with vx2 and vz about 0.7 V below vcm and both loops dead. A plain operating
+       point finds it in 4 of 20 samples at tt and ss_cold, late references lock 9 of 20 (tt) and
+       14 of 20 (ss_cold), a 40 mV, 5 us input dip locks 9 of 20 at tt. A high state exists at
+       ss_cold from vin = vcm + 22 mV.
+     - serious
+     - The Y3/X comparison hands over to a degenerated P pair near the bottom rail, so it keeps
+       its transconductance at every common mode. The X2 stage limits on current before its tops
+       leave saturation, so the Z2 copy ratio stays below one near either rail. Every nodeset is
+       gone from the benches. No reset-driven release was added, because no remaining state was
+       found in the runs (failure note on DDCC2's latched states).
+     - late_references and input_dip over 20 samples at every corner, startup_mismatch, the loop
+       bench's latched-state guard; the whole-chain operating point in every bench
+   * - F2
+     - The output offset (sigma about 51 mV at tt) leaves no negative headroom: 121 mV below vcm
+       gives 11.4 % THD at ss_cold, 150 mV locks the chain.
+     - serious
+     - Partly held. More negative headroom (out_buf's tail, the X2 limit, the handover below the
+       swing) keeps THD under 1 % at plus and minus 3 sigma. The sigma fell to 30 to 39 mV, which
+       still misses the plan's 60 mV at 3 sigma. The Z2 term is tied to the X2 loop's speed, so
+       sizing alone cannot close it (three sink sizes and a stacked DDCC1 stage were tried). A slow
+       loop holding vout's DC level at vcm would close it, and is a change of architecture that
+       needs its own review first.
+     - output_offset over 20 samples (pending), thd_shifted and thd_shifted_peak at ss_cold
+   * - F3
+     - DDCC2's cascode gate was set by a fight between a weak diode and a device in triode at
+       ss_cold, leaving the folding sources 52 mV of margin.
+     - moderate
+     - pc comes from a saturated sink into a PMOS lvt diode, and the cascodes are lvt.
+     - pm_ddcc2, gain and thd at every corner (failure note on the cascode bias)
+   * - F4
+     - Mirrors whose copy had another L than its diode (DDCC2's tails, DDCC1's X and Z sinks,
+       DDCC2's limiters) move their currents with the corner.
+     - moderate
+     - Every copy of ib runs at L = 8 um with its diode. The limiters stay at L = 4 um, with the
+       reason beside them (they work in triode and set the copy ratio, not a current).
+     - gain and output_offset over samples at every corner
+   * - F5
+     - out_buf shared one mismatch draw between m copies, drew 44 uA against 20 uA, and its own
+       loop's stability was shown nowhere.
+     - moderate
+     - Separate instances, a 20 uA tail, and its loop opened in the loop bench.
+     - pm_buf at every corner
+   * - F6
+     - DDCC2's input pairs sat in isolated p-wells whose capacitance and substrate coupling were
+       not simulated.
+     - moderate
+     - The pairs sit on vssa bodies with no deep n-well. The distortion it costs was measured and
+       kept under 1 % (failure note on DDCC2's distortion).
+     - thd and thd_shifted
+   * - F7
+     - The poly resistors were 1 um wide, a width the kit does not characterise.
+     - moderate
+     - Every res_high_po is 1.41 um wide, R2 and R3 as equal interdigitated units, and R1 was
+       centred again.
+     - LVS of the drawn core; sweep at every corner and at the crossings
+   * - F8
+     - The start-up bench began from the nodesets under uic, and a start-up that settled 700 mV
+       below vcm scored 0 us.
+     - serious
+     - The bench ramps the supplies from zero with ibias, vcm and the input's DC level arriving
+       later, the clock and reset following vccd. A level away from vcm gives no figure.
+     - startup, startup_mismatch; tests of a start-up away from vcm and without vcm
+   * - F9
+     - A table cut after three of six periods, or in the middle of a number, still gave figures.
+     - serious
+     - Every record must reach its bench's stop time and each field must parse whole. The command
+       benches check their tables too.
+     - tests of a record cut short, cut in a number and with a field that lost digits
+   * - F10
+     - A flat output gave a lag of -89.65 degrees, which met trim_range_low.
+     - serious
+     - A fitted amplitude far below the nominal gain's gives no figure.
+     - tests of a flat output in each bench and in the trim fit
+   * - F11
+     - The loop bench typed the core out four times and had drifted from it.
+     - moderate
+     - The loop ports of apf_core are joined in the level above, and the loop bench opens them on
+       the real core, extracted since it is drawn. Cz was checked against the extracted x2 node.
+     - pm_ddcc1, pm_ddcc2, zloop_margin, pm_buf on the extracted core
+   * - F12
+     - The tests missed THD summed instead of root-sum-square, a fit window one period early and
+       fewer periods fitted. The distortion bench drove 20 mV whatever the gain, so its output
+       could read 168 mV at the gain row's floor.
+     - moderate
+     - Tests for each. The distortion bench sets its input from a first run's fitted gain, so the
+       output is 200 mV peak, and prints that peak.
+     - thd_peak and thd_shifted_peak (196 to 204 mV); tests of root-sum-square, the fit window and
+       the period count
+   * - F13
+     - psrr was taken on vout against vcm without saying so.
+     - minor
+     - The bench says so in its printed lines and prints vout against ground for the record, and
+       so do the psrr_derived row, the results and the datasheet.
+     - psrr, psrr_derived
