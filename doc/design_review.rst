@@ -156,8 +156,8 @@ signoff configurations.
      - Mirrors whose copy had another L than its diode (DDCC2's tails, DDCC1's X and Z sinks,
        DDCC2's limiters) move their currents with the corner.
      - moderate
-     - Every copy of ib runs at L = 8 um with its diode. The limiters stay at L = 4 um, with the
-       reason beside them (they work in triode and set the copy ratio, not a current).
+     - Every copy of ib runs at L = 8 um with its diode. The X2 and Z2 limiters stay at L = 4 um,
+       with the reason beside them (a current limit needs no precision).
      - gain and output_offset over samples at every corner
    * - F5
      - out_buf shared one mismatch draw between m copies, drew 44 uA against 20 uA, and its own
@@ -200,7 +200,8 @@ signoff configurations.
      - The loop bench typed the core out four times and had drifted from it.
      - moderate
      - The loop ports of apf_core are joined in the level above, and the loop bench opens them on
-       the real core, extracted since it is drawn. Cz was checked against the extracted x2 node.
+       the real core, extracted since it is drawn, so the Z2 loop's margin is taken with the drawn
+       x2 node's capacitance.
      - pm_ddcc1, pm_ddcc2, zloop_margin, pm_buf on the extracted core
    * - F12
      - The tests missed THD summed instead of root-sum-square, a fit window one period early and
