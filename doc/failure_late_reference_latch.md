@@ -21,10 +21,13 @@ after the dip, and fail the same way. The ordinary start-up, with the references
 
 ## Cause
 
-This is DDCC2's low latched state: with vx2 and vz below the turn-on of the Y3/X pair, the drivers
+This was DDCC2's low latched state: with vx2 and vz below the turn-on of the Y3/X pair, the drivers
 hold both nodes near 0.7 V below vcm and the loops are dead.
 
 ## Fix
 
-None in the testbenches. The late_references and input_dip rows now fail on it, and the fix belongs
-in DDCC2 itself.
+The testbenches were left as they are, so the late_references and input_dip rows fail on the state.
+DDCC2 was then reworked to have a single DC state (a P pair takes over the Y3/X comparison near the
+bottom rail, and the X2 stage limits on current). On the reworked circuits the same runs recover in
+every one of the 60 samples: 4.3 to 9.5 us after the late references and 3.2 to 4.7 us after the
+dip, with vout settling 101 mV below to 71 mV above vcm (same command, schematic).
