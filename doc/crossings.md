@@ -45,31 +45,40 @@ its latched-state guard at every crossing.
   ff_hot_low_supply_passives_high. At ss_hot_passives_high code 0 lies 0.4 degree short of 90.
 - Gain, start-up, the buffer's loop and the detector hold at every crossing.
 
-## DDCC2 rework in progress, nominal devices and code range over mismatch
+## Settled DDCC2, nominal devices
 
-The same benches (without the detector and start-up, whose blocks did not change) on the cells of
-commit ab82b32, the DDCC2 rework with its P pair before it was settled. Schematic, no nodeset.
+The same command on the reworked DDCC2 with its single DC state (merged from commit 036adba).
+Schematic, no nodeset.
 
-| corner | pm1 (deg) | pm2 (deg) | pm_buf (deg) | Z2 loop margin (dB) | gain (dB) | untrimmed lag (deg) | lag at code 0 (deg) | lag at code 31 (deg) |
-|---|---|---|---|---|---|---|---|---|
-| ss_cold_passives_low | 67.8 | 57.2 | 83.8 | 0.88 | 19.64 | 76.1 | 58.2 | 90.2 |
-| ff_hot_low_supply | 65.8 | 60.9 | 82.1 | 0.88 | 19.81 | 80.5 | 62.0 | 94.9 |
-| ff_hot_low_supply_passives_high | 69.0 | 72.3 | 82.8 | 0.89 | 19.64 | 114.4 | **91.9** | 129.3 |
-| ss_hot_passives_high | 70.0 | 70.7 | 84.1 | 0.89 | 19.60 | 113.6 | **91.2** | 128.5 |
-| ff_cold_passives_low | 65.2 | 60.6 | 81.7 | 0.88 | 19.68 | 76.2 | 58.2 | 90.4 |
+| corner | pm1 (deg) | pm2 (deg) | pm_buf (deg) | Z2 loop margin (dB) | gain (dB) | untrimmed lag (deg) | lag at code 0 (deg) | lag at code 31 (deg) | start-up (us) | flip point (deg) | sample delay (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_passives_low | 64.9 | **54.8** | 83.8 | 0.89 | 19.98 | 74.6 | 58.1 | **88.0** | 17.84 | 89.89 | 0.60 |
+| ff_hot_low_supply | 63.6 | 58.7 | 82.1 | 0.89 | 20.16 | 79.0 | 61.8 | 92.8 | 17.04 | 89.91 | 0.47 |
+| ff_hot_low_supply_passives_high | 65.2 | 70.9 | 82.8 | 0.91 | 19.68 | 114.6 | **92.6** | 129.7 | 21.46 | 89.87 | 0.91 |
+| ss_hot_passives_high | 66.3 | 69.3 | 84.1 | 0.91 | 19.64 | 113.8 | **91.8** | 128.9 | 21.46 | 89.85 | 1.11 |
+| ff_cold_passives_low | 62.1 | 58.3 | 81.7 | 0.89 | 20.01 | 74.6 | 57.9 | **88.1** | 21.45 | 89.93 | 0.23 |
 
-The Z2 loop keeps its margin at every crossing now. The code range still misses 90 degrees at code 0
-at the two hot crossings with high passives. Over 20 mismatch samples at the two tightest crossings
-(`signoff sim build/crossings.toml sweep --corner ss_hot_passives_high,ff_cold_passives_low -j 2`,
+- The Z2 loop keeps its margin at every crossing now. The X2 loop's margin is 0.2 degree short of
+  55 at ss_cold_passives_low.
+- The code range misses 90 degrees at four of the five crossings: code 0 is past 90 degrees at both
+  hot crossings with high passives, and code 31 is short of it at both crossings with low passives
+  and a cold end.
+- Gain, start-up, the buffer's loop and the detector hold at every crossing.
+
+## Code range over mismatch at the two tightest crossings
+
+The sweep testbench over 20 mismatch samples at each of the two tightest crossings, on the settled
+DDCC2 (`signoff sim build/crossings.toml sweep --corner ss_hot_passives_high,ff_cold_passives_low -j 2`,
 with rows sweep_range_low_mismatch and sweep_range_high_mismatch added to the scratch
-configuration):
+configuration). Schematic.
 
 | corner | lag at code 0 (deg) | lag at code 31 (deg) | misses |
 |---|---|---|---|
-| ss_hot_passives_high | 89.31 to 91.91 (sigma 0.64) | 126.66 to 129.27 | code 0 past 90 degrees in 19 of 20 |
-| ff_cold_passives_low | 56.36 to 59.42 | 88.51 to 91.79 (sigma 0.89) | code 31 short of 90 degrees in 9 of 20 |
+| ss_hot_passives_high | 90.09 to 93.63 (sigma 0.72) | 127.08 to 130.73 | code 0 past 90 degrees in 20 of 20 |
+| ff_cold_passives_low | 55.89 to 61.46 | 86.19 to 91.83 (sigma 1.36) | code 31 short of 90 degrees in 18 of 20 |
 
 To cover 90 degrees with 3 sigma to spare, code 0 at ss_hot_passives_high must come down by about
-3.1 degrees and code 31 at ff_cold_passives_low must go up by about 2.3 degrees. Near 90 degrees
-the lag moves by about 57 degrees per unit of ln C, so the bank's ratio of largest to smallest
-capacitance must grow from 2.0 to about 2.2, with R1 centred again.
+4.0 degrees (from 91.8 on nominal devices to 87.8) and code 31 at ff_cold_passives_low must go up by
+about 6.0 degrees (from 88.1 to 94.1). Near 90 degrees the lag moves by about 57 degrees per unit
+of ln C, so the bank's ratio of largest to smallest capacitance must grow from 2.0 to about 2.4,
+with R1 centred again. The bank and R1 have not been changed here.
