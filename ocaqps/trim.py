@@ -25,7 +25,6 @@ ibias vdda ibias 10u
 
 .include {root}/rtl/ocaqps_ctrl_cosim.spice
 .model ocaqps_ctrl_sim d_cosim simulation="{root}/build/cosim/ocaqps_ctrl.so"
-.include {root}/cells/apf_core.spice
 .include {root}/cells/ocaqps.spice
 .include {root}/benches/chain.inc
 """
