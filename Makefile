@@ -18,9 +18,11 @@ bench: cosim layout
 pytest:
 	python3 -m pytest -q tests
 
-# Both configurations run even when the first fails
+# Every configuration runs even when an earlier one fails
 signoff: cosim layout
-	status=0; signoff run signoff/apf_core.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
+	status=0; for config in signoff/apf_core.toml $(CONFIG) signoff/ocaqps_crossings.toml; do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 # What CI runs
 test: pytest signoff
