@@ -104,10 +104,8 @@ xmra na nd vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=
 xmrb na nd vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * COMPENSATION
-* Cc is sized on the drawn x node, which carries about 190 fF of wiring. Rz above 35 kohm peaks
-* the X2 loop's closed-loop response and eats the Z2 loop's margin, so the margin comes from Cc.
-xrz na nc vssa sky130_fd_pr__res_high_po w=1.41 l=150 $ 35 kohm, a nulling zero that buys X2 phase margin
-xcc nc x sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.65 pF for 65 degrees at the slow crossing, extracted
+xrz na nc vssa sky130_fd_pr__res_high_po w=1.41 l=150 $ 35 kohm nulling zero, more peaks the X2 loop into the Z2 loop
+xcc nc x sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.65 pF against the drawn x node's 0.2 pF of wiring, 66 degrees or more
 
 * X STAGE
 * Ten 2.5 uA tops give 25 uA, which with R2 at 21 kohm limits x at vcm + 0.52 V on current
