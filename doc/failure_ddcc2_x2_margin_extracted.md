@@ -7,11 +7,13 @@ Once apf_core was drawn and every bench simulated its extraction, the X2 loop ke
 | corner | pm2 (deg) | X2 crossing (MHz) | Z2 loop margin (dB) |
 |---|---|---|---|
 | tt | 59.07 | 7.07 | 0.90 |
+| ss_cold | 62.39 | 7.37 | 0.90 |
+| ff_hot | 55.45 | 6.60 | 0.88 |
 | ss_cold_passives_low | **51.87** | 7.38 | 0.52 |
 | ff_hot_low_supply | **54.80** | 6.28 | 0.88 |
 | ff_cold_passives_low | **53.85** | 8.01 | 0.89 |
 
-These are extracted figures on commit e0d4f38 (Rz 35 kohm, Cc 15 by 15 um), from `signoff sim build/pm.toml xloop --corner C -j 2`. build/pm.toml is a scratch configuration, not committed, that includes signoff/ocaqps.toml and adds three crossings as corners:
+These are extracted figures on commit e0d4f38 (Rz 35 kohm, Cc 15 by 15 um), from `signoff sim build/pm.toml xloop --corner C -j 2` (ss_cold and ff_hot in a scratch copy of the worktree). build/pm.toml is a scratch configuration, not committed, that includes signoff/ocaqps.toml and adds three crossings as corners:
 
 | corner | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -61,4 +63,27 @@ The lower X2 crossing leaves more tracking error at 159 kHz, which the Z2 loop m
 | thd | output shifted by -60 mV | 0.713 % | 0.786 % |
 | thd | output shifted by +60 mV | 0.815 % | 0.817 % |
 
-The commands were `signoff sim signoff/ocaqps.toml sweep --corner tt -j 2`, and the same for psrr and thd.
+| thd at ss_cold | at 200 mV peak | 0.649 % | 0.600 % |
+| thd at ss_cold | output shifted by -60 mV | 0.517 % | 0.488 % |
+| thd at ss_cold | output shifted by +60 mV | 0.723 % | 0.709 % |
+
+The commands were `signoff sim signoff/ocaqps.toml sweep --corner tt -j 2`, and the same for psrr and thd (thd also at ss_cold). The Cc 15 by 15 um figures come from a scratch copy of the worktree at commit e0d4f38.
+
+Over 20 mismatch samples at tt (`signoff sim signoff/ocaqps.toml gain --corner tt --samples 20 -j 2`, extracted):
+
+| figure | Cc 15 by 15 um | Cc 18 by 18 um |
+|---|---|---|
+| gain | 19.02 to 20.21 dB (sigma 0.32) | 19.27 to 20.46 dB (sigma 0.29) |
+| untrimmed lag | 93.23 to 97.64 deg (sigma 1.20) | 95.15 to 100.49 deg (sigma 1.27) |
+| output offset | -33.4 to 54.5 mV (sigma 22.3) | **-50.2 to 65.9 mV** (sigma 29.5) |
+
+The output offset row now misses its 60 mV in sample 4. A capacitor cannot move a DC offset, and the nominal offset in the thd runs at tt stayed at 6.1 mV (6.18 before, 6.07 after). The new MIM size changed the order of the devices in the extracted netlist (the Cc MIM moved from the 87th to the 163rd device, and the 76 devices between moved by one), so each seed's mismatch draws now fall on other devices and the 20 samples are 20 other chips. Both sets show that the output offset's spread at tt leaves little room under 60 mV, which is a matter for DDCC2's offset and not for its compensation.
+
+The same shift reaches the two crossings where the code range is tightest (`signoff sim build/pm_range.toml sweep --corner ss_hot_passives_high,ff_cold_passives_low -j 2`, a scratch configuration that adds those two crossings, extracted, nominal devices):
+
+| corner | figure | Cc 15 by 15 um | Cc 18 by 18 um |
+|---|---|---|---|
+| ss_hot_passives_high | lag at code 0 | **94.17 deg** | **95.50 deg** |
+| ff_cold_passives_low | lag at code 31 | 90.33 deg | 91.36 deg |
+
+Code 0 already missed 90 degrees at ss_hot_passives_high on the extracted core before this change, and Cc moves it 1.3 degrees further away. The code range must be widened by that much more.
