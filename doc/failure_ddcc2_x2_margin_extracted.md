@@ -62,7 +62,6 @@ The lower X2 crossing leaves more tracking error at 159 kHz, which the Z2 loop m
 | thd | at 200 mV peak | 0.651 % | 0.622 % |
 | thd | output shifted by -60 mV | 0.713 % | 0.786 % |
 | thd | output shifted by +60 mV | 0.815 % | 0.817 % |
-
 | thd at ss_cold | at 200 mV peak | 0.649 % | 0.600 % |
 | thd at ss_cold | output shifted by -60 mV | 0.517 % | 0.488 % |
 | thd at ss_cold | output shifted by +60 mV | 0.723 % | 0.709 % |
