@@ -3,14 +3,14 @@
 * FIXED PART
 * Eight units (6.0 pF) rather than ten, which widens the span so that it crosses 90 degrees at every
 * corner with the DDCCs' extra lag.
-XCF1 vc vcm sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215 $ 0.750 pF at tt with the 0.15 um edge term
-XCF2 vc vcm sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215
-XCF3 vc vcm sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215
-XCF4 vc vcm sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215
-XCF5 vc vcm sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215
-XCF6 vc vcm sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215
-XCF7 vc vcm sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215
-XCF8 vc vcm sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215
+XCF1 vc vcm sky130_fd_pr__cap_mim_m3_1 w=16.052 l=16.052 $ 0.525 pF at tt with the 0.15 um edge term
+XCF2 vc vcm sky130_fd_pr__cap_mim_m3_1 w=16.052 l=16.052
+XCF3 vc vcm sky130_fd_pr__cap_mim_m3_1 w=16.052 l=16.052
+XCF4 vc vcm sky130_fd_pr__cap_mim_m3_1 w=16.052 l=16.052
+XCF5 vc vcm sky130_fd_pr__cap_mim_m3_1 w=16.052 l=16.052
+XCF6 vc vcm sky130_fd_pr__cap_mim_m3_1 w=16.052 l=16.052
+XCF7 vc vcm sky130_fd_pr__cap_mim_m3_1 w=16.052 l=16.052
+XCF8 vc vcm sky130_fd_pr__cap_mim_m3_1 w=16.052 l=16.052
 
 * BIT 0, ONE UNIT
 XC0U1 vc plate0 sky130_fd_pr__cap_mim_m3_1 w=9.686 l=9.686 $ 0.1935 pF at tt with the 0.15 um edge term
