@@ -3,14 +3,14 @@
 * FIXED PART
 * Eight units (6.0 pF) rather than ten, which widens the span so that it crosses 90 degrees at every
 * corner with the DDCCs' extra lag.
-XCF1 vc vcm sky130_fd_pr__cap_mim_m3_1 w=16.052 l=16.052 $ 0.525 pF at tt with the 0.15 um edge term
-XCF2 vc vcm sky130_fd_pr__cap_mim_m3_1 w=16.052 l=16.052
-XCF3 vc vcm sky130_fd_pr__cap_mim_m3_1 w=16.052 l=16.052
-XCF4 vc vcm sky130_fd_pr__cap_mim_m3_1 w=16.052 l=16.052
-XCF5 vc vcm sky130_fd_pr__cap_mim_m3_1 w=16.052 l=16.052
-XCF6 vc vcm sky130_fd_pr__cap_mim_m3_1 w=16.052 l=16.052
-XCF7 vc vcm sky130_fd_pr__cap_mim_m3_1 w=16.052 l=16.052
-XCF8 vc vcm sky130_fd_pr__cap_mim_m3_1 w=16.052 l=16.052
+XCF1 vc vcm sky130_fd_pr__cap_mim_m3_1 w=15.662 l=15.662 $ 0.500 pF at tt with the 0.15 um edge term
+XCF2 vc vcm sky130_fd_pr__cap_mim_m3_1 w=15.662 l=15.662
+XCF3 vc vcm sky130_fd_pr__cap_mim_m3_1 w=15.662 l=15.662
+XCF4 vc vcm sky130_fd_pr__cap_mim_m3_1 w=15.662 l=15.662
+XCF5 vc vcm sky130_fd_pr__cap_mim_m3_1 w=15.662 l=15.662
+XCF6 vc vcm sky130_fd_pr__cap_mim_m3_1 w=15.662 l=15.662
+XCF7 vc vcm sky130_fd_pr__cap_mim_m3_1 w=15.662 l=15.662
+XCF8 vc vcm sky130_fd_pr__cap_mim_m3_1 w=15.662 l=15.662
 
 * BIT 0, ONE UNIT
 XC0U1 vc plate0 sky130_fd_pr__cap_mim_m3_1 w=9.686 l=9.686 $ 0.1935 pF at tt with the 0.15 um edge term
