@@ -9,7 +9,7 @@ xd1 vdda vssa vin vc vin x1 xs1 vc ib_int ddcc_int
 xd2 vdda vssa vc vin y3 x2 xs2 z2 ib_gain ddcc_gain
 
 * R1
-xr1 x1 vcm vssa sky130_fd_pr__res_high_po w=1.41 l=438.6 $ 79 kohm at tt, centres the code range on 90 degrees between ss_cold and ff_hot
+xr1 x1 vcm vssa sky130_fd_pr__res_high_po w=1.41 l=447.4 $ 103 kohm at tt, centres the code range between the two tightest crossings
 
 * R2 AND R3 UNITS
 xr2a x2 r2_1 vssa sky130_fd_pr__res_high_po w=1.41 l=7.86 $ 2.1 kohm unit shared with R3 for interdigitation
@@ -37,7 +37,9 @@ xcz z2 vcm sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ R3 Cz about 1.3 g R2 Cx, Cc an
 
 * COMMON-MODE BALANCE
 * These give x1 the vssa- and vdda-referred capacitance that vc carries in DDCC2's Y1 gates and
-* the bank's plates, so a ripple on either rail leaves no net Z1 current in the bank.
+* the bank's plates, so a ripple on either rail leaves no net Z1 current in the bank. Their sizes
+* null the output ripple of the extracted core at tt with fixed and with supply-derived references,
+* so they also absorb the drawn wiring's difference between the X and Z sides.
 xcb1 x1 vssa sky130_fd_pr__cap_mim_m3_1 w=7.555 l=7.555
 xcb3 x1 vdda sky130_fd_pr__cap_mim_m3_1 w=4.17 l=4.17
 
