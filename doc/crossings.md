@@ -73,3 +73,75 @@ To cover 90 degrees with 3 sigma to spare, code 0 at ss_hot_passives_high must c
 3.1 degrees and code 31 at ff_cold_passives_low must go up by about 2.3 degrees. Near 90 degrees
 the lag moves by about 57 degrees per unit of ln C, so the bank's ratio of largest to smallest
 capacitance must grow from 2.0 to about 2.2, with R1 centred again.
+
+## Wider code range on the extracted core
+
+With DDCC2 settled and the extracted core in every bench, the bank of 6.0 to 12.0 pF no longer
+crossed 90 degrees at ss_hot_passives_high on nominal devices. We lowered the fixed part and
+lengthened R1 until both tightest crossings held over mismatch with 3 sigma to spare. The two
+tries that fell short are described in the failure note "Code range short of 3 sigma at the
+tightest crossings". The bank is now eight 0.475 pF units (3.8 pF) plus the same five binary bits
+of 0.1935 pF units, so it spans 3.8 to 9.8 pF at tt (a ratio of 2.6). R1 is 447.4 um long at
+1.41 um (about 103 kohm at tt), centred between the two tightest crossings.
+
+Every figure in this section comes from the extracted apf_core with the other blocks as schematics.
+The crossing runs use a scratch configuration (build/crossings.toml, not committed) that includes
+signoff/ocaqps.toml and adds the five crossings above as corners, plus two rows with 20 samples:
+sweep.lag_code0_deg at most 90 degrees at ss_hot_passives_high and sweep.lag_code31_deg at least
+90 degrees at ff_cold_passives_low.
+
+Nominal devices, `signoff sim build/crossings.toml sweep --corner tt,ss_hot_passives_high,ff_cold_passives_low --samples 0 -j 3`:
+
+| corner | bank, R1 | lag at code 0 (deg) | lag at code 31 (deg) |
+|---|---|---|---|
+| tt | 6.0 pF, 342 um | 76.20 | 110.87 |
+| ss_hot_passives_high | 6.0 pF, 342 um | **94.17** | 131.06 |
+| ff_cold_passives_low | 6.0 pF, 342 um | 60.06 | 90.33 |
+| ss_hot_passives_high | 3.8 pF, 447.4 um | 86.33 | 134.67 |
+| ff_cold_passives_low | 3.8 pF, 447.4 um | 54.68 | 93.89 |
+
+Over 20 mismatch samples with the final bank and R1,
+`signoff sim build/crossings.toml sweep --corner ss_hot_passives_high,ff_cold_passives_low --samples 20 -j 3`:
+
+| corner | lag at code 0 (deg) | lag at code 31 (deg) | tight end, mean and margin |
+|---|---|---|---|
+| ss_hot_passives_high | 84.36 to 88.54, sigma 1.07 | 132.68 to 136.91 | code 0 mean 86.69, 3.1 sigma short of 90 |
+| ff_cold_passives_low | 53.25 to 57.29 | 92.48 to 96.48, sigma 1.06 | code 31 mean 94.30, 4.1 sigma past 90 |
+
+Every sample crosses 90 degrees at both crossings. The hot end keeps the smaller margin. Note that
+a change to the drawn core gives its extracted devices new mismatch draws, so the sigma of 20
+samples moved between 0.77 and 1.14 degrees at these two ends over the three bank sizes tried.
+
+The code step is largest at code 0, where the bank is smallest. At tt it is 1.85 degrees at code 0
+and 1.07 degrees at code 31 (lags 69.50, 71.35, 113.53 and 114.60 degrees at codes 0, 1, 30 and
+31, from the run above and
+`signoff sim build/crossings.toml sweep --corner tt --samples 0 --at code=1 --at code_late=30 -j 1`).
+A narrower range would give a smaller step, but the bank's ratio is set by the crossings' spread
+and mismatch, so 2.6 is the least that holds both ends with 3 sigma.
+
+At the CI corners on nominal devices (`signoff sim signoff/ocaqps.toml sweep --corner tt,ss_cold,ff_hot -j 3`):
+
+| corner | lag at code 0 (deg) | lag at code 31 (deg) |
+|---|---|---|
+| tt | 69.50 | 114.60 |
+| ss_cold | 82.32 | 130.39 |
+| ff_hot | 57.98 | 98.07 |
+
+### Balance MIMs and supply rejection
+
+The balance MIMs had been sized on estimated wire loads, so we set them again on the extracted
+core. On the intermediate bank (4.2 pF, R1 423 um), where the old sizes gave 32.30 and 31.10 dB at
+tt, we ran the psrr bench at tt (`signoff sim signoff/ocaqps.toml psrr --corner tt -j 1`) for the
+old sizes and for a step in each MIM, took the output ripple of each reference case as a phasor,
+and chose the sizes that minimise the larger of the two. They gave 35.74 and 35.51 dB at tt there. xcb1 (x1 to vssa) went from 9 to 7.555 um square and xcb3 (x1 to vdda) from 3.5 to
+4.17 um square. `signoff sim signoff/ocaqps.toml psrr --corner tt,ss_cold,ff_hot -j 2`:
+
+| corner | fixed references (dB) | references from half the supply (dB) | before, fixed and derived (dB) |
+|---|---|---|---|
+| tt | 35.77 | 35.24 | 32.86, 32.57 |
+| ss_cold | 41.08 | 36.19 | 31.41 (worse of the two) |
+| ff_hot | 34.51 | 33.67 | 32.84 (worse of the two) |
+
+The worst case is now 33.67 dB at ff_hot, 3.7 dB above the specification's 30 dB. The earlier
+figures are those of the extracted core with the old bank, R1 and balance MIMs. The MIM steps
+were run at tt only, so the balance favours tt, and ff_hot keeps the least margin.
