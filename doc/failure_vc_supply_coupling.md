@@ -23,3 +23,5 @@ Transient psrr bench with the nodesets removed (scratch copy s_psrr), commit 036
 | ff_hot | 36.6 dB | 34.8 dB |
 
 With fixed references the buffer now limits: out_buf alone rejects vdda by 38.7 dB at tt, because its input device's drain follows vdda through the mirror diode while the feedback device's drain does not.
+
+On the extracted core, xcb1 is now 7.555 um square and xcb3 4.17 um square, sized by nulling the output ripple at tt in both reference cases. The crossings document gives the runs in section "Wider code range on the extracted core".
