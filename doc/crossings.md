@@ -145,3 +145,21 @@ and chose the sizes that minimise the larger of the two. They gave 35.74 and 35.
 The worst case is now 33.67 dB at ff_hot, 3.7 dB above the specification's 30 dB. The earlier
 figures are those of the extracted core with the old bank, R1 and balance MIMs. The MIM steps
 were run at tt only, so the balance favours tt, and ff_hot keeps the least margin.
+
+### Drawn core and gain
+
+`signoff run signoff/apf_core.toml` ends in SIGNOFF PASS with R1 at 447.4 um and the new balance
+MIMs (DRC, LVS, extraction and the core's own gain row). R1 still fits its row as three turned
+units, and the core's area is unchanged at 79334 um2.
+
+Over 20 mismatch samples at tt (`signoff sim signoff/ocaqps.toml gain --corner tt --samples 20 -j 3`):
+
+| figure | range | sigma |
+|---|---|---|
+| gain (dB) | 18.87 to 20.28 | 0.33 |
+| untrimmed lag (deg) | 94.34 to 98.24 | 0.97 |
+| output offset (mV) | -58.2 to +102.5 | 41.2 |
+
+Gain stays within 18.5 to 21.5 dB in every sample. The output offset misses its 60 mV row in 2 of
+20 samples, which is the known offset of DDCC2's Z2 current and not the bank's. R1's greater length
+raises the Z1 share of the offset in proportion, a small part beside the Z2 share.
