@@ -116,8 +116,8 @@ The code step is largest at code 0, where the bank is smallest. At tt it is 1.85
 and 1.07 degrees at code 31 (lags 69.50, 71.35, 113.53 and 114.60 degrees at codes 0, 1, 30 and
 31, from the run above and
 `signoff sim build/crossings.toml sweep --corner tt --samples 0 --at code=1 --at code_late=30 -j 1`).
-A narrower range would give a smaller step, but the bank's ratio is set by the crossings' spread
-and mismatch, so 2.6 is the least that holds both ends with 3 sigma.
+A narrower range would give a smaller step, but the two narrower banks tried (ratios 2.4 and 2.5)
+fell short over mismatch.
 
 At the CI corners on nominal devices (`signoff sim signoff/ocaqps.toml sweep --corner tt,ss_cold,ff_hot -j 3`):
 
