@@ -90,7 +90,10 @@ signoff/ocaqps.toml and adds the five crossings above as corners, plus two rows 
 sweep.lag_code0_deg at most 90 degrees at ss_hot_passives_high and sweep.lag_code31_deg at least
 90 degrees at ff_cold_passives_low.
 
-Nominal devices, `signoff sim build/crossings.toml sweep --corner tt,ss_hot_passives_high,ff_cold_passives_low --samples 0 -j 3`:
+On nominal devices, the old bank was run with
+`signoff sim build/crossings.toml sweep --corner tt,ss_hot_passives_high,ff_cold_passives_low --samples 0 -j 3`,
+and the final rows are the nominal runs of the 20-sample command below. The figure in bold misses
+trim_range_low.
 
 | corner | bank, R1 | lag at code 0 (deg) | lag at code 31 (deg) |
 |---|---|---|---|
