@@ -13,7 +13,7 @@ Two lower fixed parts then fell short over 20 mismatch samples (`signoff sim bui
 
 ## Cause
 
-Both tries were sized for the sigma of the run before them. The samples keep their seeds, but a change of the drawn core gives the extracted devices other draws, so the two runs agree only loosely sample by sample (correlation about 0.4). A sigma taken from 20 samples moves by a third between such runs, and the two ends swapped their spreads.
+Each try was sized for the sigma seen before it (the DDCC2 rework's run for the first, the first try's run for the second). The samples keep their seeds, but a change of the drawn core gives the extracted devices other draws, so the two runs agree only loosely sample by sample (correlation about 0.4). A sigma taken from 20 samples moves by a third between such runs, and the two ends swapped their spreads.
 
 ## Fix
 
