@@ -166,3 +166,6 @@ Over 20 mismatch samples at tt (`signoff sim signoff/ocaqps.toml gain --corner t
 Gain stays within 18.5 to 21.5 dB in every sample. The output offset misses its 60 mV row in 2 of
 20 samples, which is the known offset of DDCC2's Z2 current and not the bank's. R1's greater length
 raises the Z1 share of the offset in proportion, a small part beside the Z2 share.
+
+The trim search at tt (`signoff sim signoff/ocaqps.toml trim --corner tt -j 1`) picks code 11 with
+the new bank, at 88.46 degrees and 19.54 dB.
