@@ -9,7 +9,7 @@ xd1 vdda vssa vin vc vin x1 xs1 vc ib_int ddcc_int
 xd2 vdda vssa vc vin y3 x2 xs2 z2 ib_gain ddcc_gain
 
 * R1
-xr1 x1 vcm vssa sky130_fd_pr__res_high_po w=1.41 l=447.4 $ 103 kohm at tt, centres the code range between the two tightest crossings
+xr1 x1 vcm vssa sky130_fd_pr__res_high_po w=1.41 l=459.7 $ 106 kohm at tt, centres the code range between the two tightest crossings
 
 * R2 AND R3 UNITS
 xr2a x2 r2_1 vssa sky130_fd_pr__res_high_po w=1.41 l=7.86 $ 2.1 kohm unit shared with R3 for interdigitation

@@ -1,17 +1,17 @@
 .subckt cap_bank vdda vssa vc vcm c0 c1 c2 c3 c4 c0_n c1_n c2_n c3_n c4_n
 
 * FIXED PART
-* Eight units of 0.475 pF (3.8 pF) set the span to 3.8 to 9.8 pF, a ratio of 2.6. Over mismatch that
+* Eight units of 0.4375 pF (3.5 pF) set the span to 3.5 to 9.5 pF, a ratio of 2.7. Over mismatch that
 * is about what the range needs to cross 90 degrees with 3 sigma to spare at both tightest crossings
 * (code 0 at ss, 1.62 V, 70 C with the passives high, code 31 at ff, 1.98 V, 0 C with them low).
-XCF1 vc vcm sky130_fd_pr__cap_mim_m3_1 w=15.262 l=15.262 $ 0.475 pF at tt with the 0.15 um edge term
-XCF2 vc vcm sky130_fd_pr__cap_mim_m3_1 w=15.262 l=15.262
-XCF3 vc vcm sky130_fd_pr__cap_mim_m3_1 w=15.262 l=15.262
-XCF4 vc vcm sky130_fd_pr__cap_mim_m3_1 w=15.262 l=15.262
-XCF5 vc vcm sky130_fd_pr__cap_mim_m3_1 w=15.262 l=15.262
-XCF6 vc vcm sky130_fd_pr__cap_mim_m3_1 w=15.262 l=15.262
-XCF7 vc vcm sky130_fd_pr__cap_mim_m3_1 w=15.262 l=15.262
-XCF8 vc vcm sky130_fd_pr__cap_mim_m3_1 w=15.262 l=15.262
+XCF1 vc vcm sky130_fd_pr__cap_mim_m3_1 w=14.64 l=14.64 $ 0.4375 pF at tt with the 0.15 um edge term
+XCF2 vc vcm sky130_fd_pr__cap_mim_m3_1 w=14.64 l=14.64
+XCF3 vc vcm sky130_fd_pr__cap_mim_m3_1 w=14.64 l=14.64
+XCF4 vc vcm sky130_fd_pr__cap_mim_m3_1 w=14.64 l=14.64
+XCF5 vc vcm sky130_fd_pr__cap_mim_m3_1 w=14.64 l=14.64
+XCF6 vc vcm sky130_fd_pr__cap_mim_m3_1 w=14.64 l=14.64
+XCF7 vc vcm sky130_fd_pr__cap_mim_m3_1 w=14.64 l=14.64
+XCF8 vc vcm sky130_fd_pr__cap_mim_m3_1 w=14.64 l=14.64
 
 * BIT 0, ONE UNIT
 XC0U1 vc plate0 sky130_fd_pr__cap_mim_m3_1 w=9.686 l=9.686 $ 0.1935 pF at tt with the 0.15 um edge term

@@ -28,10 +28,10 @@ covers it now, or the step that will bring that run.
      - serious
      - An extra-lag budget with wu2 of at least 40 MHz, a balanced Z node, and R1 centred on the
        extra lag. The built DDCCs have 10 to 12.5 degrees of extra lag, and the sweep missed 90
-       degrees at ff_hot, so the plan's fallback was taken: the bank's fixed part is 6.0 pF and R1
-       was centred again.
-     - sweep (trim_range_low, trim_range_high) at every corner; the crossing runs come with the
-       corner step
+       degrees at ff_hot, so the plan's fallback was taken: the bank's fixed part went to 6.0 pF,
+       and later to 3.5 pF for the crossings over mismatch, with R1 centred again each time.
+     - sweep (trim_range_low, trim_range_high) at every corner; the crossings configuration's
+       range rows, with 20 samples at the two tightest crossings
    * - R3
      - The bank returned to vssa while the resistors returned to vcm, so supply ripple reached the
        output with 11 dB of gain.

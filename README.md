@@ -10,7 +10,7 @@ output held at 90 degrees equal to the output at 270 degrees, which is exactly a
 ```
                  +-----------+  vc   +----------+
   vin --1k--+--->| ddcc_int  |------>| cap_bank |<-- c[4:0] --+
-            |    | R1 to vcm |       | 6.0 pF + |             |
+            |    | R1 to vcm |       | 3.5 pF + |             |
             |    +-----------+       | 31 units |             |
             |          | vc          +----------+             |
             |    +-----------+ vx2 +---------+ vout           |

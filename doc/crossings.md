@@ -178,3 +178,12 @@ raises the Z1 share of the offset in proportion, a small part beside the Z2 shar
 
 The trim search at tt (`signoff sim signoff/ocaqps.toml trim --corner tt -j 1`) picks code 11 with
 the new bank, at 88.46 degrees and 19.54 dB.
+
+### After the compensation change
+
+The larger compensation capacitor of DDCC2 (see the failure note on the X2 margin of the extracted core) added about 1 degree of lag, and a 3.8 pF fixed part then missed the 3-sigma rows. The bank's fixed part is now 3.5 pF (3.5 to 9.5 pF, a ratio of 2.7) and R1 459.7 um. These rows are kept in signoff/ocaqps_crossings.toml, which runs in CI with the loop rows at every crossing. Over 20 samples, extracted core (`signoff sim signoff/ocaqps_crossings.toml sweep --corner ss_hot_passives_high,ff_cold_passives_low -j 7`):
+
+| crossing | code 0 (deg) | code 31 (deg) | tight end at 3 sigma |
+|---|---|---|---|
+| ss_hot_passives_high | 84.38 to 88.94, sigma 1.11; 85.41 nominal | 134.76 to 139.48 | 88.91 |
+| ff_cold_passives_low | 53.07 to 57.80 | 93.55 to 98.60, sigma 1.13; 94.73 nominal | 91.53 |

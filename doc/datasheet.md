@@ -9,7 +9,7 @@ All figures here are schematic simulations. None comes from an extracted layout 
 ## Operation
 
 The all-pass has a gain of R2 / (R2 - R3) and a lag of 2 atan(w R1 C) plus the DDCCs' own extra lag.
-The bank C sits between vc and vcm and is 6.0 pF plus code x 0.1935 pF at tt. While cal_en is low, the
+The bank C sits between vc and vcm and is 3.5 pF plus code x 0.1935 pF at tt. While cal_en is low, the
 sequencer loads code_in into the bank at each 0 degree clock edge. After reset the bank holds code 16.
 
 The sequencer counts the clock's quadrants. The sample-and-hold tracks vout from the 0 to the 90 degree
@@ -51,9 +51,11 @@ circuits of commit 926d22e (schematic, code on pins, each point a sine fit over 
 
 ## Departures from the specification
 
-- The bank's fixed part is 6.0 pF, not 7.5 pF, so the code range spans 6.0 to 12.0 pF at tt. The
-  DDCCs' extra lag moves by about 2.3 degrees between ss_cold and ff_hot, and the specification's
-  span left the range short of 90 degrees at ff_hot. The arithmetic is in the note on the code range.
+- The bank's fixed part is 3.5 pF, not 7.5 pF, so the code range spans 3.5 to 9.5 pF at tt. The
+  specification's span left the range short of 90 degrees at ff_hot, and a 6.0 pF fixed part still
+  missed at the crossings of the supply, temperature and process ranges once mismatch and the drawn
+  core's extra lag were counted. The arithmetic is in the notes on the code range. A code step is
+  then up to about 2 degrees at code 0, which the calibration's centred step must take in.
 - Two small MIM capacitors in the core return to vssa rather than vcm. They balance the
   vssa-referred capacitance of each DDCC's X and Z sides, which keeps a ripple on vcm out of the
   Z currents.

@@ -18,3 +18,9 @@ Each try was sized for the sigma seen before it (the DDCC2 rework's run for the 
 ## Fix
 
 We sized the range for the pooled sigma of both runs (0.91 degrees at code 0 of ss_hot_passives_high and 0.97 degrees at code 31 of ff_cold_passives_low) with about 4 sigma on nominal devices. The fixed part is now eight 0.475 pF units (3.8 pF, a ratio of 2.6), and R1 is 447.4 um at 1.41 um, which balances the two ends on nominal devices. Over 20 samples, code 0 at ss_hot_passives_high reads a mean of 86.69 degrees with sigma 1.07 (3.1 sigma), and code 31 at ff_cold_passives_low reads 94.30 degrees with sigma 1.06 (4.1 sigma). Every sample crosses 90 degrees. The hot end has the least to spare, since its sigma came out at the top of what was seen so far. The runs are in the crossings document, section "Wider code range on the extracted core".
+
+## Third try, with the larger compensation capacitor
+
+DDCC2's compensation capacitor then grew from 15 to 18 um square for the X2 loop's margin on the extracted core, which added 1.3 degrees of lag at code 0 of ss_hot_passives_high and 1.0 degree at code 31 of ff_cold_passives_low. R1 moved to 434.5 um to re-centre the 3.8 pF bank, and the crossings configuration's rows missed over 20 samples (`signoff sim signoff/ocaqps_crossings.toml sweep --corner ss_hot_passives_high,ff_cold_passives_low -j 6`, extracted core): code 0 at ss_hot_passives_high reached 90.16 degrees at 3 sigma (sigma 1.21) and code 31 at ff_cold_passives_low 89.11 degrees at 3 sigma (sigma 1.50). The new draws had again raised the spread.
+
+We lowered the fixed part to eight 0.4375 pF units (3.5 pF, a ratio of 2.7) and lengthened R1 to 459.7 um, which keeps the range's centre. The same command then gave code 0 at ss_hot_passives_high from 84.38 to 88.94 degrees (sigma 1.11, 88.91 at 3 sigma) and code 31 at ff_cold_passives_low from 93.55 to 98.60 degrees (sigma 1.13, 91.53 at 3 sigma). Both rows hold, and `signoff run signoff/apf_core.toml` still ends in SIGNOFF PASS.

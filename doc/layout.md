@@ -59,6 +59,8 @@ Extracted wiring capacitance on the signal nodes, in fF, with each loop port cou
 
 z2's capacitance to vcm grew with Cz's edge (57 fF with Cz at 24 um, 86 fF at 30 um), so most of it lies along Cz's perimeter. x2 also carries 20.8 fF to DDCC2's compensation node, the top plate of Cc. The X side less the Z side, to vssa, is +4.7 fF in DDCC1 and +2.3 fF in DDCC2, against -5 fF and +5 fF in the estimates. To vssa and vdda together it is +6.4 fF and +4.1 fF.
 
+The figures below were taken on the core as first drawn from the settled DDCC2 (Cc of 15 um, the 6.0 pF bank's R1 and the first balance capacitors). Cc, R1, the bank and the balance capacitors changed after them, so the results of the CI run supersede them; they stay here as the schematic-against-extracted comparison of that drawing.
+
 The core's own testbench, gain and lag from vin to x2 at 159 kHz:
 
 | corner | schematic gain (dB) | extracted gain (dB) | schematic lag (deg) | extracted lag (deg) |
