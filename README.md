@@ -74,10 +74,14 @@ not built yet, and signoff/pending lists them with every other open item.
 Ports, operation and plots are in the datasheet (doc/datasheet.md).
 
 
-The project needs ngspice with XSPICE, Verilator, Python 3 with numpy, scipy and pytest, and
-`signoff`, the sign-off command that judges every bench against the specification's limits. Only a
-last line of SIGNOFF PASS from `signoff run signoff/ocaqps.toml` counts as signed off. Open items are
-listed in signoff/pending, and the run prints them.
+The project needs ngspice with XSPICE, Verilator, Magic, Netgen, Python 3 with numpy, scipy,
+pytest and the klayout module, and `signoff`, the sign-off command that judges every bench against
+the specification's limits. There are three configurations: signoff/apf_core.toml checks the drawn
+core (DRC, LVS, extraction and its own row), signoff/ocaqps.toml runs every bench of the whole chain
+at the three corners with the extracted core, and signoff/ocaqps_crossings.toml runs the loop and
+code-range rows at the crossings of the supply, temperature and process ranges. Only a last line of
+SIGNOFF PASS from each counts as signed off. Open items are listed in signoff/pending, and the runs
+print them.
 
 ```
 make sim     # the comparator-driven trim search at tt, printing the code, lag and gain
@@ -96,6 +100,6 @@ make psrr-mismatch   # supply rejection over 10 mismatch samples at tt (outside 
 | layout/ | the klayout.db script that draws apf_core from Magic's device cells, the core's own testbench and the picture script |
 | benches/ | ngspice testbenches |
 | ocaqps/ | sine fit, THD, supply rejection and settling measurements, and the trim search |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| signoff/ | the sign-off configurations, the locked limits and the open items |
 | tests/ | pytest for the measurements, with hand-written inputs in tests/cases |
 | doc/ | datasheet, results, design review and failure notes |
