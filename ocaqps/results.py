@@ -51,22 +51,34 @@ def status_of(row, values):
     return f"missed in {len(missed)} of {len(values)}" if missed else "met"
 
 
-def table(limits, values, pending):
-    lines = ["| row | limit | least | greatest | unit | runs | netlist | status |",
-             "|---|---|---|---|---|---|---|---|"]
+def numbers_of(records):
+    return [float(record["value"]) for record in records if record["value"] not in ("", None)]
+
+
+def span(numbers):
+    return (f"{min(numbers):.4g}", f"{max(numbers):.4g}") if numbers else ("-", "-")
+
+
+def table(limits, values, pending, schematic=None):
+    """One line a row; with a schematic run, its least and greatest stand beside the main run's."""
+    extra = " schematic least | schematic greatest |" if schematic is not None else ""
+    lines = ["| row | limit | least | greatest | unit | runs | netlist | status |" + extra,
+             "|---|---|---|---|---|---|---|---|" + "---|" * (2 if schematic is not None else 0)]
     for name, row in limits.items():
         records = values.get(name, [])
-        numbers = [float(record["value"]) for record in records if record["value"] not in ("", None)]
+        numbers = numbers_of(records)
         netlists = sorted({record["netlist"] for record in records}) or ["-"]
         corners = sorted({record["where"].split()[0] for record in records if record["where"]})
         status = status_of(row, numbers)
         if name in pending and status != "met":
             status += ", pending"
-        lines.append("| {} | {} | {} | {} | {} | {} | {} | {} |".format(
-            name, limit_text(row),
-            f"{min(numbers):.4g}" if numbers else "-", f"{max(numbers):.4g}" if numbers else "-",
+        line = "| {} | {} | {} | {} | {} | {} | {} | {} |".format(
+            name, limit_text(row), *span(numbers),
             row.get("unit", ""), f"{len(numbers)} ({', '.join(corners)})" if numbers else "0",
-            ", ".join(netlists), status))
+            ", ".join(netlists), status)
+        if schematic is not None:
+            line += " {} | {} |".format(*span(numbers_of(schematic.get(name, []))))
+        lines.append(line)
     return "\n".join(lines)
 
 
@@ -111,6 +123,8 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/ocaqps.toml")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--run", required=True, help="how the run is named in the documents")
+    parser.add_argument("--schematic-build", help="a run of the same benches on the schematics, for its own columns")
+    parser.add_argument("--schematic-run", help="how the schematic run is named in the documents")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--out", default="doc/results.md")
     arguments = parser.parse_args(argv)
@@ -123,13 +137,24 @@ def main(argv=None):
     values = read_values(values_path)
     with open(arguments.pending) as handle:
         pending = {match.group(1) for match in re.finditer(r"^\S+:spec:(\S+)", handle.read(), re.MULTILINE)}
-    rows = table(limits, values, pending)
+    schematic = None
+    schematic_text = ""
+    if arguments.schematic_build:
+        schematic_path = os.path.join(arguments.schematic_build, "spec", "values.csv")
+        if not os.path.exists(schematic_path) or not arguments.schematic_run:
+            print(f"results: {schematic_path} is missing or its run is not named", file=sys.stderr)
+            return 1
+        schematic = read_values(schematic_path)
+        schematic_text = (f"The schematic columns come from {arguments.schematic_run}, with every block "
+                          "as its schematic (apf_core's without wire loads, since its extraction carries them). ")
+    rows = table(limits, values, pending, schematic)
     stamp = datetime.datetime.fromtimestamp(os.path.getmtime(values_path), datetime.timezone.utc)
     run = f"{arguments.run}, finished {stamp:%Y-%m-%d %H:%M} UTC"
 
     with open(arguments.out, "w") as handle:
         handle.write(HEADER + f"\n# Results\n\nEvery figure below comes from one run: {run}.\n"
                      "Least and greatest are taken over corners and mismatch samples.\n"
+                     + schematic_text
                      + PSRR_NOTE + "\n\n"
                      + rows + "\n\n## Run time\n\nSeconds from the start to the end of each ngspice run of the same signoff "
                      "run, from its deck's and its log's file times, summed over mismatch samples. Every run "
