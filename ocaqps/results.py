@@ -146,7 +146,10 @@ def main(argv=None):
             return 1
         schematic = read_values(schematic_path)
         schematic_text = (f"The schematic columns come from {arguments.schematic_run}, with every block "
-                          "as its schematic (apf_core's without wire loads, since its extraction carries them). ")
+                          "as its schematic (apf_core's without wire loads, since its extraction carries them). "
+                          "The netlist column is signoff's own label, which reads schematic wherever any block "
+                          "is a schematic, so it reads so in both runs. A dash in a schematic column is a row "
+                          "with mismatch samples only, or a run that gave no figure. ")
     rows = table(limits, values, pending, schematic)
     stamp = datetime.datetime.fromtimestamp(os.path.getmtime(values_path), datetime.timezone.utc)
     run = f"{arguments.run}, finished {stamp:%Y-%m-%d %H:%M} UTC"

@@ -2,52 +2,63 @@
 
 # Results
 
-Every figure below comes from one run: the CI run (.ci/run, signoff run signoff/ocaqps.toml) on a fresh clone of commit 926d22e, finished 2026-12-25 06:25 UTC.
+Every figure below comes from one run: the CI run (.ci/run, signoff run signoff/ocaqps.toml, apf_core extracted) on a fresh clone of commit b62da9e, finished 2026-12-25 12:25 UTC.
 Least and greatest are taken over corners and mismatch samples.
-Supply rejection (psrr, psrr_stretch and psrr_derived) takes the output as vout against vcm, the reference that the synchronous demodulator shares. The psrr bench also prints psrr_gnd_db, vout against ground, for the record.
+The schematic columns come from signoff sim signoff/ocaqps.toml with --schematic --samples 0 on commit b62da9e (nominal devices only), with every block as its schematic (apf_core's without wire loads, since its extraction carries them). The netlist column is signoff's own label, which reads schematic wherever any block is a schematic, so it reads so in both runs. A dash in a schematic column is a row with mismatch samples only, or a run that gave no figure. Supply rejection (psrr, psrr_stretch and psrr_derived) takes the output as vout against vcm, the reference that the synchronous demodulator shares. The psrr bench also prints psrr_gnd_db, vout against ground, for the record.
 
-| row | limit | least | greatest | unit | runs | netlist | status |
-|---|---|---|---|---|---|---|---|
-| phase_cal | at least 86, at most 94 | - | - | deg | 0 | - | not measured, pending |
-| phase_cal_stretch | at least 88, at most 92 (stretch) | - | - | deg | 0 | - | not measured |
-| phase_cal_model | at least 86, at most 94 | - | - | deg | 0 | - | not measured, pending |
-| phase_cal_model_stretch | at least 88, at most 92 (stretch) | - | - | deg | 0 | - | not measured |
-| phase_untrimmed | reported (stretch) | 78.04 | 109.8 | deg | 60 (ff_hot, ss_cold, tt) | schematic | reported |
-| gain | at least 18.5, at most 21.5 | 19.35 | 20.77 | dB | 60 (ff_hot, ss_cold, tt) | schematic | met |
-| thd | at most 1 | 0.4441 | 0.6439 | % | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| psrr | at least 30 | 33.02 | 34.93 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| psrr_stretch | at least 40 (stretch) | 33.02 | 34.93 | dB | 3 (ff_hot, ss_cold, tt) | schematic | missed in 3 of 3 |
-| cal_time | at most 200 | - | - | us | 0 | - | not measured, pending |
-| pm_ddcc1 | at least 55 | 65.03 | 69.38 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| pm_ddcc2 | at least 55 | 63.23 | 66.5 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| zloop_margin | at least 0.5 | 0.88 | 0.8864 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| startup | at most 50 | 2.626 | 4.715 | us | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| supply_current | at most 300 | - | - | uA | 0 | - | not measured, pending |
-| trim_tt | at least 86, at most 94 | 88.86 | 88.86 | deg | 1 (tt) | schematic | met |
-| trim_range_low | at most 90 | 60.11 | 85.51 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| trim_range_high | at least 90 | 93.68 | 122.9 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| model_match | at most 1 | - | - | deg | 0 | - | not measured, pending |
-| logic_bench | at most 0 | - | - |  | 0 | - | not measured, pending |
-| logic_checks | at least 32 | - | - |  | 0 | - | not measured, pending |
-| logic_reset | at most 0 | - | - |  | 0 | - | not measured, pending |
-| flow_violations | at most 0 | - | - |  | 0 | - | not measured, pending |
-| flow_setup_slack | at least 0 | - | - | ns | 0 | - | not measured, pending |
-| flow_hold_slack | at least 0 | - | - | ns | 0 | - | not measured, pending |
-| psrr_derived | at least 30 | 34.54 | 34.93 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| sample_delay | at most 8 | 0.2605 | 1.048 | ns | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| row | limit | least | greatest | unit | runs | netlist | status | schematic least | schematic greatest |
+|---|---|---|---|---|---|---|---|---|---|
+| phase_cal | at least 86, at most 94 | - | - | deg | 0 | - | not measured, pending | - | - |
+| phase_cal_stretch | at least 88, at most 92 (stretch) | - | - | deg | 0 | - | not measured | - | - |
+| phase_cal_model | at least 86, at most 94 | - | - | deg | 0 | - | not measured, pending | - | - |
+| phase_cal_model_stretch | at least 88, at most 92 (stretch) | - | - | deg | 0 | - | not measured | - | - |
+| phase_untrimmed | reported (stretch) | 79.37 | 113.5 | deg | 60 (ff_hot, ss_cold, tt) | schematic | reported | - | - |
+| gain | at least 18.5, at most 21.5 | 18.62 | 20.28 | dB | 60 (ff_hot, ss_cold, tt) | schematic | met | - | - |
+| thd | at most 1 | 0.6164 | 0.7557 | % | 3 (ff_hot, ss_cold, tt) | schematic | met | 0.59 | 0.6488 |
+| psrr | at least 30 | 30.4 | 33.49 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met | 29.34 | 33.94 |
+| psrr_stretch | at least 40 (stretch) | 30.4 | 33.49 | dB | 3 (ff_hot, ss_cold, tt) | schematic | missed in 3 of 3 | 29.34 | 33.94 |
+| cal_time | at most 200 | - | - | us | 0 | - | not measured, pending | - | - |
+| pm_ddcc1 | at least 55 | 64.21 | 69.06 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met | 64.23 | 69.62 |
+| pm_ddcc2 | at least 55 | 68.17 | 78 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met | 72.99 | 83.56 |
+| zloop_margin | at least 0.5 | 0.8648 | 0.8991 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met | 0.8821 | 0.9024 |
+| startup | at most 50 | 21.45 | 21.47 | us | 3 (ff_hot, ss_cold, tt) | schematic | met | 17.09 | 21.46 |
+| supply_current | at most 300 | - | - | uA | 0 | - | not measured, pending | - | - |
+| trim_tt | at least 86, at most 94 | 88.52 | 88.52 | deg | 1 (tt) | schematic | met | - | - |
+| trim_range_low | at most 90 | 57.83 | 81.17 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met | 55.29 | 78.79 |
+| trim_range_high | at least 90 | 99.33 | 131.2 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met | 96.86 | 129.2 |
+| model_match | at most 1 | - | - | deg | 0 | - | not measured, pending | - | - |
+| logic_bench | at most 0 | - | - |  | 0 | - | not measured, pending | - | - |
+| logic_checks | at least 32 | - | - |  | 0 | - | not measured, pending | - | - |
+| logic_reset | at most 0 | - | - |  | 0 | - | not measured, pending | - | - |
+| flow_violations | at most 0 | - | - |  | 0 | - | not measured, pending | - | - |
+| flow_setup_slack | at least 0 | - | - | ns | 0 | - | not measured, pending | - | - |
+| flow_hold_slack | at least 0 | - | - | ns | 0 | - | not measured, pending | - | - |
+| psrr_derived | at least 30 | 30.4 | 33.49 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met | 29.34 | 33.94 |
+| sample_delay | at most 8 | 0.2605 | 1.048 | ns | 3 (ff_hot, ss_cold, tt) | schematic | met | 0.2605 | 1.048 |
+| pm_buf | at least 55 | 81.63 | 84.88 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met | 81.63 | 84.87 |
+| output_offset | at least -60, at most 60 | -94.48 | 57.51 | mV | 60 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 60, pending | - | - |
+| startup_mismatch | at most 50 | 17.11 | 21.48 | us | 60 (ff_hot, ss_cold, tt) | schematic | met | - | - |
+| late_references | at most 15 | 5.095 | 9.479 | us | 60 (ff_hot, ss_cold, tt) | schematic | met | - | - |
+| input_dip | at most 10 | 3.238 | 4.811 | us | 60 (ff_hot, ss_cold, tt) | schematic | met | - | - |
+| thd_peak | at least 196, at most 204 | 199.8 | 200.1 | mV | 3 (ff_hot, ss_cold, tt) | schematic | met | 199.8 | 200.1 |
+| thd_shifted | at most 1 | 0.8288 | 1.523 | % | 2 (ss_cold) | schematic | missed in 1 of 2, pending | 0.6773 | 0.7352 |
+| thd_shifted_peak | at least 196, at most 204 | 198.5 | 200 | mV | 2 (ss_cold) | schematic | met | 199.4 | 200 |
+| detector_flip | at least 88.5, at most 91.5 | 89.34 | 90.47 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met | - | - |
 
 ## Run time
 
 Seconds from the start to the end of each ngspice run of the same signoff run, from its deck's and its log's file times, summed over mismatch samples. Every run is single-threaded, so this is close to its CPU time unless the runs outnumbered the cores, which the run does not record. The trim search runs six ngspice processes one after another and counts as one run.
 
-| bench | ff_hot | ss_cold | tt |
-|---|---|---|---|
-| current | - | - | 7 |
-| detector | 28 | 33 | 33 |
-| gain | 153 (20 runs) | 161 (20 runs) | 170 (20 runs) |
-| psrr | 19 | 21 | 20 |
-| startup | 9 | 9 | 10 |
-| sweep | 13 | 15 | 14 |
-| thd | 6 | 9 | 7 |
-| trim | - | - | 34 |
-| xloop | 1 | 1 | 1 |
+| bench | ff_hot | ss_cold | ss_cold_shift_-115m | ss_cold_shift_115m | tt |
+|---|---|---|---|---|---|
+| current | - | - | - | - | 24 |
+| detector | 46 | 52 | - | - | 52 |
+| flip | 209 (20 runs) | 206 (20 runs) | - | - | 218 (20 runs) |
+| gain | 584 (20 runs) | 552 (20 runs) | - | - | 552 (20 runs) |
+| psrr | 78 | 80 | - | - | 68 |
+| recovery | 461 (20 runs) | 502 (20 runs) | - | - | 660 (20 runs) |
+| startup | 407 (21 runs) | 391 (21 runs) | - | - | 363 (21 runs) |
+| sweep | 48 | 56 | - | - | 50 |
+| thd | 34 | 40 | 27 | 27 | 38 |
+| trim | - | - | - | - | 114 |
+| xloop | 88 | 98 | - | - | 45 |
