@@ -89,17 +89,17 @@ def sweep(arguments):
     return figures
 
 
-def phasor(time, values, periods, end_period):
-    sine = sinefit.fit_sine(time, values, EXCITATION_HZ, periods, end=end_period / EXCITATION_HZ)
+def segment_phasor(time, vin, output, periods, end_period, label):
+    """The output's fundamental over the periods ending at end_period, after the live check."""
+    _, _, sine = fit_pair(time, vin, output, periods, end=end_period / EXCITATION_HZ,
+                          label=f"{label} period {end_period}")
     return sine.amplitude * cmath.exp(1j * math.radians(sine.phase_deg))
 
 
 def rejection_db(time, vin, output, ripple, periods, positive_end, negative_end, label):
     """Supply rejection from two segments with the ripple's sign flipped; the signal cancels."""
-    positive = phasor(time, output, periods, positive_end)
-    negative = phasor(time, output, periods, negative_end)
-    for end in (positive_end, negative_end):
-        fit_pair(time, vin, output, periods, end=end / EXCITATION_HZ, label=f"{label} period {end}")
+    positive = segment_phasor(time, vin, output, periods, positive_end, label)
+    negative = segment_phasor(time, vin, output, periods, negative_end, label)
     response = (positive - negative) / 2
     # Past 120 dB the segments differ only by rounding, which means the ripple never reached the bench.
     if abs(response) < 1e-6 * ripple:
