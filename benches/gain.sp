@@ -18,6 +18,8 @@ ibias vdda ibias 10u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Fifteen digits, since steps a femtosecond apart print alike with the default nine
+set numdgt=15
 save v(vin) v(vout) v(vcm)
 let period = 1/159e3
 let tstop = 6*period

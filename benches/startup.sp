@@ -24,6 +24,8 @@ vindc vin_dc 0 pwl(0 0 {ramp + 2u} 0 {ramp + 4u} {vdd/2})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Fifteen digits, since steps a femtosecond apart print alike with the default nine
+set numdgt=15
 save v(vout) v(vcm)
 tran 10n $&tstop 0 20n uic
 wrdata wave.txt v(vout) v(vcm)

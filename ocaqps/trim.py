@@ -43,6 +43,8 @@ FIT_CONTROL = """
 .control
 set wr_singlescale
 set wr_vecnames
+* Fifteen digits, since steps a femtosecond apart print alike with the default nine
+set numdgt=15
 save v(vin) v(vout) v(vcm)
 tran 5n {stop} {start} 10n
 wrdata {table} v(vin) v(vout) v(vcm)

@@ -297,3 +297,31 @@ def test_recovery_latched_after_the_dip_fails(tmp_path, capsys):
     recovery_record(tmp_path / "wave.txt", -0.7)
     assert measure.main(["recovery", "--dir", str(tmp_path), "--stop-us", "62.5", "--vdd", "1.8"]) != 0
     assert capsys.readouterr().out == ""
+
+
+def test_repeated_time_fails(tmp_path):
+    """Two rows with the same time fail, as a time that runs backwards does."""
+    path = tmp_path / "wave.txt"
+    rows = [" time v(vout)"] + [f" {t:.5e} {0.9:.5e}" for t in np.arange(20) * 1e-7]
+    rows.insert(11, rows[10])
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(WaveformError, match="does not increase"):
+        read_table(str(path))
+
+
+def test_every_table_is_written_with_fifteen_digits():
+    """Steps a femtosecond apart print alike with wrdata's default nine digits (failure note on
+    the trim search's repeated time stamps), so each deck that writes a table sets numdgt first."""
+    root = os.path.dirname(os.path.dirname(__file__))
+    decks = [os.path.join(root, "benches", name) for name in sorted(os.listdir(os.path.join(root, "benches")))]
+    decks.append(os.path.join(root, "ocaqps", "trim.py"))
+    writers = 0
+    for deck in decks:
+        with open(deck) as handle:
+            lines = handle.read().splitlines()
+        for number, line in enumerate(lines):
+            if line.strip().startswith("wrdata"):
+                writers += 1
+                before = [text.strip() for text in lines[:number]]
+                assert "set numdgt=15" in before, f"{deck}: wrdata without numdgt"
+    assert writers >= 7

@@ -10,4 +10,4 @@ wrdata prints time with nine significant digits. ngspice took two steps about 1e
 
 ## Fix
 
-Not made yet. The fit decks should print time with more digits (ngspice's numdgt), and the record check should keep failing on a time that runs backwards. Until then the trim search can stop on such a step in any run, which shows as a trim_tt run with no figure, never as a passing one.
+Every deck that writes a table for the measurement (the benches' wrdata lines and the trim search's fit decks) now sets numdgt to 15 before it writes, so steps a femtosecond apart print as different times. The record check is unchanged: a time that repeats or runs backwards still fails the table.
