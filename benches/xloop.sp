@@ -10,11 +10,11 @@ iref vdda ibias 10u
 rref vdda ibias 10meg $ output resistance of the chip's reference
 xbias vdda 0 ibias ib_int ib_gain ib_buf ib_cmp bias_tree
 xcore vdda 0 vin vcm vc x1 xs1 x2 xs2 z2 y3 ib_int ib_gain apf_core
-xbank vdda 0 vc vcm c0 c1 c2 c3 c4 c0_n c1_n c2_n c3_n c4_n cap_bank
+xbank vdda 0 vc vcm c0 c1 c2 c3 c4 ch c0_n c1_n c2_n c3_n c4_n ch_n cap_bank
 xbuf vdda 0 x2 vout ib_buf out_buf
 xhold vdda 0 vout hold trk trk_n sample_hold
 xcmp vdda 0 hold vout strobe ib_cmp dec comparator
-xdrv vdda 0 0 0 0 0 vdda vdda 0 c0 c1 c2 c3 c4 c0_n c1_n c2_n c3_n c4_n trk trk_n strobe drivers
+xdrv vdda 0 0 0 0 0 vdda 0 vdda 0 c0 c1 c2 c3 c4 ch c0_n c1_n c2_n c3_n c4_n ch_n trk trk_n strobe drivers
 cw_vc vc 0 25f
 cw_vx2 x2 0 10f
 cw_vout vout 0 30f

@@ -1,4 +1,4 @@
-.subckt cap_bank vdda vssa vc vcm c0 c1 c2 c3 c4 c0_n c1_n c2_n c3_n c4_n
+.subckt cap_bank vdda vssa vc vcm c0 c1 c2 c3 c4 ch c0_n c1_n c2_n c3_n c4_n ch_n
 
 * FIXED PART
 * Eight units of 0.4375 pF (3.5 pF) set the span to 3.5 to 9.5 pF, a ratio of 2.7. Over mismatch that
@@ -68,5 +68,12 @@ XC4U16 vc plate4 sky130_fd_pr__cap_mim_m3_1 w=9.686 l=9.686
 XS4N plate4 c4 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 0.7 kohm at ss_cold with its source at vcm
 XS4P plate4 c4_n vcm vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 CW4 plate4 vssa 6f $ wire
+
+* HALF UNIT
+* Switched in during the search only, so that the final code is the nearest one.
+XCHU1 vc plateh sky130_fd_pr__cap_mim_m3_1 w=6.805 l=6.805 $ 0.0968 pF at tt with the 0.15 um edge term
+XSHN plateh ch vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+XSHP plateh ch_n vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+CWH plateh vssa 2f $ wire
 
 .ends cap_bank

@@ -1,5 +1,5 @@
-.subckt drivers vccd vssd code0 code1 code2 code3 code4 trk_in stb_in c0 c1 c2 c3 c4 c0_n c1_n c2_n
-+ c3_n c4_n trk trk_n strobe
+.subckt drivers vccd vssd code0 code1 code2 code3 code4 half trk_in stb_in c0 c1 c2 c3 c4 ch c0_n c1_n
++ c2_n c3_n c4_n ch_n trk trk_n strobe
 
 * Each complementary pair splits after its input buffer into an inverter on the true side and an
 * always-on pass gate on the complement side, which have about the same delay, so the two outputs
@@ -84,6 +84,22 @@ XB4K c4_n pass4 vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 XB4L c4_n pass4 vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 CW4P c4 vssd 10f $ wire
 CW4N c4_n vssd 10f $ wire
+
+* HALF UNIT
+XBHA bufh_n half vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBHB bufh_n half vssd vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XBHC bufh bufh_n vccd vccd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBHD bufh bufh_n vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBHE trueh_n bufh vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBHF trueh_n bufh vssd vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XBHG passh vssd bufh vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBHH passh vccd bufh vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XBHI ch trueh_n vccd vccd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBHJ ch trueh_n vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBHK ch_n passh vccd vccd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBHL ch_n passh vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+CWHP ch vssd 10f $ wire
+CWHN ch_n vssd 10f $ wire
 
 * TRACK
 XTA trkbuf_n trk_in vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -5,7 +5,7 @@ import os
 import sys
 
 from . import sinefit
-from .waveform import WaveformError, column, read_table
+from .waveform import WaveformError, column, read_table, window
 
 EXCITATION_HZ = 159e3
 NOMINAL_GAIN = 10
@@ -162,7 +162,55 @@ def recovery(arguments):
             "dip_settle_us": 1e6 * dip, "dip_settled_mv": 1e3 * dip_final}
 
 
-BENCHES = {"gain": gain, "thd": thd, "sweep": sweep, "psrr": psrr, "startup": startup,
+def logic_level(table, name, path, vdd, index=-1):
+    """A logic pin's level as 0 or 1; a pin between the rails is an error."""
+    level = column(table, name, path)[index]
+    if 0.1 * vdd < level < 0.9 * vdd:
+        raise WaveformError(f"{path}: {name} at {level:.3g} V, not a logic level")
+    return int(level > vdd / 2)
+
+
+def calibrate(arguments):
+    """Done time from reset release, the final code, and the lag fitted after cal_done.
+
+    The lag is fitted only when cal_done is high and cal_err low over the fitted periods.
+    """
+    path, table = load(arguments)
+    if not math.isfinite(arguments.vdd):
+        raise WaveformError("no supply voltage given (--vdd or SIGNOFF_VDD)")
+    vdd = arguments.vdd
+    time = table["time"]
+    done = column(table, "v(cal_done)", path)
+    error = column(table, "v(cal_err)", path)
+    figures = {"cal_done": logic_level(table, "v(cal_done)", path, vdd),
+               "cal_err": logic_level(table, "v(cal_err)", path, vdd)}
+    figures["code"] = sum(logic_level(table, f"v(code_out{bit})", path, vdd) << bit for bit in range(5))
+    if done[0] > vdd / 2:
+        raise WaveformError(f"{path}: cal_done is already high at the record's start")
+    rising = [index for index in range(1, len(time)) if done[index - 1] <= vdd / 2 < done[index]]
+    if not rising:
+        print("measure calibrate: cal_done never rose; no lag or done time", file=sys.stderr)
+        return figures
+    start, _ = window(time, EXCITATION_HZ, arguments.periods)
+    fitted = time >= start
+    if time[rising[0]] > start - 1 / EXCITATION_HZ:
+        raise WaveformError(f"{path}: cal_done rose at {1e6 * time[rising[0]]:.4g} us, less than a "
+                            f"period before the fitted periods")
+    if len(rising) > 1 or (done[time >= time[rising[0]]] <= vdd / 2).any():
+        raise WaveformError(f"{path}: cal_done fell again after rising")
+    figures["done_us"] = 1e6 * (time[rising[0]] - arguments.reset_at)
+    if (error[fitted] > 0.1 * vdd).any() or (done[fitted] < 0.9 * vdd).any():
+        print("measure calibrate: cal_err high or cal_done low in the fitted periods; no lag",
+              file=sys.stderr)
+        return figures
+    lag, gain_db, _ = fit_pair(time, column(table, "v(vin)", path), output_of(table, path),
+                               arguments.periods, label=path)
+    figures["lag_deg"] = lag
+    figures["gain_db"] = gain_db
+    return figures
+
+
+BENCHES = {"calibrate": calibrate, "gain": gain, "thd": thd, "sweep": sweep, "psrr": psrr, "startup": startup,
            "recovery": recovery}
 NOTES = {"psrr": "psrr: every psrr figure but psrr_gnd takes the output as vout against vcm; "
                  "psrr_gnd takes vout against ground"}
@@ -178,6 +226,8 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=2, help="whole periods fitted at the record's end")
     parser.add_argument("--ripple", type=float, default=0.01, help="supply ripple, volts peak")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--reset-at", type=float, default=0.875 / EXCITATION_HZ,
+                        help="reset release, s")
     parser.add_argument("--ramp-end", type=float, default=10e-6, help="end of the supply ramp, s")
     parser.add_argument("--reference-end", type=float, default=22e-6, help="late references' arrival, s")
     parser.add_argument("--dip-start", type=float, default=42e-6, help="start of the input dip, s")

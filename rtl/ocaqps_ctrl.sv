@@ -11,7 +11,8 @@ module ocaqps_ctrl (
     output logic [4:0] code_out,
     output logic       cal_done,
     output logic       cal_err,
-    output logic       decision
+    output logic       decision,
+    output logic       half       // half-LSB bank unit, in during the search
 );
 
   localparam logic [4:0] RESET_CODE = 5'd16;
@@ -81,5 +82,6 @@ module ocaqps_ctrl (
   // STATUS
   assign cal_done = 1'b0;
   assign cal_err  = 1'b0;
+  assign half     = 1'b0;
 
 endmodule

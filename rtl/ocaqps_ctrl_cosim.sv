@@ -1,7 +1,7 @@
 // Single-vector shell of ocaqps_ctrl for d_cosim, whose generator reorders named ports.
 module ocaqps_ctrl_cosim (
     input  logic [8:0]  din,   // {dec, code_in[4:0], cal_en, rst_n, clk}
-    output logic [14:0] dout   // {decision, cal_err, cal_done, code_out[4:0], stb, trk, code[4:0]}
+    output logic [15:0] dout   // {half, decision, cal_err, cal_done, code_out[4:0], stb, trk, code[4:0]}
 );
 
   ocaqps_ctrl ctrl (
@@ -16,7 +16,8 @@ module ocaqps_ctrl_cosim (
       .code_out (dout[11:7]),
       .cal_done (dout[12]),
       .cal_err  (dout[13]),
-      .decision (dout[14])
+      .decision (dout[14]),
+      .half     (dout[15])
   );
 
 endmodule

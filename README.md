@@ -73,10 +73,10 @@ From the CI run (.ci/run, signoff run signoff/ocaqps.toml, apf_core extracted) o
 | detector_flip | at least 88.5, at most 91.5 | 89.34 | 90.47 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met | - | - |
 <!-- /results -->
 
-This is the first build. Every analog block is schematic transistors, and the sequencer runs through
-d_cosim. In that run the trim search at tt picks code 12 and lands at 88.86 degrees, and the code range crosses
-90 degrees at every corner. The calibration search, the model, the drawn core and the logic flow are
-not built yet, and signoff/pending lists them with every other open item.
+apf_core is drawn and every bench simulates its extraction. The other analog blocks are schematic
+transistors, and the sequencer runs through d_cosim. It still holds code 16 while cal_en is high, so
+the trim search in Python stands in for the calibration until the successive-approximation logic is
+built. signoff/pending lists that and every other open item.
 
 ## Using it
 
