@@ -2,9 +2,9 @@
 
 # Results
 
-Every figure below comes from one run: the CI run (.ci/run, signoff run signoff/ocaqps.toml, apf_core extracted) on a fresh clone of commit b62da9e, finished 2026-12-25 12:25 UTC.
+Every figure below comes from one run: the CI run (.ci/run, signoff run signoff/ocaqps.toml, apf_core extracted) on a fresh clone of commit b36cd9d, finished 2026-12-25 13:16 UTC.
 Least and greatest are taken over corners and mismatch samples.
-The schematic columns come from signoff sim signoff/ocaqps.toml with --schematic --samples 0 on commit b62da9e (nominal devices only), with every block as its schematic (apf_core's without wire loads, since its extraction carries them). The netlist column is signoff's own label, which reads schematic wherever any block is a schematic, so it reads so in both runs. A dash in a schematic column is a row with mismatch samples only, or a run that gave no figure. Supply rejection (psrr, psrr_stretch and psrr_derived) takes the output as vout against vcm, the reference that the synchronous demodulator shares. The psrr bench also prints psrr_gnd_db, vout against ground, for the record.
+The schematic columns come from signoff sim signoff/ocaqps.toml with --schematic --samples 0 on commit b62da9e (nominal devices only; the benches' figures are unchanged by b36cd9d, which only widens the printed time stamps), with every block as its schematic (apf_core's without wire loads, since its extraction carries them). The netlist column is signoff's own label, which reads schematic wherever any block is a schematic, so it reads so in both runs. A dash in a schematic column is a row with mismatch samples only, or a run that gave no figure. Supply rejection (psrr, psrr_stretch and psrr_derived) takes the output as vout against vcm, the reference that the synchronous demodulator shares. The psrr bench also prints psrr_gnd_db, vout against ground, for the record.
 
 | row | limit | least | greatest | unit | runs | netlist | status | schematic least | schematic greatest |
 |---|---|---|---|---|---|---|---|---|---|
@@ -51,14 +51,14 @@ Seconds from the start to the end of each ngspice run of the same signoff run, f
 
 | bench | ff_hot | ss_cold | ss_cold_shift_-115m | ss_cold_shift_115m | tt |
 |---|---|---|---|---|---|
-| current | - | - | - | - | 24 |
-| detector | 46 | 52 | - | - | 52 |
-| flip | 209 (20 runs) | 206 (20 runs) | - | - | 218 (20 runs) |
-| gain | 584 (20 runs) | 552 (20 runs) | - | - | 552 (20 runs) |
-| psrr | 78 | 80 | - | - | 68 |
-| recovery | 461 (20 runs) | 502 (20 runs) | - | - | 660 (20 runs) |
-| startup | 407 (21 runs) | 391 (21 runs) | - | - | 363 (21 runs) |
-| sweep | 48 | 56 | - | - | 50 |
-| thd | 34 | 40 | 27 | 27 | 38 |
-| trim | - | - | - | - | 114 |
-| xloop | 88 | 98 | - | - | 45 |
+| current | - | - | - | - | 14 |
+| detector | 37 | 41 | - | - | 36 |
+| flip | 182 (20 runs) | 209 (20 runs) | - | - | 193 (20 runs) |
+| gain | 335 (20 runs) | 340 (20 runs) | - | - | 369 (20 runs) |
+| psrr | 51 | 49 | - | - | 45 |
+| recovery | 391 (20 runs) | 437 (20 runs) | - | - | 419 (20 runs) |
+| startup | 276 (21 runs) | 279 (21 runs) | - | - | 263 (21 runs) |
+| sweep | 34 | 32 | - | - | 36 |
+| thd | 21 | 26 | 22 | 20 | 25 |
+| trim | - | - | - | - | 77 |
+| xloop | 52 | 58 | - | - | 28 |
