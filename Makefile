@@ -2,7 +2,7 @@ CONFIG := signoff/ocaqps.toml
 BENCH ?= gain
 CORNER ?= tt
 
-.PHONY: all sim bench test pytest signoff code-sweep startup-ramps psrr-mismatch layout layout-png
+.PHONY: all sim bench test pytest signoff datasheet-runs datasheet-plots startup-ramps psrr-mismatch layout layout-png
 all: cosim layout
 
 include rtl/cosim.mk
@@ -29,11 +29,22 @@ test: pytest signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# Lag and gain at all 32 codes (about 32 runs of 6 periods), with the datasheet's plot
-code-sweep: cosim layout
-	mkdir -p build
-	printf 'include = "signoff/ocaqps.toml"\n[[bench]]\nname = "codesweep"\ncommand = "python3 -m ocaqps.codesweep --plot doc/lag_vs_code_$(CORNER).png"\ncell = ["apf_core", "out_buf", "bias_tree", "cap_bank", "sample_hold", "comparator", "drivers"]\n' > build/codesweep.toml
-	signoff sim build/codesweep.toml codesweep --corner $(CORNER)
+# DATASHEET RUNS, OUTSIDE CI
+# Lag and gain at all 32 codes at the three CI corners, the small-signal response, supply rejection
+# and noise at tt, and one calibration at tt. plots writes the datasheet's PNGs from these runs.
+DATASHEET := build/datasheet
+LEAVES := ["apf_core", "out_buf", "bias_tree", "cap_bank", "sample_hold", "comparator", "drivers"]
+
+datasheet-runs: cosim layout
+	mkdir -p $(DATASHEET)
+	printf 'include = "signoff/ocaqps.toml"\n[[bench]]\nname = "codesweep"\ncommand = "python3 -m ocaqps.codesweep --workers 2 --table-dir $(DATASHEET)"\ncell = $(LEAVES)\n[[bench]]\nname = "response"\ndeck = "benches/response.sp"\n' > $(DATASHEET)/datasheet.toml
+	signoff sim $(DATASHEET)/datasheet.toml codesweep --corner tt,ss_cold,ff_hot -j 3 --out $(DATASHEET)/codesweep
+	signoff sim $(DATASHEET)/datasheet.toml response --corner tt --out $(DATASHEET)/response
+	signoff sim $(CONFIG) calibrate --corner tt --out $(DATASHEET)/calibrate
+
+datasheet-plots:
+	python3 -m ocaqps.plots --codes $(DATASHEET) --response $(DATASHEET)/response/spec/response/tt \
+	  --calibrate $(DATASHEET)/calibrate/spec/calibrate/tt --out doc
 
 # Start-up from supply ramps of 1 us and 100 us at every CI corner, outside CI
 startup-ramps: cosim layout

@@ -140,12 +140,16 @@ signoff configurations.
        gives 11.4 % THD at ss_cold, 150 mV locks the chain.
      - serious
      - Partly held. More negative headroom (out_buf's tail, the X2 limit, the handover below the
-       swing) keeps THD under 1 % at plus and minus 3 sigma. The sigma fell to 30 to 39 mV, which
+       swing) keeps THD under 1 % at plus and minus 3 sigma on the schematic (0.74 % at -115 mV,
+       ss_cold), but the extracted core reads 1.52 % there, and three attempts on the tails, the
+       sink limiters and the sinks made it worse (failure note on distortion with the output moved
+       3 sigma low). The sigma fell to 30 to 39 mV, which
        still misses the plan's 60 mV at 3 sigma. The Z2 term is tied to the X2 loop's speed, so
        sizing alone cannot close it (three sink sizes and a stacked DDCC1 stage were tried). A slow
        loop holding vout's DC level at vcm would close it, and is a change of architecture that
        needs its own review first.
-     - output_offset over 20 samples (pending), thd_shifted and thd_shifted_peak at ss_cold
+     - output_offset over 20 samples (pending), thd_shifted (pending) and thd_shifted_peak at
+       ss_cold
    * - F3
      - DDCC2's cascode gate was set by a fight between a weak diode and a device in triode at
        ss_cold, leaving the folding sources 52 mV of margin.
