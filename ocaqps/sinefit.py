@@ -68,23 +68,6 @@ def wrap_deg(angle):
     return folded
 
 
-def lag_deg(time, reference, output, frequency, periods, end=None):
-    """How far the output's fundamental lags the reference's, in (-180, 180] degrees."""
-    first = fit_sine(time, reference, frequency, periods, end)
-    second = fit_sine(time, output, frequency, periods, end)
-    if first.amplitude <= 0 or second.amplitude <= 0:
-        raise WaveformError("no signal at the fit frequency")
-    return wrap_deg(first.phase_deg - second.phase_deg)
-
-
-def gain_db(time, reference, output, frequency, periods, end=None):
-    first = fit_sine(time, reference, frequency, periods, end)
-    second = fit_sine(time, output, frequency, periods, end)
-    if first.amplitude <= 0:
-        raise WaveformError("no input signal at the fit frequency")
-    return 20 * math.log10(second.amplitude / first.amplitude)
-
-
 def thd_pct(time, values, frequency, periods, harmonics=9, end=None):
     """Total harmonic distortion from a fit of the first nine harmonics."""
     _, amplitudes, _, _ = fit_harmonics(time, values, frequency, periods, harmonics, end)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from ocaqps import sinefit
+from ocaqps import measure, sinefit
 from ocaqps.waveform import WaveformError, read_table
 
 from conftest import FREQUENCY
@@ -11,8 +11,9 @@ from conftest import FREQUENCY
 
 def lag_of(path, periods=2):
     table = read_table(path)
-    return sinefit.lag_deg(table["time"], table["v(vin)"], table["v(vout)"] - table["v(vcm)"],
-                           FREQUENCY, periods)
+    lag, _, _ = measure.fit_pair(table["time"], table["v(vin)"], table["v(vout)"] - table["v(vcm)"],
+                                 periods)
+    return lag
 
 
 @pytest.mark.parametrize("lag", [45.0, 90.0, 135.0])
@@ -21,8 +22,8 @@ def test_known_lag(make_table, lag):
 
 
 def test_sign_slip_is_caught(make_table):
-    table = read_table(make_table(lag_deg=90.0))
-    swapped = sinefit.lag_deg(table["time"], table["v(vout)"], table["v(vin)"], FREQUENCY, 2)
+    table = read_table(make_table(lag_deg=90.0, gain=0.9))
+    swapped, _, _ = measure.fit_pair(table["time"], table["v(vout)"], table["v(vin)"], 2)
     assert swapped == pytest.approx(-90.0, abs=0.01)
 
 
@@ -31,14 +32,14 @@ def test_quadrant_slip_is_caught(make_table):
     quarter = 0.25 / FREQUENCY
     late = np.interp(table["time"] - quarter, table["time"], table["v(vout)"])
     keep = table["time"] > quarter
-    lag = sinefit.lag_deg(table["time"][keep], table["v(vin)"][keep], late[keep], FREQUENCY, 2)
+    lag, _, _ = measure.fit_pair(table["time"][keep], table["v(vin)"][keep], late[keep], 2)
     assert lag == pytest.approx(180.0, abs=0.05) or lag == pytest.approx(-180.0, abs=0.05)
 
 
-def test_gain_factor_of_two(make_table):
-    table = read_table(make_table(gain=2.0))
-    gain = sinefit.gain_db(table["time"], table["v(vin)"], table["v(vout)"], FREQUENCY, 2)
-    assert gain == pytest.approx(20 * math.log10(2.0), abs=0.001)
+def test_gain_twice_the_nominal(make_table):
+    table = read_table(make_table(gain=20.0))
+    _, gain, _ = measure.fit_pair(table["time"], table["v(vin)"], table["v(vout)"], 2)
+    assert gain == pytest.approx(20 * math.log10(20.0), abs=0.001)
 
 
 def test_amplitude_and_dc(make_table):
