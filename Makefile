@@ -3,6 +3,7 @@ BENCH ?= gain
 CORNER ?= tt
 
 .PHONY: all sim bench test pytest signoff code-sweep startup-ramps psrr-mismatch layout layout-png
+.PHONY: logic-sim logic-reset
 all: cosim layout
 
 include rtl/cosim.mk
@@ -53,6 +54,21 @@ psrr-mismatch: cosim layout
 	mkdir -p build
 	printf 'include = "signoff/ocaqps.toml"\n[[spec]]\nname = "psrr_mismatch"\nfigure = "psrr.psrr_db"\nmin = 30\nunit = "dB"\nsamples = 10\ncorners = ["tt"]\nreason = "run once outside CI"\n' > build/psrr_mismatch.toml
 	signoff sim build/psrr_mismatch.toml psrr --corner tt -j 2 --out build/psrr_mismatch
+
+# Logic testbenches in Icarus, built in the run's own folder under signoff
+LOGIC_DIR ?= $(or $(SIGNOFF_DIR),build/logic)
+LOGIC_SOURCES := rtl/ocaqps_ctrl.sv benches/ocaqps_chain_model.sv
+IVERILOG := iverilog -g2012 -Wall -Wno-timescale
+
+logic-sim:
+	mkdir -p $(LOGIC_DIR)
+	$(IVERILOG) -s ocaqps_ctrl_tb -o $(LOGIC_DIR)/logic_sim.vvp $(LOGIC_SOURCES) benches/ocaqps_ctrl_tb.sv
+	vvp -N $(LOGIC_DIR)/logic_sim.vvp
+
+logic-reset:
+	mkdir -p $(LOGIC_DIR)
+	$(IVERILOG) -s ocaqps_ctrl_reset_tb -o $(LOGIC_DIR)/logic_reset.vvp $(LOGIC_SOURCES) benches/ocaqps_ctrl_reset_tb.sv
+	vvp -N $(LOGIC_DIR)/logic_reset.vvp
 
 # Drawn apf_core: Magic's device generator writes each device, then the script places and wires them
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)

@@ -49,8 +49,8 @@ covers it now, or the step that will bring that run.
      - serious
      - Reset is released between 300 and 330 degrees, the quadrant counter is preset for the
        synchroniser, and check frames at codes 0 and 31 raise cal_err.
-     - The synchroniser and preset are in the sequencer now. The check frames and the logic bench
-       with reset in every quadrant come with the calibration logic.
+     - logic_sim (reset released in every quadrant and at the window's edges, each slip ending in
+       cal_err), logic_reset; cal_time with the calibrate bench
    * - R6
      - DDCC2's Y3/X pair runs out of headroom at 1.62 V, where its common mode reaches 0.55 V.
      - serious

@@ -1,5 +1,8 @@
-// Quadrant sequencer and bank code register of the ocaqps phase trim.
-module ocaqps_ctrl (
+// Quadrant sequencer and successive-approximation phase trim of the ocaqps capacitor bank.
+module ocaqps_ctrl #(
+    parameter int FRAME_PERIODS  = 2,  // one period settles the bank, the last one measures
+    parameter int SETTLE_PERIODS = 6
+) (
     input  logic       clk,       // 636 kHz, rising edges at 0, 90, 180 and 270 degrees
     input  logic       rst_n,
     input  logic       cal_en,
@@ -16,14 +19,27 @@ module ocaqps_ctrl (
 );
 
   localparam logic [4:0] RESET_CODE = 5'd16;
+  localparam logic [4:0] LOW_CODE   = 5'd0;
+  localparam logic [4:0] HIGH_CODE  = 5'd31;
+  localparam logic [5:0] FIRST_BIT  = 6'b100000;
 
   // rst_n is released between 300 and 330 degrees, and the synchroniser lets go after the
   // 0 and 90 degree edges. The counter waits at 1 so that it reads 2 after the 180 degree edge.
   localparam logic [1:0] QUADRANT_PRESET = 2'd1;
 
+  localparam int LONGEST = (SETTLE_PERIODS > FRAME_PERIODS) ? SETTLE_PERIODS : FRAME_PERIODS;
+  localparam int COUNT_WIDTH = $clog2(LONGEST + 1);
+  localparam logic [COUNT_WIDTH-1:0] FRAME_LAST  = COUNT_WIDTH'(FRAME_PERIODS - 1);
+  localparam logic [COUNT_WIDTH-1:0] SETTLE_LAST = COUNT_WIDTH'(SETTLE_PERIODS - 1);
+
   typedef enum logic [2:0] {
-    MANUAL = 3'd0,  // bank follows code_in
-    SETTLE = 3'd1   // calibration requested, bank at the reset code
+    MANUAL     = 3'd0,  // bank follows code_in
+    SETTLE     = 3'd1,  // bank at the reset code
+    CHECK_LOW  = 3'd2,  // code 0 must read short
+    CHECK_HIGH = 3'd3,  // code 31 must read past
+    SEARCH     = 3'd4,
+    DONE       = 3'd5,
+    FAULT      = 3'd6   // range or quadrant fault, bank back at the reset code
   } cal_state_t;
 
   // RESET SYNCHRONISER
@@ -55,33 +71,112 @@ module ocaqps_ctrl (
 
   // DECISION REGISTER
   // dec comes from the comparator's SR latch and has been steady for most of the strobe
-  // quadrant when it is taken, so it needs no synchroniser.
+  // quadrant when it is taken, so it needs no synchroniser. The search acts on the same
+  // value at the same edge, because the next frame's code goes out on that edge.
+  logic decision_next;
+
+  assign decision_next = dec;
+
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n)        decision <= 1'b0;
-    else if (frame_edge) decision <= dec;
+    else if (frame_edge) decision <= decision_next;
 
-  // CODE PATH
-  cal_state_t state;
+  // SEARCH WORD
+  // The trial word is {code, half} in half steps. The final code rounds it up by half a step,
+  // which centres the code step on the crossing.
+  cal_state_t             state;
+  logic [COUNT_WIDTH-1:0] period_count;  // periods done in the settle wait or frame
+  logic                   low_short;     // what the code 0 frame read
+  logic [5:0]             trial_bit;
+  logic [5:0]             kept;
+  logic [5:0]             rounded;
+  logic [4:0]             final_code;
+  logic                   settle_end;
+  logic                   frame_end;
 
+  assign kept       = decision_next ? {code, half} : ({code, half} & ~trial_bit);
+  assign rounded    = {1'b0, kept[5:1]} + {5'd0, kept[0]};
+  assign final_code = rounded[5] ? HIGH_CODE : rounded[4:0];
+  assign settle_end = (period_count == SETTLE_LAST);
+  assign frame_end  = (period_count == FRAME_LAST);
+
+  // CALIBRATION SEQUENCE
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      state <= MANUAL;
-      code  <= RESET_CODE;
+      state        <= MANUAL;
+      code         <= RESET_CODE;
+      half         <= 1'b0;
+      period_count <= '0;
+      low_short    <= 1'b0;
+      trial_bit    <= '0;
+      cal_done     <= 1'b0;
+      cal_err      <= 1'b0;
     end else if (frame_edge) begin
+      period_count <= period_count + 1'b1;
+
       if (!cal_en) begin
-        state <= MANUAL;
-        code  <= code_in;
-      end else if (state == MANUAL) begin
-        state <= SETTLE;
-        code  <= RESET_CODE;
+        state    <= MANUAL;
+        code     <= code_in;
+        half     <= 1'b0;
+        cal_done <= 1'b0;
+        cal_err  <= 1'b0;
+      end else begin
+        case (state)
+          MANUAL: begin
+            state        <= SETTLE;
+            code         <= RESET_CODE;
+            period_count <= '0;
+          end
+
+          SETTLE:
+            if (settle_end) begin
+              state        <= CHECK_LOW;
+              code         <= LOW_CODE;
+              period_count <= '0;
+            end
+
+          CHECK_LOW:
+            if (frame_end) begin
+              state        <= CHECK_HIGH;
+              code         <= HIGH_CODE;
+              low_short    <= decision_next;
+              period_count <= '0;
+            end
+
+          CHECK_HIGH:
+            if (frame_end) begin
+              period_count <= '0;
+              if (low_short && !decision_next) begin
+                state        <= SEARCH;
+                {code, half} <= FIRST_BIT;
+                trial_bit    <= FIRST_BIT;
+              end else begin
+                state   <= FAULT;
+                code    <= RESET_CODE;
+                cal_err <= 1'b1;
+              end
+            end
+
+          SEARCH:
+            if (frame_end) begin
+              period_count <= '0;
+              if (trial_bit[0]) begin
+                state    <= DONE;
+                code     <= final_code;
+                half     <= 1'b0;
+                cal_done <= 1'b1;
+              end else begin
+                {code, half} <= kept | (trial_bit >> 1);
+                trial_bit    <= trial_bit >> 1;
+              end
+            end
+
+          // DONE and FAULT hold until cal_en falls or reset
+          default: period_count <= '0;
+        endcase
       end
     end
 
   assign code_out = code;
-
-  // STATUS
-  assign cal_done = 1'b0;
-  assign cal_err  = 1'b0;
-  assign half     = 1'b0;
 
 endmodule

@@ -74,23 +74,23 @@ From the CI run (.ci/run, signoff run signoff/ocaqps.toml, apf_core extracted) o
 <!-- /results -->
 
 apf_core is drawn and every bench simulates its extraction. The other analog blocks are schematic
-transistors, and the sequencer runs through d_cosim. It still holds code 16 while cal_en is high, so
-the trim search in Python stands in for the calibration until the successive-approximation logic is
-built. signoff/pending lists that and every other open item.
+transistors, and the calibration logic runs through d_cosim. Its successive-approximation search,
+check frames and timing are described in the calibration note (doc/calibration.md), and its own
+testbenches run in Icarus. signoff/pending lists every open item.
 
 ## Using it
 
 Ports, operation and plots are in the datasheet (doc/datasheet.md).
 
 
-The project needs ngspice with XSPICE, Verilator, Magic, Netgen, Python 3 with numpy, scipy,
-pytest and the klayout module, and `signoff`, the sign-off command that judges every bench against
-the specification's limits. There are three configurations: signoff/apf_core.toml checks the drawn
-core (DRC, LVS, extraction and its own row), signoff/ocaqps.toml runs every bench of the whole chain
-at the three corners with the extracted core, and signoff/ocaqps_crossings.toml runs the loop and
-code-range rows at the crossings of the supply, temperature and process ranges. Only a last line of
-SIGNOFF PASS from each counts as signed off. Open items are listed in signoff/pending, and the runs
-print them.
+The project needs ngspice with XSPICE, Verilator, Icarus Verilog, Magic, Netgen, Python 3 with
+numpy, scipy, pytest and the klayout module, and `signoff`, the sign-off command that judges every
+bench against the specification's limits. There are three configurations: signoff/apf_core.toml
+checks the drawn core (DRC, LVS, extraction and its own row), signoff/ocaqps.toml runs every bench
+of the whole chain at the three corners with the extracted core, and signoff/ocaqps_crossings.toml
+runs the loop and code-range rows at the crossings of the supply, temperature and process ranges.
+Only a last line of SIGNOFF PASS from each counts as signed off. Open items are listed in
+signoff/pending, and the runs print them.
 
 ```
 make sim     # the comparator-driven trim search at tt, printing the code, lag and gain
@@ -98,6 +98,8 @@ make test    # what CI runs: the measurement tests and the whole signoff run
 make bench BENCH=gain CORNER=ss_cold    # one bench at one corner
 make startup-ramps   # start-up from 1 us and 100 us supply ramps at every CI corner (outside CI)
 make psrr-mismatch   # supply rejection over 10 mismatch samples at tt (outside CI)
+make logic-sim       # the calibration logic's self-checking testbench in Icarus
+make logic-reset     # the logic's power-up and reset test in Icarus
 ```
 
 ## Layout of the repository
@@ -105,9 +107,9 @@ make psrr-mismatch   # supply rejection over 10 mismatch samples at tt (outside 
 | folder | holds |
 |---|---|
 | cells/ | one SPICE subcircuit a block, written by hand (the bank's regular unit rows were first typed out by a one-off script, since edited by hand) |
-| rtl/ | the sequencer in SystemVerilog, its d_cosim wrapper and build |
+| rtl/ | the sequencer and calibration logic in SystemVerilog, their d_cosim wrapper and build |
 | layout/ | the klayout.db script that draws apf_core from Magic's device cells, the core's own testbench and the picture script |
-| benches/ | ngspice testbenches |
+| benches/ | ngspice testbenches, and the logic's Icarus testbenches with their behavioural chain |
 | ocaqps/ | sine fit, THD, supply rejection and settling measurements, and the trim search |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | tests/ | pytest for the measurements, with hand-written inputs in tests/cases |
