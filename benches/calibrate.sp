@@ -1,7 +1,8 @@
 ocaqps start-up calibration from reset release to the trimmed lag
-* Reset is released at 315 degrees with cal_en high. The logic settles six periods at code 16, runs
-* the two check frames and six search frames of two periods each, and raises cal_done at period 23.
-* The record runs from period 4 to four periods past that, and the last two are fitted.
+* Reset is released at 315 degrees with cal_en high. The synchroniser lets the sequencer go at the
+* 0 degree edge of period 2. It settles six periods at code 16, runs the two check frames and six
+* search frames of two periods each, and raises cal_done at period 24. The record runs from period 4
+* to period 28, and periods 26 and 27 are fitted.
 .param fexc=159k amp=20m cal=1 code=16 code_late=16 t_late=1 t_rst={0.875/fexc}
 
 * SUPPLIES AND REFERENCES
@@ -25,7 +26,7 @@ set wr_vecnames
 set numdgt=15
 save v(vin) v(vout) v(vcm) v(cal_done) v(cal_err) v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4)
 let period = 1/159e3
-let tstop = 27*period
+let tstop = 28*period
 let tsave = 4*period
 tran 5n $&tstop $&tsave 10n
 wrdata wave.txt v(vin) v(vout) v(vcm) v(cal_done) v(cal_err) v(code_out0) v(code_out1) v(code_out2) v(code_out3) v(code_out4)

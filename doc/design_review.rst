@@ -93,9 +93,11 @@ covers it now, or the step that will bring that run.
      - phase_cal passes at the slow and fast corners with a dead comparator, since the search
        then ends at code 0 or 31 near 90 degrees.
      - serious
-     - Not built yet. The calibrate bench will fail unless cal_done is high and cal_err low when
-       the lag is measured, and a planted fault will hold the decision constant.
-     - the open items (calibration logic, phase_cal, the logic fault)
+     - A decision that never changes fails a check frame (code 0 must read short, code 31 past),
+       which raises cal_err and keeps cal_done low. The calibrate bench fits no lag unless cal_done
+       is high and cal_err low over the fitted periods.
+     - logic_sim (decision held high and held low), calibrate (phase_cal, cal_time) and the planted
+       fault that ties the decision high
    * - D4
      - Odd harmonics of the output move the comparator's balance point, which the phase budget and
        the detector bench left out.

@@ -10,4 +10,4 @@ The deck runs 27 periods and fits the last two, and the measurement wants cal_do
 
 ## Fix
 
-The record must run to 28 periods, in the deck's stop time and in the post's --stop-periods. A scratch copy of the deck with a 28-period record (build/, not committed) gave cal_done high, cal_err low, code 12, done_us 145.44 and lag_deg 90.171 at tt with the same command. The committed deck still runs 27 periods, so phase_cal and cal_time stand in the open items until it is changed.
+The record must run to 28 periods, in the deck's stop time and in the post's --stop-periods. A scratch copy of the deck with a 28-period record (build/, not committed) gave cal_done high, cal_err low, code 12, done_us 145.44 and lag_deg 90.171 at tt with the same command. The deck and the post now run 28 periods.
