@@ -2,8 +2,8 @@ CONFIG := signoff/ocaqps.toml
 BENCH ?= gain
 CORNER ?= tt
 
-.PHONY: all sim bench test pytest signoff code-sweep startup-ramps psrr-mismatch layout layout-png
-all: cosim layout
+.PHONY: all sim bench test pytest signoff code-sweep startup-ramps psrr-mismatch layout layout-png gates logic-flow
+all: cosim layout gates
 
 include rtl/cosim.mk
 
@@ -12,14 +12,14 @@ sim: cosim layout
 	signoff sim $(CONFIG) trim --corner tt
 
 # One bench at one corner while designing
-bench: cosim layout
+bench: cosim layout gates
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 pytest:
 	python3 -m pytest -q tests
 
 # Every configuration runs even when an earlier one fails
-signoff: cosim layout
+signoff: cosim layout gates
 	status=0; for config in signoff/apf_core.toml $(CONFIG) signoff/ocaqps_crossings.toml; do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -53,6 +53,18 @@ psrr-mismatch: cosim layout
 	mkdir -p build
 	printf 'include = "signoff/ocaqps.toml"\n[[spec]]\nname = "psrr_mismatch"\nfigure = "psrr.psrr_db"\nmin = 30\nunit = "dB"\nsamples = 10\ncorners = ["tt"]\nreason = "run once outside CI"\n' > build/psrr_mismatch.toml
 	signoff sim build/psrr_mismatch.toml psrr --corner tt -j 2 --out build/psrr_mismatch
+
+# Synthesised gate netlist of the logic, for transistor-level benches
+GATES := build/logic/ocaqps_ctrl_gates.spice
+
+gates: $(GATES)
+
+$(GATES): rtl/ocaqps_ctrl.sv rtl/ocaqps_ctrl_cosim.spice flow/gates.py
+	python3 flow/gates.py --out $@
+
+# The logic through the OpenROAD flow, as the logic_flow bench runs it
+logic-flow:
+	python3 flow/logic_flow.py
 
 # Drawn apf_core: Magic's device generator writes each device, then the script places and wires them
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)

@@ -83,8 +83,9 @@ built. signoff/pending lists that and every other open item.
 Ports, operation and plots are in the datasheet (doc/datasheet.md).
 
 
-The project needs ngspice with XSPICE, Verilator, Magic, Netgen, Python 3 with numpy, scipy,
-pytest and the klayout module, and `signoff`, the sign-off command that judges every bench against
+The project needs ngspice with XSPICE, Verilator, Icarus Verilog, Yosys with its built-in
+read_slang, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, Magic, Netgen, Python 3 with
+numpy, scipy, pytest and the klayout module, and `signoff`, the sign-off command that judges every bench against
 the specification's limits. There are three configurations: signoff/apf_core.toml checks the drawn
 core (DRC, LVS, extraction and its own row), signoff/ocaqps.toml runs every bench of the whole chain
 at the three corners with the extracted core, and signoff/ocaqps_crossings.toml runs the loop and
@@ -98,7 +99,13 @@ make test    # what CI runs: the measurement tests and the whole signoff run
 make bench BENCH=gain CORNER=ss_cold    # one bench at one corner
 make startup-ramps   # start-up from 1 us and 100 us supply ramps at every CI corner (outside CI)
 make psrr-mismatch   # supply rejection over 10 mismatch samples at tt (outside CI)
+make gates           # the logic synthesised to sky130_fd_sc_hd, as a SPICE subcircuit in build/logic
+make logic-flow      # the logic through the OpenROAD flow on sky130hd, printing violations and slacks
 ```
+
+The supply-current testbench simulates the logic at transistor level from the synthesised gate
+netlist (not the routed one) that `make gates` writes. The other chain testbenches co-simulate the
+RTL. doc/logic_implementation.md describes the flow, the gate netlist and the current testbench.
 
 ## Layout of the repository
 
@@ -106,6 +113,7 @@ make psrr-mismatch   # supply rejection over 10 mismatch samples at tt (outside 
 |---|---|
 | cells/ | one SPICE subcircuit a block, written by hand (the bank's regular unit rows were first typed out by a one-off script, since edited by hand) |
 | rtl/ | the sequencer in SystemVerilog, its d_cosim wrapper and build |
+| flow/ | the OpenROAD flow script with its config.mk and SDC, and the gate netlist generator |
 | layout/ | the klayout.db script that draws apf_core from Magic's device cells, the core's own testbench and the picture script |
 | benches/ | ngspice testbenches |
 | ocaqps/ | sine fit, THD, supply rejection and settling measurements, and the trim search |
