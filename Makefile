@@ -3,8 +3,8 @@ BENCH ?= gain
 CORNER ?= tt
 
 .PHONY: all sim bench test pytest signoff datasheet-runs datasheet-plots startup-ramps psrr-mismatch layout layout-png
-.PHONY: logic-sim logic-reset
-all: cosim layout
+.PHONY: gates logic-flow logic-sim logic-reset
+all: cosim layout gates
 
 include rtl/cosim.mk
 
@@ -13,14 +13,14 @@ sim: cosim layout
 	signoff sim $(CONFIG) trim --corner tt
 
 # One bench at one corner while designing
-bench: cosim layout
+bench: cosim layout gates
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 pytest:
 	python3 -m pytest -q tests
 
 # Every configuration runs even when an earlier one fails
-signoff: cosim layout
+signoff: cosim layout gates
 	status=0; for config in signoff/apf_core.toml $(CONFIG) signoff/ocaqps_crossings.toml; do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -80,6 +80,18 @@ logic-reset:
 	mkdir -p $(LOGIC_DIR)
 	$(IVERILOG) -s ocaqps_ctrl_reset_tb -o $(LOGIC_DIR)/logic_reset.vvp $(LOGIC_SOURCES) benches/ocaqps_ctrl_reset_tb.sv
 	vvp -N $(LOGIC_DIR)/logic_reset.vvp
+
+# Synthesised gate netlist of the logic, for transistor-level benches
+GATES := build/logic/ocaqps_ctrl_gates.spice
+
+gates: $(GATES)
+
+$(GATES): rtl/ocaqps_ctrl.sv rtl/ocaqps_ctrl_cosim.spice flow/gates.py
+	python3 flow/gates.py --out $@
+
+# The logic through the OpenROAD flow, as the logic_flow bench runs it
+logic-flow:
+	python3 flow/logic_flow.py
 
 # Drawn apf_core: Magic's device generator writes each device, then the script places and wires them
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)

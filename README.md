@@ -83,14 +83,15 @@ testbenches run in Icarus. signoff/pending lists every open item.
 Ports, operation and plots are in the datasheet (doc/datasheet.md).
 
 
-The project needs ngspice with XSPICE, Verilator, Icarus Verilog, Magic, Netgen, Python 3 with
-numpy, scipy, pytest and the klayout module, and `signoff`, the sign-off command that judges every
-bench against the specification's limits. There are three configurations: signoff/apf_core.toml
-checks the drawn core (DRC, LVS, extraction and its own row), signoff/ocaqps.toml runs every bench
-of the whole chain at the three corners with the extracted core, and signoff/ocaqps_crossings.toml
-runs the loop and code-range rows at the crossings of the supply, temperature and process ranges.
-Only a last line of SIGNOFF PASS from each counts as signed off. Open items are listed in
-signoff/pending, and the runs print them.
+The project needs ngspice with XSPICE, Verilator, Icarus Verilog, Yosys with its built-in
+read_slang, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, Magic, Netgen, Python 3 with
+numpy, scipy, pytest and the klayout module, and `signoff`, the sign-off command that judges every bench against
+the specification's limits. There are three configurations: signoff/apf_core.toml checks the drawn
+core (DRC, LVS, extraction and its own row), signoff/ocaqps.toml runs every bench of the whole chain
+at the three corners with the extracted core, and signoff/ocaqps_crossings.toml runs the loop and
+code-range rows at the crossings of the supply, temperature and process ranges. Only a last line of
+SIGNOFF PASS from each counts as signed off. Open items are listed in signoff/pending, and the runs
+print them.
 
 ```
 make sim     # the comparator-driven trim search at tt, printing the code, lag and gain
@@ -100,7 +101,13 @@ make startup-ramps   # start-up from 1 us and 100 us supply ramps at every CI co
 make psrr-mismatch   # supply rejection over 10 mismatch samples at tt (outside CI)
 make logic-sim       # the calibration logic's self-checking testbench in Icarus
 make logic-reset     # the logic's power-up and reset test in Icarus
+make gates           # the logic synthesised to sky130_fd_sc_hd, as a SPICE subcircuit in build/logic
+make logic-flow      # the logic through the OpenROAD flow on sky130hd, printing violations and slacks
 ```
+
+The supply-current testbench simulates the logic at transistor level from the synthesised gate
+netlist (not the routed one) that `make gates` writes. The other chain testbenches co-simulate the
+RTL. doc/logic_implementation.md describes the flow, the gate netlist and the current testbench.
 
 ## Layout of the repository
 
@@ -108,6 +115,7 @@ make logic-reset     # the logic's power-up and reset test in Icarus
 |---|---|
 | cells/ | one SPICE subcircuit a block, written by hand (the bank's regular unit rows were first typed out by a one-off script, since edited by hand) |
 | rtl/ | the sequencer and calibration logic in SystemVerilog, their d_cosim wrapper and build |
+| flow/ | the OpenROAD flow script with its config.mk and SDC, and the gate netlist generator |
 | layout/ | the klayout.db script that draws apf_core from Magic's device cells, the core's own testbench and the picture script |
 | benches/ | ngspice testbenches, and the logic's Icarus testbenches with their behavioural chain |
 | ocaqps/ | sine fit, THD, supply rejection and settling measurements, and the trim search |
