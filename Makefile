@@ -81,13 +81,19 @@ logic-reset:
 	$(IVERILOG) -s ocaqps_ctrl_reset_tb -o $(LOGIC_DIR)/logic_reset.vvp $(LOGIC_SOURCES) benches/ocaqps_ctrl_reset_tb.sv
 	vvp -N $(LOGIC_DIR)/logic_reset.vvp
 
-# Synthesised gate netlist of the logic, for transistor-level benches
+# Routed gate netlist of the logic, for transistor-level benches
+# The synthesised netlist has no clock tree, and its flops raced each other on the bench's 2 ns clock
+# edge (failure note on the gate-level logic's clock edges), so the benches take the routed one.
 GATES := build/logic/ocaqps_ctrl_gates.spice
+ROUTED := build/flow/results/sky130hd/ocaqps_ctrl/base/6_final.v
 
 gates: $(GATES)
 
-$(GATES): rtl/ocaqps_ctrl.sv rtl/ocaqps_ctrl_cosim.spice flow/gates.py
-	python3 flow/gates.py --out $@
+$(ROUTED): rtl/ocaqps_ctrl.sv flow/config.mk flow/ocaqps_ctrl.sdc flow/logic_flow.py
+	python3 flow/logic_flow.py --work build/flow
+
+$(GATES): $(ROUTED) rtl/ocaqps_ctrl_cosim.spice flow/gates.py
+	python3 flow/gates.py --routed $(ROUTED) --out $@
 
 # The logic through the OpenROAD flow, as the logic_flow bench runs it
 logic-flow:

@@ -45,6 +45,27 @@ def subckt_ports(path, name=None):
     return ports
 
 
+ROUTED = """
+read_liberty -lib {lib}
+read_verilog {netlist}
+hierarchy -check -top ocaqps_ctrl
+write_json {json}
+"""
+
+
+def read_routed(netlist, work):
+    """The flow's final netlist, clock tree and hold buffers included, as yosys JSON."""
+    json_path = os.path.join(work, "ocaqps_ctrl_routed.json")
+    script_path = os.path.join(work, "routed.ys")
+    with open(script_path, "w") as handle:
+        handle.write(ROUTED.format(lib=LIBERTY, netlist=netlist, json=json_path))
+    log = os.path.join(work, "yosys_routed.log")
+    result = subprocess.run(["yosys", "-q", "-l", log, "-s", script_path])
+    if result.returncode != 0:
+        sys.exit(f"yosys failed, see {log}")
+    return json.load(open(json_path))["modules"]
+
+
 def synthesise(rtl, work):
     json_path = os.path.join(work, "ocaqps_ctrl.json")
     dont_use = " ".join(f"-dont_use {cell}" for cell in DONT_USE)
@@ -79,13 +100,15 @@ def net_names(module, pins):
     return names
 
 
-def write_spice(modules, pins, path, rtl):
+def write_spice(modules, pins, path, source, routed):
     module = modules["ocaqps_ctrl"]
     library = subckt_ports(CELL_SPICE)
     names = net_names(module, pins)
     lines = [
-        f"* ocaqps_ctrl synthesised (not placed or routed) from {os.path.relpath(rtl, ROOT)} by flow/gates.py:",
-        "* yosys to sky130_fd_sc_hd cells at the tt Liberty, with estimated wire loads. Generated, do not edit.",
+        f"* ocaqps_ctrl from {os.path.relpath(source, ROOT)} by flow/gates.py: the "
+        + ("routed netlist of the OpenROAD flow, clock tree and hold buffers included," if routed
+           else "synthesised netlist, not placed or routed,"),
+        "* as sky130_fd_sc_hd cells with estimated wire loads. Generated, do not edit.",
         f".subckt ocaqps_ctrl {' '.join(pins)}",
         "",
         "* CELLS",
@@ -122,6 +145,7 @@ def write_spice(modules, pins, path, rtl):
 def main():
     parser = argparse.ArgumentParser(description="ocaqps_ctrl as a SPICE subcircuit of sky130_fd_sc_hd cells")
     parser.add_argument("--rtl", default=os.path.join(ROOT, "rtl", "ocaqps_ctrl.sv"))
+    parser.add_argument("--routed", help="the flow's final netlist (6_final.v) in place of a fresh synthesis")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "logic", "ocaqps_ctrl_gates.spice"))
     args = parser.parse_args()
 
@@ -133,8 +157,13 @@ def main():
     os.makedirs(out_dir, exist_ok=True)
     work = os.path.join(out_dir, "synth")
     os.makedirs(work, exist_ok=True)
-    modules = synthesise(os.path.abspath(args.rtl), work)
-    count = write_spice(modules, pins, args.out, os.path.abspath(args.rtl))
+    if args.routed:
+        source = os.path.abspath(args.routed)
+        modules = read_routed(source, work)
+    else:
+        source = os.path.abspath(args.rtl)
+        modules = synthesise(source, work)
+    count = write_spice(modules, pins, args.out, source, bool(args.routed))
     print(f"{args.out}: {count} cells")
 
 
