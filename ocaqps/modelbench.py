@@ -586,17 +586,22 @@ def standin_calibration(settings):
     return calibration.code, lag
 
 
-CALIBRATE_PERIODS = 27
+STOP = re.compile(r"^let tstop = (\d+)\*period$", re.MULTILINE)
 
 
 def calibrate_deck(settings):
-    """benches/calibrate.sp with the listed cells taken from signoff's netlist."""
+    """benches/calibrate.sp with the listed cells taken from signoff's netlist, and its length."""
     with open(os.path.join(settings["root"], "benches", "calibrate.sp")) as handle:
-        lines = handle.read().splitlines()
+        text = handle.read()
+    stop = STOP.findall(text)
+    if len(stop) != 1:
+        raise BenchError("benches/calibrate.sp: no single 'let tstop = N*period' line")
+    lines = text.splitlines()
     body = [line.replace("$ROOT", settings["root"]) for line in lines[1:]
             if not re.match(r"\.include\s+\$ROOT/cells/apf_core\.spice", line)]
-    return "\n".join([lines[0], f".include {settings['header']}", f".include {settings['netlist']}"]
-                     + body) + "\n"
+    deck = "\n".join([lines[0], f".include {settings['header']}", f".include {settings['netlist']}"]
+                      + body) + "\n"
+    return deck, int(stop[0])
 
 
 def calibrate_calibration(settings):
@@ -604,8 +609,9 @@ def calibrate_calibration(settings):
     os.makedirs(directory, exist_ok=True)
     with open(os.path.join(directory, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
-    run_deck(directory, "calibrate", calibrate_deck(settings), timeout=1800)
-    options = types.SimpleNamespace(dir=directory, stop_periods=CALIBRATE_PERIODS, stop_us=None,
+    deck, periods = calibrate_deck(settings)
+    run_deck(directory, "calibrate", deck, timeout=1800)
+    options = types.SimpleNamespace(dir=directory, stop_periods=periods, stop_us=None,
                                     periods=2, vdd=settings["vdd"], reset_at=0.875 / EXCITATION_HZ)
     found = measure.calibrate(options)
     if found["cal_done"] != 1 or found["cal_err"] != 0 or "lag_deg" not in found:

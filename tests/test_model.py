@@ -176,3 +176,25 @@ def test_model_benches_outside_signoff_fail(monkeypatch, capsys):
     assert modelbench.main(["mc"]) != 0
     assert modelbench.main(["check"]) != 0
     assert "signoff" in capsys.readouterr().err
+
+
+def calibrate_root(tmp_path, stop_line):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "calibrate.sp").write_text(
+        "title line\n.include $ROOT/cells/apf_core.spice\n.include $ROOT/cells/ocaqps.spice\n"
+        f".control\n{stop_line}\n.endc\n")
+    return {"root": str(tmp_path), "header": "header.spice", "netlist": "cells.spice"}
+
+
+def test_calibrate_deck_takes_the_cells_from_the_netlist(tmp_path):
+    deck, periods = modelbench.calibrate_deck(calibrate_root(tmp_path, "let tstop = 27*period"))
+    lines = deck.splitlines()
+    assert lines[:3] == ["title line", ".include header.spice", ".include cells.spice"]
+    assert "apf_core" not in deck
+    assert f".include {tmp_path}/cells/ocaqps.spice" in lines
+    assert periods == 27
+
+
+def test_calibrate_deck_without_its_length_fails(tmp_path):
+    with pytest.raises(modelbench.BenchError, match="tstop"):
+        modelbench.calibrate_deck(calibrate_root(tmp_path, "let tstop = 27e-6"))

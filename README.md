@@ -108,7 +108,7 @@ make psrr-mismatch   # supply rejection over 10 mismatch samples at tt (outside 
 | rtl/ | the sequencer in SystemVerilog, its d_cosim wrapper and build |
 | layout/ | the klayout.db script that draws apf_core from Magic's device cells, the core's own testbench and the picture script |
 | benches/ | ngspice testbenches |
-| ocaqps/ | sine fit, THD, supply rejection and settling measurements, and the trim search |
+| ocaqps/ | sine fit, THD, supply rejection and settling measurements, the trim search, and the model of phase and gain errors with its block decks |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | tests/ | pytest for the measurements, with hand-written inputs in tests/cases |
 | doc/ | datasheet, results, design review and failure notes |
