@@ -118,7 +118,7 @@ RTL. doc/logic_implementation.md describes the flow, the gate netlist and the cu
 | flow/ | the OpenROAD flow script with its config.mk and SDC, and the gate netlist generator |
 | layout/ | the klayout.db script that draws apf_core from Magic's device cells, the core's own testbench and the picture script |
 | benches/ | ngspice testbenches, and the logic's Icarus testbenches with their behavioural chain |
-| ocaqps/ | sine fit, THD, supply rejection and settling measurements, and the trim search |
+| ocaqps/ | sine fit, THD, supply rejection and settling measurements, the trim search, and the model of phase and gain errors with its block decks |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | tests/ | pytest for the measurements, with hand-written inputs in tests/cases |
 | doc/ | datasheet, results, design review and failure notes |
