@@ -79,7 +79,7 @@ signoff gives sample k the seed k (SIGNOFF_SEED, `.option seed=k`) in every benc
 each mismatched device in the order in which the netlist expands. The chain decks list the
 mismatched blocks in the top level's order (bias tree, core, bank, buffer, hold, comparator,
 drivers) and the co-simulated logic has none, so sample k of model_mc is the same chip as sample k
-of the gain, calibrate and other chain testbenches. We checked this at tt: the model's chain
+of the gain, calibrate and other chain testbenches. A run at tt shows it: the model's chain
 transient read 97.52 and 94.84 degrees at samples 1 and 2, against 97.58 and 94.90 degrees in the
 gain testbench. The detector deck lists only the drivers, hold and comparator, so its draw of those
 blocks differs from the chain's, which leaves the statistics of the calibrated lag unchanged.
