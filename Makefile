@@ -69,7 +69,7 @@ psrr-mismatch: cosim layout
 # Logic testbenches in Icarus, built in the run's own folder under signoff
 LOGIC_DIR ?= $(or $(SIGNOFF_DIR),build/logic)
 LOGIC_SOURCES := rtl/ocaqps_ctrl.sv benches/ocaqps_chain_model.sv
-IVERILOG := iverilog -g2012 -Wall -Wno-timescale
+IVERILOG := iverilog -g2012 -Wall -Wno-timescale -I benches
 
 logic-sim:
 	mkdir -p $(LOGIC_DIR)

@@ -16,6 +16,10 @@ ibias vdda ibias 10u
 .include $ROOT/cells/ocaqps.spice
 .include $ROOT/benches/chain.inc
 
+* The default truncation tolerance let 0.5 ns steps cross the flops' clock edges, and the quadrant
+* counter then missed edges in the gate netlist.
+.option trtol=1
+
 
 .control
 set num_threads=1
@@ -23,7 +27,7 @@ save i(vdda) i(vccd) v(vccd) v(xdut.trk_in) v(xdut.stb_in)
 let period = 1/159e3
 let tfrom = 12*period
 let tstop = 16*period
-tran 5n $&tstop 0 1n
+tran 5n $&tstop 0 10n
 let vmid = 0.5*v(vccd)[0]
 let trk_rise2 = 0
 let stb_rise2 = 0

@@ -67,9 +67,9 @@ covers it now, or the step that will bring that run.
      - One code step is 1.11 degrees at tt, so a model one code off the transistors misses the
        1 degree agreement row.
      - moderate
-     - The model takes the detector's flip point and the lag against code from short benches of
-       the same circuit.
-     - model_check, with the model step
+     - The model takes every block's figures from short decks of the same netlist at the same
+       corner and sample, the detector's flip point included, and runs the logic's own search.
+     - model_check (model_match), model_mc (phase_cal_model)
    * - D1
      - DDCC2's matching budget and a 40 MHz X2 loop cannot be met together: 1300 um2 of matched
        output devices put a second pole near 5 MHz.
@@ -102,10 +102,10 @@ covers it now, or the step that will bring that run.
      - Odd harmonics of the output move the comparator's balance point, which the phase budget and
        the detector bench left out.
      - moderate
-     - Held: a 1 % third harmonic in quadrature moves the flip point by 0.57 degrees at every
-       corner. The budget and the model take it in with the calibration logic, which centres the
-       code step to make room.
-     - detector (flip_lag_h3_deg against flip_lag_deg); the rest stands in the open items
+     - A 1 % third harmonic in quadrature moves the flip point by 0.57 degrees at every corner. The
+       model carries the output's odd harmonics into each decision, the as-built phase budget in
+       the datasheet has a term for them, and the half unit centres the code step to make room.
+     - detector (flip_lag_h3_deg against flip_lag_deg), model_mc (phase_cal_model)
 
 Review of the first build
 -------------------------

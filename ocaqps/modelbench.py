@@ -3,19 +3,12 @@ import cmath
 import math
 import os
 import re
-import subprocess
 import sys
 import types
 
-from . import measure, model, sinefit
+from . import measure, model, sinefit, trim
 from .measure import EXCITATION_HZ
 from .waveform import WaveformError, column, read_table
-
-SPICEINIT = """set num_threads=1
-set ngbehavior=hsa
-set ng_nomodcheck
-set norefvalue
-"""
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
@@ -27,19 +20,10 @@ class BenchError(RuntimeError):
 # DECK RUNS
 
 def run_deck(directory, name, text, timeout=900):
-    path = os.path.abspath(os.path.join(directory, name + ".sp"))
-    with open(path, "w") as handle:
-        handle.write(text)
     try:
-        result = subprocess.run(["ngspice", "-b", path], cwd=directory, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {timeout} s") from None
-    with open(os.path.join(directory, name + ".log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}")
-    return result.stdout
+        return trim.run_deck(directory, name, text, timeout)
+    except trim.SimulationError as error:
+        raise BenchError(str(error)) from None
 
 
 def figures(text, names, label):
@@ -492,16 +476,9 @@ def chip_figures(chip):
 
 
 def environment(program):
-    try:
-        settings = {key: os.environ[f"SIGNOFF_{key.upper()}"]
-                    for key in ("dir", "header", "netlist", "vdd")}
-    except KeyError as error:
-        print(f"{program}: {error.args[0]} is not set; run this through signoff", file=sys.stderr)
-        return None
-    settings["vdd"] = float(settings["vdd"])
-    settings["root"] = os.getcwd()
-    with open(os.path.join(settings["dir"], ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
+    settings = trim.environment(program)
+    if settings is not None:
+        settings["vdd"] = float(settings["vdd"])
     return settings
 
 
@@ -608,7 +585,7 @@ def calibrate_calibration(settings):
     directory = os.path.join(settings["dir"], "calibrate")
     os.makedirs(directory, exist_ok=True)
     with open(os.path.join(directory, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
+        handle.write(trim.SPICEINIT)
     deck, periods = calibrate_deck(settings)
     run_deck(directory, "calibrate", deck, timeout=1800)
     options = types.SimpleNamespace(dir=directory, stop_periods=periods, stop_us=None,

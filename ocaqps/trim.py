@@ -59,15 +59,15 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run_deck(directory, name, text):
-    path = os.path.join(directory, name + ".sp")
+def run_deck(directory, name, text, timeout=1800):
+    path = os.path.abspath(os.path.join(directory, name + ".sp"))
     with open(path, "w") as handle:
         handle.write(text)
     try:
         result = subprocess.run(
-            ["ngspice", "-b", path], cwd=directory, capture_output=True, text=True, timeout=1800)
+            ["ngspice", "-b", path], cwd=directory, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past 1800 s") from None
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
     with open(os.path.join(directory, name + ".log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:

@@ -101,12 +101,12 @@ make startup-ramps   # start-up from 1 us and 100 us supply ramps at every CI co
 make psrr-mismatch   # supply rejection over 10 mismatch samples at tt (outside CI)
 make logic-sim       # the calibration logic's self-checking testbench in Icarus
 make logic-reset     # the logic's power-up and reset test in Icarus
-make gates           # the logic synthesised to sky130_fd_sc_hd, as a SPICE subcircuit in build/logic
+make gates           # the logic's routed netlist from the OpenROAD flow, as a SPICE subcircuit in build/logic
 make logic-flow      # the logic through the OpenROAD flow on sky130hd, printing violations and slacks
 ```
 
-The supply-current testbench simulates the logic at transistor level from the synthesised gate
-netlist (not the routed one) that `make gates` writes. The other chain testbenches co-simulate the
+The supply-current testbench simulates the logic at transistor level from the routed gate netlist
+(clock tree and hold buffers included) that `make gates` writes. The other chain testbenches co-simulate the
 RTL. doc/logic_implementation.md describes the flow, the gate netlist and the current testbench.
 
 ## Layout of the repository

@@ -1,26 +1,51 @@
 # ocaqps datasheet
 
-ocaqps returns a copy of the 159 kHz bioimpedance excitation that lags it by 90 degrees, with a gain of
-10 (20 dB). It is built on SKY130 from two CMOS DDCCs, three res_high_po resistors and MIM capacitors,
-with a 5-bit capacitor bank that a comparator-driven search trims to 90 degrees.
+ocaqps returns a copy of the 159 kHz bioimpedance excitation that lags it by 90 degrees with a gain
+of 10 (20 dB), for the synchronous demodulator's I and Q references. It is built on SKY130 from two
+CMOS DDCCs, res_high_po resistors and MIM capacitors, with a 5-bit capacitor bank that an on-chip
+successive-approximation calibration trims to 90 degrees after reset.
 
-All figures here are schematic simulations. None comes from an extracted layout yet.
+The core (both DDCCs, R1 to R3, Cz and the compensation and balance MIMs) is drawn, passes DRC and
+LVS, and every figure on the chain below is simulated with its extraction. The bank, output buffer,
+sample-and-hold, comparator, bias tree and drivers are schematic transistors with estimated wire
+loads. The logic runs as RTL through d_cosim in the chain's testbenches and as its routed gate
+netlist at transistor level in the supply-current testbench.
 
 ## Operation
 
-The all-pass has a gain of R2 / (R2 - R3) and a lag of 2 atan(w R1 C) plus the DDCCs' own extra lag.
-The bank C sits between vc and vcm and is 3.5 pF plus code x 0.1935 pF at tt. While cal_en is low, the
-sequencer loads code_in into the bank at each 0 degree clock edge. After reset the bank holds code 16.
+The signal path is a first-order all-pass of two DDCCs with grounded passives. Its gain is
+K = R2 / (R2 - R3) and its lag 2 atan(w R1 C) plus the DDCCs' own extra lag. C is the bank between
+vc and vcm, 3.5 pF plus 0.1935 pF a code step at tt (code 0 to 31), with a half-step unit that the
+calibration switches in during its search. Every passive returns to vcm. out_buf, a unity follower,
+drives vout, the S/H and the comparator, so that the 2 pF load stays out of DDCC2's regenerative
+Z2 loop.
 
-The sequencer counts the clock's quadrants. The sample-and-hold tracks vout from the 0 to the 90 degree
-edge and then holds it. The comparator strobes at the 270 degree edge and compares the held sample
-with the live output. For vout = A sin(wt - lag) the difference is 2 A cos(lag), so the decision is
-high while the lag is short of 90 degrees, and a DC offset cancels. The decision is registered at the
-next 0 degree edge and appears on the decision pin. The successive-approximation search over the code
-is run outside the chip for now, one decision for each trial code (`make sim`).
+The detector compares the output held at 90 degrees with the live output at 270 degrees. For
+vout = A sin(wt - lag) the difference is 2 A cos(lag), so the comparator reads "short" while the lag
+is below 90 degrees, and a DC offset cancels.
 
-Reset must be released between 300 and 330 degrees of the excitation. The synchroniser releases the
-sequencer two clock edges later, and the quadrant counter is preset for that latency.
+### Calibration
+
+With cal_en high at reset release, the logic holds code 16, checks both ends of the range and then
+searches in half steps. The sequence and its reasons are in the calibration note (doc/calibration.md).
+
+| step | bank | periods | time at 159 kHz |
+|---|---|---|---|
+| release to the first frame edge | code 16 | 1.08 to 1.17 | 6.8 to 7.3 us |
+| settle wait | code 16 | 6 | 37.7 us |
+| check frame, must read short | code 0 | 2 | 12.6 us |
+| check frame, must read past | code 31 | 2 | 12.6 us |
+| search, one frame a bit | trial code and half unit | 12 | 75.5 us |
+| cal_done from reset release | final code | 23.08 to 23.17 | 145.2 to 145.7 us |
+
+A frame is two periods: the bank settles within one period of the largest code step at ss_cold,
+and the second period is sampled. The final code is the trial word rounded to the nearest whole
+step, so the residual of the code step is half a step. A check pair other than short then past
+(a quadrant slip at reset, a range that misses 90 degrees, a dead or stuck comparator) raises
+cal_err, holds code 16 and never raises cal_done. While cal_en is low the bank takes code_in.
+
+Reset must be released between 300 and 330 degrees of the excitation. A release outside that
+window either calibrates correctly or ends in cal_err (logic_sim covers every quadrant).
 
 ## Ports
 
@@ -36,28 +61,104 @@ sequencer two clock edges later, and the quadrant counter is preset for that lat
 | cal_en | in | high to calibrate after reset, low to take code_in |
 | code_in[4:0] | in | bank code while cal_en is low |
 | vout | out | quadrature output, load 2 pF |
-| code_out[4:0], cal_done, cal_err, decision | out | bank code, calibration done, calibration fault, last comparator decision |
+| code_out[4:0] | out | bank code in use |
+| cal_done | out | high once the calibration has loaded its final code |
+| cal_err | out | high when a check frame failed; the bank then holds code 16 |
+| decision | out | last comparator decision, high while the lag is short of 90 degrees |
 
-## Characteristics
+## Results
 
-The table of results, with the run that made each figure, is in doc/results.md, generated from the
-sign-off run. Supply rejection is given for the output taken as vout against vcm, since the
-demodulator that uses vout shares vcm. The supply-rejection bench also prints vout against ground
-(psrr_gnd_db) for the record. That figure is much lower when vcm is derived from the supply, because
-vcm then carries half of the ripple. The main curve is the lag against code at tt, from `make code-sweep CORNER=tt` on the
-circuits of commit 926d22e (schematic, code on pins, each point a sine fit over two periods):
+<!-- results -->
+<!-- /results -->
 
-![Lag against code at tt](lag_vs_code_tt.png)
+The whole table, every row and its mismatch spread, and the run time of each testbench are in the
+results page (doc/results.md), generated from the same run. Supply rejection takes the output as
+vout against vcm, the reference that the demodulator shares; the testbench also prints vout against
+ground for the record.
+
+## Main curves
+
+Lag at 159 kHz against the bank code at the three CI corners, with the code on pins (each point a
+sine fit over two periods):
+
+![Lag against code](lag_vs_code.png)
+
+A calibration at tt from reset release, with the output and the code that the logic loads:
+
+![Calibration at tt](calibration.png)
+
+Gain and lag against frequency at code 16, and the attenuation from vdda to vout - vcm with vcm
+and the input's DC level fixed and with both taken from half the supply (small-signal, tt):
+
+![Gain and lag against frequency](response.png)
+
+![Supply rejection against frequency](supply_rejection.png)
+
+The drawn core:
+
+![apf_core as drawn](apf_core_layout.png)
+
+## Untrimmed spread and output offset
+
+Before calibration the lag at code 16 moves with the corner far more than with mismatch (rows
+phase_untrimmed and phase_untrimmed_sigma above). The model's spread over the same 20 mismatch draws
+(phase_untrimmed_sigma_model) agrees with the transistors' to about 1 %, because sample k of the
+model's decks and of the gain testbench is the same draw (model note).
+
+The output's DC level against vcm over mismatch is the output_offset row. Its spread is wider than
+the plan's 60 mV at 3 sigma, mostly from DDCC2's Z2 offset current, and it stays open with three
+recorded attempts (failure note on the output offset). THD at 200 mV peak with the output moved
+115 mV low at ss_cold is 1.52 % on the extracted core (failure note on distortion with the output
+moved 3 sigma low), also open.
+
+## Output noise
+
+These are estimates from a .noise run of the response testbench at tt, code 16 (`make
+datasheet-runs` on commit 790215d). ngspice has no periodic noise analysis, so the hold switch is
+taken tracking and the comparator in reset.
+
+| figure | value |
+|---|---|
+| output noise density at 159 kHz | 1.89 uV/rtHz (0.19 uV/rtHz referred to vin) |
+| output noise, 1 kHz to 1 MHz | 1.34 mV rms |
+| difference of two output samples half a period apart, 1 kHz to 10 MHz | 1.85 mV rms |
+
+The last figure is what the comparator sees in one decision. At 200 mV peak it moves the balance
+point by 0.26 degree rms, so a decision within about 0.8 degree of 90 can go either way. The
+calibration takes one decision a bit, which the phase budget below carries as its noise term.
+
+## Phase budget as built
+
+| source | worst case (deg) | from |
+|---|---|---|
+| code step, centred by the half unit | 1.1 | half of the 2.2 degree step at code 0, ss_cold (lag against code above) |
+| comparator offset and hold pedestal | 0.7 | detector_flip over 20 samples at each corner |
+| sampling delay | 0.1 | sample_delay, 1.05 ns at most |
+| output's third harmonic | 0.4 | 0.57 degree a percent of h3 in quadrature (detector testbench), h3 at most 0.70 % over the model's samples |
+| decision noise, 3 sigma | 0.8 | the noise estimate above |
+| total | 3.1 | against 4 |
+
+The model, which carries every term but noise per sample, puts the calibrated lag within
+1.3 degrees of 90 over its 60 samples (phase_cal_model).
 
 ## Departures from the specification
 
 - The bank's fixed part is 3.5 pF, not 7.5 pF, so the code range spans 3.5 to 9.5 pF at tt. The
   specification's span left the range short of 90 degrees at ff_hot, and a 6.0 pF fixed part still
   missed at the crossings of the supply, temperature and process ranges once mismatch and the drawn
-  core's extra lag were counted. The arithmetic is in the notes on the code range. A code step is
-  then up to about 2 degrees at code 0, which the calibration's centred step must take in.
-- Two small MIM capacitors in the core return to vssa rather than vcm. They balance the
-  vssa-referred capacitance of each DDCC's X and Z sides, which keeps a ripple on vcm out of the
-  Z currents.
-- The calibration search, its check frames and cal_done and cal_err are not built yet. cal_done and
-  cal_err read low.
+  core's extra lag were counted (notes on the code range). A code step is then up to about
+  2 degrees at code 0, which the centred step halves.
+- The bank has a half-step unit beside its five binary groups, switched in only during the search.
+- Two small MIMs in the core return to vssa rather than vcm. They balance the vssa-referred
+  capacitance of each DDCC's X and Z sides, which keeps a ripple on vcm out of the Z currents.
+- out_buf is a five-transistor NMOS-input follower at 20 uA, not a class-AB stage.
+- DDCC2's X2 loop reaches 5 to 6 MHz rather than the plan's 40 MHz, because the matching that the
+  gain and the Z2 offset need sets a second pole near 5 MHz. Its extra lag is taken into the code
+  range and the calibration.
+
+## Open items
+
+Every item of signoff/pending stands here, with its reason in that file:
+
+<!-- pending -->
+<!-- /pending -->

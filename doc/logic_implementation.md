@@ -40,16 +40,17 @@ The flow's `make lvs` is not used, since it fails as installed.
 
 ## Gate netlist
 
-`make gates` runs flow/gates.py. yosys reads the RTL with read_slang, synthesises it flat, maps the
-registers and logic to sky130_fd_sc_hd at the tt Liberty, ties constants with conb_1 and buffers
-outputs that would share a net with another port. The script then writes
-build/logic/ocaqps_ctrl_gates.spice, the subcircuit ocaqps_ctrl with the same ports, in the same
-order, as the co-simulation subcircuit in rtl/ocaqps_ctrl_cosim.spice. It stops if the RTL lacks an
-interface pin or has one too many.
+`make gates` runs the flow into build/flow and then flow/gates.py, which reads the flow's final
+netlist (6_final.v) through yosys and writes build/logic/ocaqps_ctrl_gates.spice, the subcircuit
+ocaqps_ctrl with the same ports, in the same order, as the co-simulation subcircuit in
+rtl/ocaqps_ctrl_cosim.spice. It stops if the netlist lacks an interface pin or has one too many.
+Without --routed the script synthesises the RTL itself, which served the first runs.
 
-- The netlist is the synthesised one, not the routed one. It has no clock tree, no hold buffers and
-  no tap cells, and each net carries an estimated 2 fF of wire (the routed nets of this block
-  average 1.6 fF in the flow's extraction).
+- The netlist is the routed one, with the clock tree, the input buffers and the hold buffers that
+  the flow inserted. The synthesised netlist drives every flop straight from the clk pin, and the
+  transistor-level runs of it lost clock edges (failure note on the gate-level logic's clock
+  edges). Each net carries an estimated 2 fF of wire (the routed nets of this block average 1.6 fF
+  in the flow's extraction).
 - Each cell's VPWR and VPB go to vccd, and VGND and VNB to vssd.
 - The file does not include the cell library. A deck must include the kit's
   sky130_fd_sc_hd.spice, which signoff supplies on its own for the cells that a deck instantiates.
