@@ -1,7 +1,8 @@
 ocaqps supply current while calibrating
-* The logic is its synthesised gate netlist in sky130_fd_sc_hd cells, which make gates writes under
-* build/ and the deck reads through $ROOT. The current is averaged over periods 12 to 16, which lie in
-* the search frames after the six settling periods and the two check frames.
+* The logic is its routed gate netlist in sky130_fd_sc_hd cells, which make gates writes under build/
+* and the deck reads through $ROOT. The current is averaged over periods 4 to 6, inside the
+* calibration's settle wait at code 16. A run on to the search frames takes over 20 minutes with the
+* logic at transistor level, and the bank's drivers switch only once a frame there.
 .param fexc=159k amp=20m cal=1 code=16 code_late=16 t_late=1 t_rst={0.875/fexc}
 
 * SUPPLIES AND REFERENCES
@@ -25,8 +26,8 @@ ibias vdda ibias 10u
 set num_threads=1
 save i(vdda) i(vccd) v(vccd) v(xdut.trk_in) v(xdut.stb_in)
 let period = 1/159e3
-let tfrom = 12*period
-let tstop = 16*period
+let tfrom = 4*period
+let tstop = 6*period
 tran 5n $&tstop 0 10n
 let vmid = 0.5*v(vccd)[0]
 let trk_rise2 = 0

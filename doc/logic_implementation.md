@@ -59,35 +59,23 @@ Without --routed the script synthesises the RTL itself, which served the first r
 
 ## Supply current
 
-The current testbench (benches/current.sp) runs the whole chain with the gate netlist in place of
-the co-simulated logic. cal_en is high and rst_n is released at 315 degrees of the first period, as
-in every chain testbench. The current is averaged over periods 12 to 16, which lie in the search
-frames after the six settling periods and the two check frames. The run fails with no figure unless trk
-and stb each rise at least twice in that window, within 20 ns of their 0 and 270 degree clock edges.
+The current testbench (benches/current.sp) runs the whole chain with the routed gate netlist in
+place of the co-simulated logic. cal_en is high and rst_n is released at 315 degrees of the first
+period, as in every chain testbench. The current is averaged over periods 4 to 6, inside the
+calibration's settle wait at code 16, where the logic clocks its sequencer, the S/H and the
+comparator every period as it does in the search. A run on to the search frames (periods 12 to
+16) took over 20 minutes with the logic at transistor level, against signoff's 30 minute limit for
+one run, and the bank's drivers switch only once a frame there. The run fails with no figure
+unless trk and stb each rise twice in the window, within 20 ns of their 0 and 270 degree clock
+edges, so a slipped or stopped sequencer gives no figure (failure note on the gate-level logic's
+clock edges).
 
 The logic and the drivers share vccd inside ocaqps, so the testbench prints the analog supply
 (idd_analog_ua), vccd (idd_digital_ua, drivers and logic together) and their sum (idd_ua), which
-the specification's row bounds.
+the specification's row bounds. CI's figure is in the results page.
 
-The figures below come from `signoff sim signoff/ocaqps.toml current --corner tt -j 2` (apf_core
-extracted, every other block schematic, the logic as synthesised gates), which took about 4 minutes.
-The RTL of that run holds code 16 while cal_en is high, so the bank drivers did not switch in the
-window.
-
-| figure (tt) | value |
-|---|---|
-| idd_analog_ua | 164.20 uA |
-| idd_digital_ua | 0.21 uA |
-| idd_ua | 164.41 uA |
-
-The flow figures come from `signoff sim signoff/ocaqps.toml logic_flow -j 2` on the same RTL, which
-took 73 s.
-
-| figure | slow | fast | worst |
-|---|---|---|---|
-| setup slack | 3.03 ns | 4.20 ns | 3.03 ns |
-| hold slack | 0.38 ns | 0.09 ns | 0.09 ns |
-
-The router left no violation and no antenna-violating net. The worst setup path is the trk and stb
-budget, and the worst hold check is the removal of the reset synchroniser's output at the quadrant
-counter.
+Outside CI, the same testbench with the window at periods 12 to 16, in the search frames, ran
+21 minutes at tt (`signoff sim signoff/ocaqps.toml current --corner tt -j 1` on commit 3853b64
+with that window) and gave idd_analog_ua 164.27, idd_digital_ua 0.76 and idd_ua 165.03 uA, with
+trk and stb on their edges. The settle-wait window of the committed testbench gave 164.88 uA in
+the same tree, so the search adds about 0.15 uA.
