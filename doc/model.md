@@ -118,12 +118,11 @@ testbench, 20 samples each):
 The ratio of the lag sigmas, model over transistors, is 1.007, and that of the gain sigmas 0.961.
 
 Model against a calibration on transistors at tt (model_check, nominal devices): the model picks
-code 12 and gives 90.117 degrees, and the transistor stand-in picks code 12 and reads 90.112 degrees,
-so lag_error_deg is 0.005. The stand-in is the same search run in Python, each frame a two-period
-transient of the analog chain with the hold and strobe lines clocked as the logic drives them. The
-specification's comparison is with the calibrate testbench (the whole chain with the co-simulated
-logic from reset), which model_check runs with `--reference calibrate`. That has not been run,
-because the logic does not yet raise cal_done.
+code 12 and gives 90.117 degrees, and the calibrate testbench, which model_check runs itself (the
+whole chain with the co-simulated logic from reset), picks code 12 and reads 90.171 degrees, so
+lag_error_deg is 0.054 (`signoff sim signoff/ocaqps.toml model_check --corner tt -j 1` on commit
+eb6c744). Before the logic calibrated, a stand-in (`--reference standin`, the same search run in
+Python on two-period transients of the analog chain) read code 12 and 90.112 degrees.
 
 The planted fault (bank code lines reversed) moves the model's calibrated lag at ff_hot to 97.97
 to 100.31 degrees over 3 samples, all at code 31, against 89.09 to 90.91 degrees without it
@@ -131,8 +130,7 @@ to 100.31 degrees over 3 samples, all at code 31, against 89.09 to 90.91 degrees
 
 A model run takes about 45 s on one core at tt: 20 s for the AC deck (an operating point for each
 of its 13 AC tests), 19 s for the detector's 11 transients and 7 s for the chain transient.
-model_check at tt took 99 s with the stand-in's nine transients.
+model_check at tt takes about 150 s with the calibrate testbench.
 
-Not run: the crossings of the specification's ranges, the calibrate reference, and the fault at
-tt and ss_cold (the bank's reversal moves the final code by five or more units wherever the crossing
+Not run: the crossings of the specification's ranges, and the fault at tt and ss_cold (the bank's reversal moves the final code by five or more units wherever the crossing
 lies below code 26, by the same search run on ideal units).

@@ -2,48 +2,50 @@
 
 # Results
 
-Every figure below comes from one run: the CI run (.ci/run, signoff run signoff/ocaqps.toml, apf_core extracted) on a fresh clone of commit b36cd9d, finished 2026-12-25 13:16 UTC.
+Every figure below comes from one run: the CI run (.ci/run, signoff run signoff/ocaqps.toml, apf_core extracted) on a fresh clone of commit 0e4347f, finished 2026-12-25 16:21 UTC.
 Least and greatest are taken over corners and mismatch samples.
-The schematic columns come from signoff sim signoff/ocaqps.toml with --schematic --samples 0 on commit b62da9e (nominal devices only; the benches' figures are unchanged by b36cd9d, which only widens the printed time stamps), with every block as its schematic (apf_core's without wire loads, since its extraction carries them). The netlist column is signoff's own label, which reads schematic wherever any block is a schematic, so it reads so in both runs. A dash in a schematic column is a row with mismatch samples only, or a run that gave no figure. Supply rejection (psrr, psrr_stretch and psrr_derived) takes the output as vout against vcm, the reference that the synchronous demodulator shares. The psrr bench also prints psrr_gnd_db, vout against ground, for the record.
+The schematic columns come from signoff sim signoff/ocaqps.toml calibrate gain thd psrr xloop startup sweep detector trim with --schematic --samples 0 on the same commit (nominal devices only), with every block as its schematic (apf_core's without wire loads, since its extraction carries them). The netlist column is signoff's own label, which reads schematic wherever any block is a schematic, so it reads so in both runs. A dash in a schematic column is a row with mismatch samples only, or a run that gave no figure. Supply rejection (psrr, psrr_stretch and psrr_derived) takes the output as vout against vcm, the reference that the synchronous demodulator shares. The psrr bench also prints psrr_gnd_db, vout against ground, for the record.
 
 | row | limit | least | greatest | unit | runs | netlist | status | schematic least | schematic greatest |
 |---|---|---|---|---|---|---|---|---|---|
-| phase_cal | at least 86, at most 94 | - | - | deg | 0 | - | not measured, pending | - | - |
-| phase_cal_stretch | at least 88, at most 92 (stretch) | - | - | deg | 0 | - | not measured | - | - |
-| phase_cal_model | at least 86, at most 94 | - | - | deg | 0 | - | not measured, pending | - | - |
-| phase_cal_model_stretch | at least 88, at most 92 (stretch) | - | - | deg | 0 | - | not measured | - | - |
-| phase_untrimmed | reported (stretch) | 79.37 | 113.5 | deg | 60 (ff_hot, ss_cold, tt) | schematic | reported | - | - |
-| gain | at least 18.5, at most 21.5 | 18.62 | 20.28 | dB | 60 (ff_hot, ss_cold, tt) | schematic | met | - | - |
-| thd | at most 1 | 0.6164 | 0.7557 | % | 3 (ff_hot, ss_cold, tt) | schematic | met | 0.59 | 0.6488 |
-| psrr | at least 30 | 30.4 | 33.49 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met | 29.34 | 33.94 |
-| psrr_stretch | at least 40 (stretch) | 30.4 | 33.49 | dB | 3 (ff_hot, ss_cold, tt) | schematic | missed in 3 of 3 | 29.34 | 33.94 |
-| cal_time | at most 200 | - | - | us | 0 | - | not measured, pending | - | - |
-| pm_ddcc1 | at least 55 | 64.21 | 69.06 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met | 64.23 | 69.62 |
+| phase_cal | at least 86, at most 94 | 89.96 | 90.24 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met | 89.37 | 90.15 |
+| phase_cal_stretch | at least 88, at most 92 (stretch) | 89.96 | 90.24 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met | 89.37 | 90.15 |
+| phase_cal_model | at least 86, at most 94 | 89.09 | 91.26 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met | - | - |
+| phase_cal_model_stretch | at least 88, at most 92 (stretch) | 89.09 | 91.26 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met | - | - |
+| phase_untrimmed | reported (stretch) | 79.38 | 113.5 | deg | 60 (ff_hot, ss_cold, tt) | schematic | reported | - | - |
+| gain | at least 18.5, at most 21.5 | 18.63 | 20.28 | dB | 60 (ff_hot, ss_cold, tt) | schematic | met | - | - |
+| thd | at most 1 | 0.6171 | 0.7536 | % | 3 (ff_hot, ss_cold, tt) | schematic | met | 0.5944 | 0.6518 |
+| psrr | at least 30 | 30.07 | 33.53 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met | 29.14 | 33.89 |
+| psrr_stretch | at least 40 (stretch) | 30.07 | 33.53 | dB | 3 (ff_hot, ss_cold, tt) | schematic | missed in 3 of 3 | 29.14 | 33.89 |
+| cal_time | at most 200 | 145.4 | 145.4 | us | 3 (ff_hot, ss_cold, tt) | schematic | met | 145.4 | 145.4 |
+| pm_ddcc1 | at least 55 | 64.21 | 69.06 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met | 64.24 | 69.62 |
 | pm_ddcc2 | at least 55 | 68.17 | 78 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met | 72.99 | 83.56 |
 | zloop_margin | at least 0.5 | 0.8648 | 0.8991 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met | 0.8821 | 0.9024 |
 | startup | at most 50 | 21.45 | 21.47 | us | 3 (ff_hot, ss_cold, tt) | schematic | met | 17.09 | 21.46 |
-| supply_current | at most 300 | - | - | uA | 0 | - | not measured, pending | - | - |
-| trim_tt | at least 86, at most 94 | 88.52 | 88.52 | deg | 1 (tt) | schematic | met | - | - |
-| trim_range_low | at most 90 | 57.83 | 81.17 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met | 55.29 | 78.79 |
-| trim_range_high | at least 90 | 99.33 | 131.2 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met | 96.86 | 129.2 |
-| model_match | at most 1 | - | - | deg | 0 | - | not measured, pending | - | - |
-| logic_bench | at most 0 | - | - |  | 0 | - | not measured, pending | - | - |
-| logic_checks | at least 32 | - | - |  | 0 | - | not measured, pending | - | - |
-| logic_reset | at most 0 | - | - |  | 0 | - | not measured, pending | - | - |
-| flow_violations | at most 0 | - | - |  | 0 | - | not measured, pending | - | - |
-| flow_setup_slack | at least 0 | - | - | ns | 0 | - | not measured, pending | - | - |
-| flow_hold_slack | at least 0 | - | - | ns | 0 | - | not measured, pending | - | - |
-| psrr_derived | at least 30 | 30.4 | 33.49 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met | 29.34 | 33.94 |
+| supply_current | at most 300 | 164.9 | 164.9 | uA | 1 (tt) | schematic | met | - | - |
+| trim_tt | at least 86, at most 94 | 88.54 | 88.54 | deg | 1 (tt) | schematic | met | 89.37 | 89.37 |
+| trim_range_low | at most 90 | 57.86 | 81.2 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met | 55.32 | 78.82 |
+| trim_range_high | at least 90 | 99.35 | 131.3 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met | 96.88 | 129.2 |
+| model_match | at most 1 | 0.05443 | 0.05443 | deg | 1 (tt) | schematic | met | - | - |
+| logic_bench | at most 0 | 0 | 0 |  | 1 (tt) | configured | met | - | - |
+| logic_checks | at least 32 | 2344 | 2344 |  | 1 (tt) | configured | met | - | - |
+| logic_reset | at most 0 | 0 | 0 |  | 1 (tt) | configured | met | - | - |
+| flow_violations | at most 0 | 0 | 0 |  | 1 (tt) | configured | met | - | - |
+| flow_setup_slack | at least 0 | 2.937 | 2.937 | ns | 1 (tt) | configured | met | - | - |
+| flow_hold_slack | at least 0 | 0.1006 | 0.1006 | ns | 1 (tt) | configured | met | - | - |
+| psrr_derived | at least 30 | 30.07 | 33.53 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met | 29.14 | 33.89 |
 | sample_delay | at most 8 | 0.2605 | 1.048 | ns | 3 (ff_hot, ss_cold, tt) | schematic | met | 0.2605 | 1.048 |
 | pm_buf | at least 55 | 81.63 | 84.88 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met | 81.63 | 84.87 |
-| output_offset | at least -60, at most 60 | -94.48 | 57.51 | mV | 60 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 60, pending | - | - |
-| startup_mismatch | at most 50 | 17.11 | 21.48 | us | 60 (ff_hot, ss_cold, tt) | schematic | met | - | - |
-| late_references | at most 15 | 5.095 | 9.479 | us | 60 (ff_hot, ss_cold, tt) | schematic | met | - | - |
-| input_dip | at most 10 | 3.238 | 4.811 | us | 60 (ff_hot, ss_cold, tt) | schematic | met | - | - |
+| output_offset | at least -60, at most 60 | -98.47 | 57.87 | mV | 60 (ff_hot, ss_cold, tt) | schematic | missed in 3 of 60, pending | - | - |
+| startup_mismatch | at most 50 | 17.13 | 21.48 | us | 60 (ff_hot, ss_cold, tt) | schematic | met | - | - |
+| late_references | at most 15 | 5.112 | 9.481 | us | 60 (ff_hot, ss_cold, tt) | schematic | met | - | - |
+| input_dip | at most 10 | 3.24 | 4.818 | us | 60 (ff_hot, ss_cold, tt) | schematic | met | - | - |
 | thd_peak | at least 196, at most 204 | 199.8 | 200.1 | mV | 3 (ff_hot, ss_cold, tt) | schematic | met | 199.8 | 200.1 |
-| thd_shifted | at most 1 | 0.8288 | 1.523 | % | 2 (ss_cold) | schematic | missed in 1 of 2, pending | 0.6773 | 0.7352 |
+| thd_shifted | at most 1 | 0.8284 | 1.523 | % | 2 (ss_cold) | schematic | missed in 1 of 2, pending | 0.6769 | 0.7365 |
 | thd_shifted_peak | at least 196, at most 204 | 198.5 | 200 | mV | 2 (ss_cold) | schematic | met | 199.4 | 200 |
 | detector_flip | at least 88.5, at most 91.5 | 89.34 | 90.47 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met | - | - |
+| phase_untrimmed_sigma_model | reported (stretch) | 0.9032 | 1.243 | deg | 3 (ff_hot,, ss_cold,, tt,) | schematic | reported | - | - |
+| phase_untrimmed_sigma | reported (stretch) | 0.8945 | 1.227 | deg | 3 (ff_hot,, ss_cold,, tt,) | schematic | reported | - | - |
 
 ## Run time
 
@@ -51,14 +53,20 @@ Seconds from the start to the end of each ngspice run of the same signoff run, f
 
 | bench | ff_hot | ss_cold | ss_cold_shift_-115m | ss_cold_shift_115m | tt |
 |---|---|---|---|---|---|
-| current | - | - | - | - | 14 |
-| detector | 37 | 41 | - | - | 36 |
-| flip | 182 (20 runs) | 209 (20 runs) | - | - | 193 (20 runs) |
-| gain | 335 (20 runs) | 340 (20 runs) | - | - | 369 (20 runs) |
-| psrr | 51 | 49 | - | - | 45 |
-| recovery | 391 (20 runs) | 437 (20 runs) | - | - | 419 (20 runs) |
-| startup | 276 (21 runs) | 279 (21 runs) | - | - | 263 (21 runs) |
-| sweep | 34 | 32 | - | - | 36 |
-| thd | 21 | 26 | 22 | 20 | 25 |
-| trim | - | - | - | - | 77 |
-| xloop | 52 | 58 | - | - | 28 |
+| calibrate | 74 | 78 | - | - | 81 |
+| current | - | - | - | - | 502 |
+| detector | 34 | 38 | - | - | 37 |
+| flip | 187 (20 runs) | 199 (20 runs) | - | - | 199 (20 runs) |
+| gain | 328 (20 runs) | 360 (20 runs) | - | - | 320 (20 runs) |
+| logic_flow | - | - | - | - | 81 |
+| logic_reset | - | - | - | - | 1 |
+| logic_sim | - | - | - | - | 0 |
+| model_check | - | - | - | - | 111 |
+| model_mc | 847 (20 runs) | 859 (20 runs) | - | - | 866 (20 runs) |
+| psrr | 43 | 44 | - | - | 44 |
+| recovery | 398 (20 runs) | 387 (20 runs) | - | - | 346 (20 runs) |
+| startup | 230 (21 runs) | 225 (21 runs) | - | - | 242 (21 runs) |
+| sweep | 28 | 29 | - | - | 28 |
+| thd | 21 | 21 | 23 | 21 | 21 |
+| trim | - | - | - | - | 69 |
+| xloop | 57 | 62 | - | - | 53 |
