@@ -101,6 +101,8 @@ make test    # what CI runs: the measurement tests and the whole signoff run
 make bench BENCH=gain CORNER=ss_cold    # one bench at one corner
 make startup-ramps   # start-up from 1 us and 100 us supply ramps at every CI corner (outside CI)
 make psrr-mismatch   # supply rejection over 10 mismatch samples at tt (outside CI)
+make datasheet-runs  # lag against code at three corners, the response and noise, a calibration (outside CI)
+make datasheet-plots # the datasheet's PNGs from those runs
 make logic-sim       # the calibration logic's self-checking testbench in Icarus
 make logic-reset     # the logic's power-up and reset test in Icarus
 make gates           # the logic's routed netlist from the OpenROAD flow, as a SPICE subcircuit in build/logic
