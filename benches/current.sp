@@ -21,7 +21,6 @@ ibias vdda ibias 10u
 * counter then missed edges in the gate netlist.
 .option trtol=1
 
-
 .control
 set num_threads=1
 save i(vdda) i(vccd) v(vccd) v(xdut.trk_in) v(xdut.stb_in)

@@ -51,6 +51,11 @@ def status_of(row, values):
     return f"missed in {len(missed)} of {len(values)}" if missed else "met"
 
 
+def row_status(name, row, numbers, pending):
+    status = status_of(row, numbers)
+    return status + ", pending" if name in pending and status != "met" else status
+
+
 def numbers_of(records):
     return [float(record["value"]) for record in records if record["value"] not in ("", None)]
 
@@ -69,9 +74,7 @@ def table(limits, values, pending, schematic=None):
         numbers = numbers_of(records)
         netlists = sorted({record["netlist"] for record in records}) or ["-"]
         corners = sorted({record["where"].split()[0] for record in records if record["where"]})
-        status = status_of(row, numbers)
-        if name in pending and status != "met":
-            status += ", pending"
+        status = row_status(name, row, numbers, pending)
         line = "| {} | {} | {} | {} | {} | {} | {} | {} |".format(
             name, limit_text(row), *span(numbers),
             row.get("unit", ""), f"{len(numbers)} ({', '.join(corners)})" if numbers else "0",
@@ -113,9 +116,7 @@ def datasheet_table(limits, values, pending, schematic):
         if name not in limits:
             continue
         row = limits[name]
-        status = status_of(row, numbers_of(values.get(name, [])))
-        if name in pending and status != "met":
-            status += ", pending"
+        status = row_status(name, row, numbers_of(values.get(name, [])), pending)
         lines.append("| {} | {} | {} | {} | {} | {} | {} |".format(
             words, limit_text(row), row.get("unit", ""),
             cell(values.get(model, [])) if model else "-",
