@@ -53,30 +53,27 @@ write_json {json}
 """
 
 
-def read_routed(netlist, work):
-    """The flow's final netlist, clock tree and hold buffers included, as yosys JSON."""
-    json_path = os.path.join(work, "ocaqps_ctrl_routed.json")
-    script_path = os.path.join(work, "routed.ys")
+def run_yosys(template, name, work, **fields):
+    """Run one yosys script from a template and return the modules of the JSON that it writes."""
+    json_path = os.path.join(work, f"{name}.json")
+    script_path = os.path.join(work, f"{name}.ys")
     with open(script_path, "w") as handle:
-        handle.write(ROUTED.format(lib=LIBERTY, netlist=netlist, json=json_path))
-    log = os.path.join(work, "yosys_routed.log")
+        handle.write(template.format(lib=LIBERTY, json=json_path, **fields))
+    log = os.path.join(work, f"{name}.log")
     result = subprocess.run(["yosys", "-q", "-l", log, "-s", script_path])
     if result.returncode != 0:
         sys.exit(f"yosys failed, see {log}")
     return json.load(open(json_path))["modules"]
 
 
+def read_routed(netlist, work):
+    """The flow's final netlist, clock tree and hold buffers included."""
+    return run_yosys(ROUTED, "routed", work, netlist=netlist)
+
+
 def synthesise(rtl, work):
-    json_path = os.path.join(work, "ocaqps_ctrl.json")
     dont_use = " ".join(f"-dont_use {cell}" for cell in DONT_USE)
-    script = SYNTH.format(rtl=rtl, lib=LIBERTY, dont_use=dont_use, json=json_path)
-    with open(os.path.join(work, "synth.ys"), "w") as handle:
-        handle.write(script)
-    log = os.path.join(work, "yosys.log")
-    result = subprocess.run(["yosys", "-q", "-l", log, "-s", os.path.join(work, "synth.ys")])
-    if result.returncode != 0:
-        sys.exit(f"yosys failed, see {log}")
-    return json.load(open(json_path))["modules"]
+    return run_yosys(SYNTH, "synth", work, rtl=rtl, dont_use=dont_use)
 
 
 def net_names(module, pins):
