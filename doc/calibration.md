@@ -123,7 +123,7 @@ seen unknown after the power-on reset, and gives no figure if a run's clock or s
 | logic_sim | checks | 2344 |
 | logic_reset | unknown_outputs | 0 |
 
-These come from `signoff sim signoff/ocaqps.toml logic_sim logic_reset -j 1` on the RTL.
+These come from `signoff sim signoff/ocaqps.toml logic_sim logic_reset -j 1` on the RTL of commit 704ae03, and the CI run of commit 0e4347f gave the same three figures.
 With tests/faults/decision_held_short.patch applied to a copy, which ties the decision high,
 logic_sim fails 1230 of its 2344 checks, and every calibration ends in cal_err without cal_done.
 Outside CI, 13 one-line slips of the RTL were each run through logic_sim (among them a truncating
