@@ -3,9 +3,10 @@ vsup vdda 0 {vdd}
 .include $ROOT/cells/apf_core.spice
 
 * ANALOG CHAIN WITH ITS LOOPS OPEN
-* The top level's analog part and wire estimates, with apf_core's three loop port pairs brought out.
+* The top level's analog part and wire estimates, with apf_core's three loop port pairs and vc
+* brought out.
 * The drivers hold code 16 with the hold switch tracking and the comparator in reset.
-.subckt open_chain vdda vin vcm x1 xs1 x2 xs2 z2 y3 vout
+.subckt open_chain vdda vin vcm x1 xs1 x2 xs2 z2 y3 vout vc
 iref vdda ibias 10u
 rref vdda ibias 10meg $ output resistance of the chip's reference
 xbias vdda 0 ibias ib_int ib_gain ib_buf ib_cmp bias_tree
@@ -27,15 +28,19 @@ cload vout 0 2p
 * a unity VCVS, and the AC test source rides on that hold. An inductor hold gave broken results at
 * ss_cold once vc was open.
 
-* X1 LOOP, OPEN AT XS1
+* X1 LOOP, OPEN AT XS1 WITH vc HELD
+* DDCC1's Y2 is joined to vc inside apf_core, so the R1 C integrator loop would stay closed and turn
+* the X1 loop's phase by a whole turn below its crossing. 1 F holds vc at AC ground and leaves its DC
+* free.
 vcma vcmsa 0 {vdd/2}
 rcma vcmsa vcma 20
 vina vinsa 0 {vdd/2}
 rina vinsa vina 1k
-xa vdda vina vcma x1a xs1a x2a x2a z2a z2a vouta open_chain
+xa vdda vina vcma x1a xs1a x2a x2a z2a z2a vouta vca open_chain
 rlpa x1a lpa 1e9
 clpa lpa 0 1
 exs1a xs1a inja lpa 0 1
+cvca vca 0 1
 vinja inja 0 dc 0 ac 1
 
 * X2 LOOP, OPEN AT XS2 WITH Y3 HELD
@@ -43,7 +48,7 @@ vcmb vcmsb 0 {vdd/2}
 rcmb vcmsb vcmb 20
 vinb vinsb 0 {vdd/2}
 rinb vinsb vinb 1k
-xb vdda vinb vcmb x1b x1b x2b xs2b z2b y3b voutb open_chain
+xb vdda vinb vcmb x1b x1b x2b xs2b z2b y3b voutb vcb open_chain
 rlpb x2b lpb 1e9
 clpb lpb 0 1
 exs2b xs2b injb lpb 0 1
@@ -57,7 +62,7 @@ vcmc vcmsc 0 {vdd/2}
 rcmc vcmsc vcmc 20
 vinc vinsc 0 {vdd/2}
 rinc vinsc vinc 1k
-xc vdda vinc vcmc x1c x1c x2c x2c z2c y3c voutc open_chain
+xc vdda vinc vcmc x1c x1c x2c x2c z2c y3c voutc vcc open_chain
 rlpc z2c lpc 1e9
 clpc lpc 0 1
 ey3c y3c injc lpc 0 1
@@ -69,7 +74,7 @@ vcmd vcmsd 0 {vdd/2}
 rcmd vcmsd vcmd 20
 vind vinsd 0 {vdd/2 - 0.02}
 rind vinsd vind 1k
-xd vdda vind vcmd x1d x1d x2d x2d z2d z2d voutd open_chain
+xd vdda vind vcmd x1d x1d x2d x2d z2d z2d voutd vcd open_chain
 
 .control
 set num_threads=1
@@ -91,57 +96,28 @@ end
 
 ac dec 40 1k 1g
 
-* X1 LOOP
+* LOOP GAINS
+* The follower's pair takes in minus out, so the buffer's loop gain is H/(1 - H) of the closed-loop
+* response from vx2 to vout. The tail's common-mode path is left out.
 let t1 = -v(x1a)/v(xs1a)
-let t1db = db(t1)
-let t1ph = cph(t1)*180/pi
-meas ac wu1 when t1db=0 fall=1
-meas ac ph1 find t1ph at=wu1
-
-* X2 LOOP
 let t2 = -v(x2b)/v(xs2b)
-let t2db = db(t2)
-let t2ph = cph(t2)*180/pi
-meas ac wu2 when t2db=0 fall=1
-meas ac ph2 find t2ph at=wu2
-
-* Z2 LOOP
 let gz = v(z2c)/v(y3c)
-let gzdb = db(gz)
-let gzph = cph(gz)*180/pi
-meas ac gzmax max gzdb
-meas ac g159_db find gzdb at=159e3
-meas ac g159_deg find gzph at=159e3
-
-* BUFFER LOOP
-* The follower's pair takes in minus out, so its loop gain is H/(1 - H) of the closed-loop response
-* from vx2 to vout. The tail's common-mode path is left out.
 let hb = v(voutb)/v(x2b)
 let tb = hb/(1 - hb)
-let tbdb = db(tb)
-let tbph = cph(tb)*180/pi
-meas ac wub when tbdb=0 fall=1
-meas ac phb find tbph at=wub
+let t1_re = real(t1)
+let t1_im = imag(t1)
+let t2_re = real(t2)
+let t2_im = imag(t2)
+let gz_re = real(gz)
+let gz_im = imag(gz)
+let tb_re = real(tb)
+let tb_im = imag(tb)
+set wr_singlescale
+set wr_vecnames
+wrdata xloop.txt t1_re t1_im t2_re t2_im gz_re gz_im tb_re tb_im
 
-if wu1 > 0 and wu2 > 0 and wub > 0 and ph1 > -1e3 and ph2 > -1e3 and phb > -1e3 and gzmax > -1e3 and g159_deg > -1e3
-  * phases folded into (-180, 180], since the vc path turns the X1 loop's phase a whole turn
-  let pm1 = 180 + ph1 - 360*floor((ph1 + 180)/360)
-  let pm2 = 180 + ph2 - 360*floor((ph2 + 180)/360)
-  let pmb = 180 + phb - 360*floor((phb + 180)/360)
-  let zmargin = -gzmax
-  let wu1m = wu1/1e6
-  let wu2m = wu2/1e6
-  let wubm = wub/1e6
-  echo "pm1_deg = $&pm1"
-  echo "pm2_deg = $&pm2"
-  echo "pm_buf_deg = $&pmb"
-  echo "zloop_margin_db = $&zmargin"
-  echo "wu1_mhz = $&wu1m"
-  echo "wu2_mhz = $&wu2m"
-  echo "wu_buf_mhz = $&wubm"
-else
-  echo "xloop: a measurement did not run"
-  quit 1
-end
+* MARGINS
+* Run here rather than as a post step, so that every configuration listing the bench gets them.
+shell env PYTHONPATH=$ROOT python3 -m ocaqps.xloop --table xloop.txt
 .endc
 .end

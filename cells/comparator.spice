@@ -60,4 +60,21 @@ XON dec qb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XOD q_dummy q vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy load balances q against qb
 XOE q_dummy q vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* WIRING ESTIMATES
+cw_tail tail vssa 3f $ tail row to both preamp pairs
+cw_preamp_n preamp_n vssa 4f $ pair drains to the 168 um load resistor and the latch gates
+cw_preamp_p preamp_p vssa 4f
+cw_latch_tail latch_tail vssa 2f $ 8 um switch to both input pairs
+cw_d1 d1 vssa 1f $ local drain straps
+cw_d2 d2 vssa 1f
+cw_latch_n latch_n vssa 2f $ equal on both latch nodes, so the wire adds no offset
+cw_latch_p latch_p vssa 2f
+cw_latch_set latch_set vssa 1f $ inverters to the SR latch
+cw_latch_reset latch_reset vssa 1f
+cw_stack_a stack_a vssa 0.5f $ shared diffusion, short strap
+cw_stack_b stack_b vssa 0.5f
+cw_q q vssa 1f $ SR latch to the output stage and its dummy
+cw_qb qb vssa 1f
+cw_q_dummy q_dummy vssa 0.5f
+
 .ends comparator

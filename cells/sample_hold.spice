@@ -11,4 +11,9 @@ XDP hold trk hold vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd
 * HOLD CAPACITOR
 XCH hold vssa sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1.000 pF at tt with the 0.15 um edge term
 
+* WIRING ESTIMATES
+* Every node of the cell is a port, so these are the straps inside the cell only.
+cw_in in vssa 2f $ switch sources to the cell's edge
+cw_hold hold vssa 3f $ switch drains, both dummies and the capacitor's top plate
+
 .ends sample_hold

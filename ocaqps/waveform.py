@@ -12,10 +12,10 @@ class WaveformError(ValueError):
 FIELD = re.compile(r"[-+]?\d\.(\d+)[eE][-+]\d{2,3}")
 
 
-def read_table(path, stop=None):
+def read_table(path, stop=None, scale="time"):
     """Return a dict of column name to numpy array from one wrdata file.
 
-    With stop given, the record must end at that time, so a run cut short fails.
+    With stop given, the record must end at that time (or frequency), so a run cut short fails.
     """
     try:
         with open(path) as handle:
@@ -29,8 +29,8 @@ def read_table(path, stop=None):
         raise WaveformError(f"{path}: no data rows")
 
     names = [name.lower() for name in lines[0].split()]
-    if len(set(names)) != len(names) or not names or names[0] != "time":
-        raise WaveformError(f"{path}: header must start with 'time' and name each column once")
+    if len(set(names)) != len(names) or not names or names[0] != scale:
+        raise WaveformError(f"{path}: header must start with '{scale}' and name each column once")
 
     digits = None
     rows = []
@@ -52,9 +52,9 @@ def read_table(path, stop=None):
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: non-finite sample")
     table = dict(zip(names, data.T))
-    check_time(table["time"], path)
+    check_time(table[scale], path)
     if stop is not None:
-        check_stop(table["time"], stop, path)
+        check_stop(table[scale], stop, path)
     return table
 
 
