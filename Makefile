@@ -8,9 +8,9 @@ all: cosim layout gates
 
 include rtl/cosim.mk
 
-# Trim search at the typical corner, printing the chosen code, lag and gain
+# Calibration with the logic at tt, printing the chosen code, the lag, the gain and the calibration time
 sim: cosim layout
-	signoff sim $(CONFIG) trim --corner tt
+	signoff sim $(CONFIG) calibrate --corner tt
 
 # One bench at one corner while designing
 bench: cosim layout gates
@@ -19,11 +19,22 @@ bench: cosim layout gates
 pytest:
 	python3 -m pytest -q tests
 
-# Every configuration runs even when an earlier one fails
+# The drawn core's configuration runs first. The main and crossings configurations then run side by
+# side, with three quarters of the cores for the main one, and the crossings' log is printed once
+# both have ended. Every configuration runs even when another fails, and the exit status is the
+# worst of the three.
+CORES := $(shell nproc)
+MAIN_CORES := $(shell expr $(CORES) \* 3 / 4 \| 1)
+CROSSING_CORES := $(shell expr $(CORES) - $(MAIN_CORES) \| 1)
+CROSSING_LOG := build/signoff_crossings.log
+
 signoff: cosim layout gates
-	status=0; for config in signoff/apf_core.toml $(CONFIG) signoff/ocaqps_crossings.toml; do \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+	mkdir -p build; status=0; worst() { [ $$1 -gt $$status ] && status=$$1; return 0; }; \
+	signoff run signoff/apf_core.toml || worst $$?; \
+	signoff run signoff/ocaqps_crossings.toml -j $(CROSSING_CORES) > $(CROSSING_LOG) 2>&1 & crossings=$$!; \
+	signoff run $(CONFIG) -j $(MAIN_CORES) || worst $$?; \
+	wait $$crossings || worst $$?; \
+	cat $(CROSSING_LOG); exit $$status
 
 # What CI runs
 test: pytest signoff
@@ -89,8 +100,9 @@ ROUTED := build/flow/results/sky130hd/ocaqps_ctrl/base/6_final.v
 
 gates: $(GATES)
 
+# The first run of the flow has the machine to itself, so it takes every core.
 $(ROUTED): rtl/ocaqps_ctrl.sv flow/config.mk flow/ocaqps_ctrl.sdc flow/logic_flow.py
-	python3 flow/logic_flow.py --work build/flow
+	python3 flow/logic_flow.py --work build/flow --cores $(CORES)
 
 $(GATES): $(ROUTED) rtl/ocaqps_ctrl_cosim.spice flow/gates.py
 	python3 flow/gates.py --routed $(ROUTED) --out $@

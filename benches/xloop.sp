@@ -114,6 +114,7 @@ let tb_re = real(tb)
 let tb_im = imag(tb)
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 wrdata xloop.txt t1_re t1_im t2_re t2_im gz_re gz_im tb_re tb_im
 
 * MARGINS

@@ -10,6 +10,11 @@ from .waveform import WaveformError, column, read_table, window
 EXCITATION_HZ = 159e3
 NOMINAL_GAIN = 10
 INPUT_FLOOR = 5e-3  # volts peak, a quarter of the excitation
+# What nine harmonics leave of vout is 1.2 to 1.3 % of its amplitude rms at tt, mostly the hold
+# capacitor's kick of about 55 mV for 30 ns each period. Distortion is taken out first, so the
+# THD row still gets its figure, while a window still settling or ringing fails.
+RESIDUAL_LIMIT = 0.03  # rms misfit of a nine-harmonic fit over the fundamental's amplitude
+STEP_SPAN = 50e-9  # span within which a change of vout's residual counts as a step
 
 
 def output_of(table, path):
@@ -31,11 +36,22 @@ def check_live(reference, output, label):
                             f"below a tenth of the input times the nominal gain ({1e3 * least:.3g} mV)")
 
 
+def check_settled(time, values, sine, periods, end, name, label):
+    """A window that the fundamental and its harmonics leave a large misfit is unsettled or ringing."""
+    _, _, _, residual = sinefit.fit_harmonics(time, values, EXCITATION_HZ, periods, 9, end)
+    if residual > RESIDUAL_LIMIT * sine.amplitude:
+        raise WaveformError(f"{label}: {name} misfits its harmonics by {100 * residual / sine.amplitude:.3g} % "
+                            f"rms of its amplitude, above {100 * RESIDUAL_LIMIT:.3g} %: the window is "
+                            f"unsettled or ringing")
+
+
 def fit_pair(time, vin, vout, periods, end=None, label="fit"):
     """Lag in degrees, gain in dB and the output's fit of vout against vin."""
     reference = sinefit.fit_sine(time, vin, EXCITATION_HZ, periods, end)
     output = sinefit.fit_sine(time, vout, EXCITATION_HZ, periods, end)
     check_live(reference, output, label)
+    check_settled(time, vin, reference, periods, end, "vin", label)
+    check_settled(time, vout, output, periods, end, "vout", label)
     lag = sinefit.wrap_deg(reference.phase_deg - output.phase_deg)
     return lag, 20 * math.log10(output.amplitude / reference.amplitude), output
 
@@ -173,7 +189,8 @@ def logic_level(table, name, path, vdd, index=-1):
 def calibrate(arguments):
     """Done time from reset release, the final code, and the lag fitted after cal_done.
 
-    The lag is fitted only when cal_done is high and cal_err low over the fitted periods.
+    The lag and the largest step on vout are taken only when cal_done is high and cal_err low over
+    the fitted periods.
     """
     path, table = load(arguments)
     if not math.isfinite(arguments.vdd):
@@ -203,10 +220,13 @@ def calibrate(arguments):
         print("measure calibrate: cal_err high or cal_done low in the fitted periods; no lag",
               file=sys.stderr)
         return figures
-    lag, gain_db, _ = fit_pair(time, column(table, "v(vin)", path), output_of(table, path),
-                               arguments.periods, label=path)
+    output = output_of(table, path)
+    lag, gain_db, sine = fit_pair(time, column(table, "v(vin)", path), output, arguments.periods,
+                                  label=path)
     figures["lag_deg"] = lag
     figures["gain_db"] = gain_db
+    figures["vout_step_mv"] = 1e3 * sinefit.largest_step(time, output, sine, EXCITATION_HZ,
+                                                         arguments.periods, STEP_SPAN)
     return figures
 
 

@@ -160,6 +160,31 @@ wrdata chain.txt v(vin) v(vout) v(vcm)
 .end
 """
 
+STAGE = """
+* vc DRIVEN
+* vc is driven at the model's own phasor for the code, so the integrator loop is open and the gain
+* DDCC and the buffer alone carry the working swing. rcm keeps its 20 ohm in both analyses.
+vvcd vc vcm dc {vc_dc} ac {vc_magnitude} {vc_phase} sin({vc_dc} {vc_amplitude} {frequency} 0 0 {vc_phase})
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+save v(vin) v(vout) v(vcm) v(vx2)
+alter @vin[acmag] = 1
+ac lin 1 {frequency} {frequency}
+let out = v(vout) - v(vcm)
+let out_re = real(out)
+let out_im = imag(out)
+echo "stage_ac_re = $&out_re"
+echo "stage_ac_im = $&out_im"
+alter @vin[acmag] = 0
+tran {step} {stop} {start} {step}
+wrdata stage.txt v(vin) v(vout) v(vcm)
+.endc
+.end
+"""
+
 # Each test drives one source at 159 kHz with the others at AC zero; the bank tests repeat the vc
 # test with one code line high.
 TESTS = (
@@ -224,6 +249,20 @@ def transient_deck(header, netlist, root, vdd, code, settle_periods=1, fit_perio
                                start=f"{(settle_periods - 0.5) * period:.9e}")
     return chain_circuit(header, netlist, root, vdd, f"ocaqps model: the chain at code {code}",
                          code, True, control)
+
+
+def stage_deck(header, netlist, root, vdd, vc_phasor, vc_dc, settle_periods=1, fit_periods=2):
+    """The gain DDCC and the buffer with vc driven, an AC point and a transient at the working swing."""
+    period = 1 / EXCITATION_HZ
+    control = STAGE.format(
+        vc_dc=f"{vc_dc:.6e}", vc_magnitude=f"{abs(vc_phasor):.6e}",
+        vc_phase=f"{math.degrees(cmath.phase(vc_phasor)):.6f}",
+        vc_amplitude=f"{model.INPUT_PEAK * abs(vc_phasor):.6e}", frequency=f"{EXCITATION_HZ:g}",
+        step="10n", stop=f"{(settle_periods + fit_periods) * period:.9e}",
+        start=f"{(settle_periods - 0.5) * period:.9e}")
+    return chain_circuit(header, netlist, root, vdd,
+                         "ocaqps model: gain DDCC and buffer at the working swing, vc driven",
+                         0, True, control)
 
 
 # PARAMETERS FROM THE AC DECK
@@ -424,6 +463,23 @@ def closed_chain(path, settle_periods, fit_periods, harmonics=5):
     return lag, gain, ratios
 
 
+def stage_from(text, path, settle_periods=1, fit_periods=2):
+    """Large-signal lag of the driven stage, transient against its own AC point, and its harmonics.
+
+    The transient's fundamental over the AC phasor, both of vout about vcm per volt of vin, is the
+    stage's own departure from small signal, so no figure of the closed chain enters the model.
+    """
+    small = phasors(text, ["stage_ac"], "stage deck")["stage_ac"]
+    if abs(small) < 1:
+        raise BenchError(f"stage deck: AC gain {abs(small):.3g}, the stage is dead or latched")
+    lag, gain, ratios = closed_chain(path, settle_periods, fit_periods)
+    small_lag = -math.degrees(cmath.phase(small))
+    large_signal = sinefit.wrap_deg(lag - small_lag)
+    record = {"stage_lag_deg": lag, "stage_ac_lag_deg": small_lag, "stage_gain_db": gain,
+              "stage_ac_gain_db": 20 * math.log10(abs(small))}
+    return large_signal, ratios, record
+
+
 # MODEL RUN
 
 VCM_SOURCE = 20.0  # ohm, the chain testbenches' vcm source
@@ -432,22 +488,21 @@ VCM_SOURCE = 20.0  # ohm, the chain testbenches' vcm source
 def build_chip(settings):
     directory, header, netlist, root, vdd = (
         settings[key] for key in ("dir", "header", "netlist", "root", "vdd"))
-    integrator, gain_stage, bank, buffer = extract(
-        run_deck(directory, "chain_ac", ac_deck(header, netlist, root, vdd)))
+    ac_text = run_deck(directory, "chain_ac", ac_deck(header, netlist, root, vdd))
+    integrator, gain_stage, bank, buffer = extract(ac_text)
+    vc_dc = figures(ac_text, ["op_vc_mv"], "chain AC deck")["op_vc_mv"] / 1e3
     detector, detector_figures = detector_from(
         run_deck(directory, "detector", detector_deck(header, netlist, root, vdd)))
     chip = model.Chip(integrator, gain_stage, buffer, bank, detector, vcm_source=VCM_SOURCE)
 
-    # The large-signal lag and the harmonics come from the closed chain at the top code. Over the
-    # codes the large-signal lag moves by about 0.03 degree (tt), and the top code is neither the
-    # reset code nor one that the search picks, so both stay predictions.
-    code = model.TOP_CODE
-    run_deck(directory, "chain_tran", transient_deck(header, netlist, root, vdd, code))
-    chain_lag, chain_gain, ratios = closed_chain(os.path.join(directory, "chain.txt"), 1, 2)
-    large_signal = chain_lag - model.lag_deg(chip, code)
+    # The large-signal lag and the harmonics come from the gain DDCC and buffer driven alone at the
+    # reset code's vc, which is also the code that the untrimmed rows read.
+    code = model.RESET_CODE
+    vc = model.nodes(chip, code)["vc"]
+    text = run_deck(directory, "stage", stage_deck(header, netlist, root, vdd, vc, vc_dc))
+    large_signal, ratios, stage = stage_from(text, os.path.join(directory, "stage.txt"))
     chip = model.Chip(integrator, gain_stage, buffer, bank, detector, ratios, large_signal, VCM_SOURCE)
-    record = {"chain_code": code, "chain_lag_deg": chain_lag, "chain_gain_db": chain_gain,
-              "large_signal_deg": large_signal, **detector_figures}
+    record = {"stage_code": code, **stage, "large_signal_deg": large_signal, **detector_figures}
     return chip, record
 
 

@@ -125,6 +125,18 @@ def datasheet_table(limits, values, pending, schematic):
     return "\n".join(lines)
 
 
+def model_error_table(values):
+    """model_match_corners by corner: the model against the transistors' calibrated lag."""
+    records = sorted(values.get("model_match_corners", []), key=lambda record: record["where"])
+    if not records:
+        return "No run of model_check at the CI corners is in this run."
+    lines = ["| corner | model minus transistors, absolute (deg) | netlist |", "|---|---|---|"]
+    for record in records:
+        value = record["value"] if record["value"] not in ("", None) else "not measured"
+        lines.append(f"| {record['where']} | {value} | {record['netlist']} |")
+    return "\n".join(lines)
+
+
 def replace_block(path, block, start=START, end=END):
     with open(path) as handle:
         text = handle.read()
@@ -227,7 +239,10 @@ def main(argv=None):
                      "Least and greatest are taken over corners and mismatch samples.\n"
                      + schematic_text
                      + PSRR_NOTE + "\n\n"
-                     + rows + "\n\n## Run time\n\nSeconds from the start to the end of each ngspice run of the same signoff "
+                     + rows + "\n\n## Model against the transistors\n\nThe model's calibrated lag against "
+                     "the calibrate testbench's at each CI corner (model_check). The specification's row, "
+                     "model_match, is judged at tt only.\n\n" + model_error_table(values)
+                     + "\n\n## Run time\n\nSeconds from the start to the end of each ngspice run of the same signoff "
                      "run, from its deck's and its log's file times, summed over mismatch samples. Every run "
                      "is single-threaded, so this is close to its CPU time unless the runs outnumbered the "
                      "cores, which the run does not record. The trim search runs six ngspice processes one "

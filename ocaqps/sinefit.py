@@ -58,6 +58,33 @@ def fit_sine(time, values, frequency, periods, end=None):
     return Sine(float(amplitudes[0]), float(phases[0]), dc, residual)
 
 
+def misfit(time, values, sine, frequency):
+    """values less the fitted sine, at the record's own points."""
+    time = np.asarray(time, dtype=float)
+    angle = 2 * math.pi * frequency * time + math.radians(sine.phase_deg)
+    return np.asarray(values, dtype=float) - (sine.dc + sine.amplitude * np.sin(angle))
+
+
+def largest_step(time, values, sine, frequency, periods, span, end=None):
+    """Largest change of the fit's residual within span over the fitted periods, in volts.
+
+    A repeated kick of the output shows here at its full height, while the fit's harmonics move the
+    residual by little within a span much shorter than a period.
+    """
+    time = np.asarray(time, dtype=float)
+    start, stop = window(time, frequency, periods, end)
+    inside = (time >= start) & (time <= stop)
+    moment, residual = time[inside], misfit(time[inside], np.asarray(values)[inside], sine, frequency)
+    if len(moment) < 2:
+        raise WaveformError("no samples in the fitted periods")
+    last = np.searchsorted(moment, moment + span, side="right")
+    step = 0.0
+    for first, after in zip(range(len(moment)), last):
+        piece = residual[first:after]
+        step = max(step, float(piece.max() - piece.min()))
+    return step
+
+
 def wrap_deg(angle):
     """Angle folded into (-180, 180]."""
     folded = math.fmod(angle, 360.0)

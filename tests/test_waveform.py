@@ -224,9 +224,11 @@ def test_sweep_bench_fits_the_periods_before_each_code_change(make_table, capsys
 
 
 def test_fit_spans_exactly_two_periods(make_table, capsys):
-    # A subharmonic completes one cycle in two periods and drops out of that fit only.
+    # A subharmonic completes one cycle in two periods and drops out of that fit only. At 5 mV it
+    # stays inside the misfit bound and still moves a lag fitted over one or three periods by 0.1 to
+    # 0.3 degree.
     def subharmonic(time):
-        return 0.05 * np.sin(math.pi * FREQUENCY * time + 0.3)
+        return 0.005 * np.sin(math.pi * FREQUENCY * time + 0.3)
     directory = os.path.dirname(make_table(periods=6, points=12000, lag_deg=88.0, extra=subharmonic))
     assert measure.main(["gain", "--dir", directory, "--stop-periods", "6"]) == 0
     printed = figures_of(capsys.readouterr().out)
