@@ -96,7 +96,7 @@ SIGNOFF PASS from each counts as signed off. Open items are listed in signoff/pe
 print them.
 
 ```
-make sim     # the comparator-driven trim search at tt, printing the code, lag and gain
+make sim     # the calibration with the logic at tt, printing the code, lag, gain and calibration time
 make test    # what CI runs: the measurement tests and the whole signoff run
 make bench BENCH=gain CORNER=ss_cold    # one bench at one corner
 make startup-ramps   # start-up from 1 us and 100 us supply ramps at every CI corner (outside CI)

@@ -24,8 +24,9 @@ in Yz and carries the couplings into vz and vc as their own terms (Fz, Fzc and F
 note), and it solves vc and vz together. It also applies the 20 ohm vcm source through the return
 current J. With the fix the model gives 97.09 degrees with vcm ideal and 96.02 degrees with 20 ohm,
 against 97.11 and 96.07 degrees from AC runs of the closed chain. The remaining 0.30 degree to the
-transient at the working swing is the large-signal term, which the model takes from the chain
-transient at code 31.
+transient at the working swing is the large-signal term, which the model took from the chain
+transient at code 31 at the time and now takes from a block deck of the gain stage and buffer
+(model note, "Signal path").
 
 Runs: scratch decks of ocaqps/modelbench.py on signoff's tt header and netlist (the netlist of
 `signoff sim` with apf_core extracted), outside CI.

@@ -25,3 +25,18 @@ own, broken directly with the same loads (the hold switch tracking and the compa
 degrees at 18.9 MHz at tt against 79.1 degrees at 18.5 MHz from H/(1 - H), and 81.8 against 82.1
 degrees at ss_cold. With only the 2 pF load and no hold capacitor, the direct break read 27.5 MHz,
 which is how the hold capacitor's 1 pF was found to belong in the buffer's load.
+
+## Folded margins replaced
+
+Folding into (-180, 180] would read a loop at -190 degrees at its crossing as 350 degrees of margin.
+The X1 loop is now measured with vc held at AC ground through 1 F, which opens the integrator loop
+at AC and leaves vc's DC free, so that loop gain starts near 0 degrees. Every margin is then 180
+degrees plus the phase at the crossing, unwrapped from 1 kHz, and a loop past -180 degrees reads
+negative. The deck writes the four loop gains and runs `python3 -m ocaqps.xloop` on them. At tt on
+the extracted core, the X1 crossing moved from 2.78 to 2.57 MHz and its margin from 69.06 to 70.53
+degrees, while the other three figures did not move (`signoff sim signoff/ocaqps.toml xloop --corner
+tt -j 1`, the folded deck on commit e499fe8 and the unwrapped one on commit 0ad2d99, both with the
+comparator's and sample-and-hold's wire loads).
+
+The closed-loop peaking that the deck now prints found a weak gain margin in DDCC2's X2 loop at
+ss_cold (failure note on the X2 loop's closed-loop peaking).

@@ -33,9 +33,13 @@ Two terms had to be added to reach the transistors (failure note "Model lag 1.3 
   vout / (1 + 20 ohm J). This is worth about 1 degree of lag at tt.
 
 The output's lag is then -arg(vout / (1 + Zcm J)) plus a large-signal term, and its gain is the
-magnitude. The large-signal term is the closed chain's lag at code 31 in a transient at the working
-swing less the model's small-signal lag there (0.27 to 0.31 degree at tt over the codes). Code 31
-is neither the reset code nor a code that the search picks, so neither figure is fitted.
+magnitude. The large-signal term and the harmonics come from a block deck of the gain DDCC and the
+buffer alone (the stage deck). vc is driven by a source at its DC operating point and at the
+model's own small-signal phasor for code 16, so the integrator loop is open and no figure of the
+closed chain enters. The deck takes one AC point and a transient at the working swing of the same
+circuit, and the term is the transient's fundamental lag less the AC point's lag. It is 0.23 degree
+at tt, 0.18 at ss_cold and 0.32 at ff_hot. DDCC1's own large-signal share is left out, since vc
+swings only about as far as vin.
 
 ## Detector and calibration
 
@@ -62,12 +66,12 @@ the inequality above at that frame's bank state, with settled frames.
 | Yz (R3, Cz, Y3 gates), Fz, Fzc, Fcz | chain AC deck: vz drive, and the held Y3 source's current in every test |
 | Yc, Yb per code line and half unit | chain AC deck: vc drive at code 0, then with each line high alone |
 | Hbuf | chain AC deck: vout over vx2 in the Y3 test |
-| harmonics r_k, theta_k and the large-signal term | chain transient deck at code 31, fit of five harmonics over two periods |
+| harmonics r_k, theta_k and the large-signal term | stage deck: DDCC2 and the buffer with vc driven at the model's phasor for code 16, an AC point and a transient, five harmonics fitted over two periods |
 | flip point, pedestal, hold and decision delays | detector deck on the detector testbench's fixture: flip bisected to 0.05 degree at 200 mV, delays as the detector testbench takes them |
 | comparator offset | from the flip point: Vos - Vped = 2 A cos(flip - w d) at A = 0.2 V |
 
-The chain decks hold the top level's analog blocks, their wiring estimates (read from the top
-level), the 2 pF load, the hold switch open and the comparator in reset. In the AC deck vc and vz
+The chain AC deck and the stage deck hold the top level's analog blocks, their wiring estimates
+(read from the top level), the 2 pF load, the hold switch open and the comparator in reset. In the AC deck vc and vz
 are held at AC ground through 1 F and Y3 takes vz's DC through a 1e9 s low-pass, so every operating
 point is found without a nodeset, and vcm is held ideal. Its operating point must put vx2 and vout
 within 150 mV of vcm, or the run fails. A missing, doubled or garbled figure from any deck fails the
@@ -79,9 +83,9 @@ signoff gives sample k the seed k (SIGNOFF_SEED, `.option seed=k`) in every benc
 each mismatched device in the order in which the netlist expands. The chain decks list the
 mismatched blocks in the top level's order (bias tree, core, bank, buffer, hold, comparator,
 drivers) and the co-simulated logic has none, so sample k of model_mc is the same chip as sample k
-of the gain, calibrate and other chain testbenches. A run at tt shows it: the model's chain
-transient read 97.52 and 94.84 degrees at samples 1 and 2, against 97.58 and 94.90 degrees in the
-gain testbench. The detector deck lists only the drivers, hold and comparator, so its draw of those
+of the gain, calibrate and other chain testbenches. A run at tt on commit 99be408 showed it, when
+the model still ran a transient of the closed chain: that transient read 97.52 and 94.84 degrees at
+samples 1 and 2, against 97.58 and 94.90 degrees in the gain testbench. The detector deck lists only the drivers, hold and comparator, so its draw of those
 blocks differs from the chain's, which leaves the statistics of the calibrated lag unchanged.
 
 Because the draws agree, the model's spread of the untrimmed lag is compared with the transistors'
@@ -92,9 +96,35 @@ every model run.
 
 ## Figures
 
-Every figure below is from the model or the schematic transistors with apf_core extracted, run with
-`signoff sim signoff/ocaqps.toml BENCH --corner C --samples N -j 2` on the model code of commit
-99be408, outside CI.
+Every figure below is from the model or the schematic transistors with apf_core extracted, run
+outside CI with `signoff sim signoff/ocaqps.toml BENCH --corner C --samples N -j 2` on the commit
+named.
+
+Model against a calibration on transistors (model_check, nominal devices, commit 325ee81). The
+calibrate testbench, which model_check runs itself, is the whole chain with the co-simulated logic
+from reset.
+
+| corner | model code | model lag (deg) | transistor code | transistor lag (deg) | lag_error_deg | large-signal term (deg) | h3 (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 12 | 90.045 | 12 | 90.172 | 0.126 | 0.229 | 0.20 |
+| ss_cold | 4 | 89.819 | 4 | 89.961 | 0.142 | 0.177 | 0.12 |
+| ff_hot | 23 | 90.119 | 23 | 90.243 | 0.124 | 0.320 | 0.32 |
+
+The model reads 0.12 to 0.14 degree short of the transistors at every corner. With the
+large-signal term taken from the closed chain at code 31 (commit eb6c744) the error at tt was
+0.054 degree, so about 0.07 degree of the chain's large-signal lag is not in the stage deck
+(DDCC1's share and the interaction of the two stages at the working swing are the candidates).
+Note that the transistors' lag at tt lies 0.17 degree from 90, so the row's 1 degree tells a good
+model from a fixed answer of 90 degrees only where the search lands far from 90.
+
+Over 20 mismatch samples at tt (model_mc, commit 325ee81) the model's calibrated lag lies between
+89.26 and 90.98 degrees at codes 11 to 13, the untrimmed lag between 93.87 and 97.76 degrees with a
+sigma of 1.081 degrees, and the large-signal term between -0.29 and 0.66 degree. No sample raised
+cal_err.
+
+The mismatch tables below were run on commit 99be408, when the large-signal term and the
+harmonics still came from a transient of the closed chain. Of them, only tt has been run again
+since the stage deck replaced it.
 
 Model over mismatch (model_mc, 20 samples a corner):
 
@@ -117,20 +147,19 @@ testbench, 20 samples each):
 
 The ratio of the lag sigmas, model over transistors, is 1.007, and that of the gain sigmas 0.961.
 
-Model against a calibration on transistors at tt (model_check, nominal devices): the model picks
-code 12 and gives 90.117 degrees, and the calibrate testbench, which model_check runs itself (the
-whole chain with the co-simulated logic from reset), picks code 12 and reads 90.171 degrees, so
-lag_error_deg is 0.054 (`signoff sim signoff/ocaqps.toml model_check --corner tt -j 1` on commit
-eb6c744). Before the logic calibrated, a stand-in (`--reference standin`, the same search run in
-Python on two-period transients of the analog chain) read code 12 and 90.112 degrees.
+Before the logic calibrated, a stand-in (`--reference standin`, the same search run in Python on
+two-period transients of the analog chain) read code 12 and 90.112 degrees at tt (commit eb6c744).
 
-The planted fault (bank code lines reversed) moves the model's calibrated lag at ff_hot to 97.97
-to 100.31 degrees over 3 samples, all at code 31, against 89.09 to 90.91 degrees without it
-(`signoff sim` on a patched copy of the tree).
+The planted fault (bank code lines reversed) moves the model's calibrated lag at tt to 104.43 to
+107.14 degrees over 3 samples, all at code 29, against the row's 86 to 94 degrees
+(`signoff sim signoff/ocaqps.toml model_mc --corner tt --samples 3 -j 2` on a patched copy of the
+tree of commit 325ee81). The fault is aimed at phase_cal_model_short, the first three samples
+at tt, so that a faults run costs three model runs and not sixty. At ff_hot the fault read 97.97 to
+100.31 degrees over 3 samples, all at code 31 (commit 99be408).
 
-A model run takes about 45 s on one core at tt: 20 s for the AC deck (an operating point for each
-of its 13 AC tests), 19 s for the detector's 11 transients and 7 s for the chain transient.
-model_check at tt takes about 150 s with the calibrate testbench.
+A model run takes about 32 s on one core at tt: 8 s for the AC deck (an operating point for each
+of its 13 AC tests), 15 s for the detector's 11 transients and 9 s for the stage deck. model_check
+at tt takes about 120 s with the calibrate testbench's 87 s (commit 325ee81).
 
-Not run: the crossings of the specification's ranges, and the fault at tt and ss_cold (the bank's reversal moves the final code by five or more units wherever the crossing
-lies below code 26, by the same search run on ideal units).
+Not run: the crossings of the specification's ranges, the fault at ss_cold, and model_mc over
+mismatch at ss_cold and ff_hot since the stage deck replaced the chain transient.
