@@ -11,7 +11,8 @@ module ocaqps_ctrl_reset_tb;
   localparam int  PHASES       = 14;
   localparam int  RUNS         = 2 * PHASES;
   localparam int  RUN_PERIODS  = 60;
-  localparam int  OUTPUT_BITS  = 18;
+  localparam int  OUTPUT_BITS  = 19;
+  localparam int  CALIBRATED_STROBES = 30;  // about 11 before the second reset and 26 after it
   localparam real END_NS       = CLOCK_NS + RUN_PERIODS * PERIOD_NS - QUARTER_NS;
 
   `include "release_phases.svh"
@@ -36,6 +37,7 @@ module ocaqps_ctrl_reset_tb;
   // search and released at the same phase.
   int unknown_bits[RUNS];
   int strobes[RUNS];
+  int strobes_after_done[RUNS];
   bit finished[RUNS];
 
   for (genvar run = 0; run < RUNS; run++) begin : runs
@@ -54,16 +56,17 @@ module ocaqps_ctrl_reset_tb;
     logic                   cal_err;
     logic                   decision;
     logic                   half;
+    logic                   servo_fast;
     logic [OUTPUT_BITS-1:0] outputs;
     logic [OUTPUT_BITS-1:0] seen_unknown = '0;
     real                    phase;
     bit                     in_window;
 
-    assign outputs = {half, decision, cal_err, cal_done, code_out, stb, trk, code};
+    assign outputs = {servo_fast, half, decision, cal_err, cal_done, code_out, stb, trk, code};
 
     ocaqps_ctrl dut (
         .clk, .rst_n, .cal_en, .code_in, .dec, .code, .trk, .stb, .code_out, .cal_done,
-        .cal_err, .decision, .half
+        .cal_err, .decision, .half, .servo_fast
     );
 
     ocaqps_chain_model #(.PERIOD_NS(PERIOD_NS)) chain (.code, .half, .trk, .stb, .dec);
@@ -85,7 +88,10 @@ module ocaqps_ctrl_reset_tb;
       if ($realtime > RESET_NS) seen_unknown = seen_unknown | outputs_unknown(outputs);
 
     always @(posedge stb)
-      if (stb === 1'b1) strobes[run]++;
+      if (stb === 1'b1) begin
+        strobes[run]++;
+        if (cal_done === 1'b1) strobes_after_done[run]++;
+      end
 
     initial begin
       #(END_NS - 1.0);
@@ -120,10 +126,13 @@ module ocaqps_ctrl_reset_tb;
       if (unknown_bits[run] > 0)
         $display("run %0d (release at %0.1f degrees, cal_en %0d): %0d output bits unknown", run,
                  release_phase(run / 2), (run % 2) == 0, unknown_bits[run]);
-      if (strobes[run] < RUN_PERIODS - 20 || (!finished[run] && unknown_bits[run] == 0)) begin
+      // A calibrated run rests its detector from cal_done on, so it strobes only until then.
+      if (strobes[run] < ((finished[run] && (run % 2) == 0 && strobes_after_done[run] == 0)
+                          ? CALIBRATED_STROBES : RUN_PERIODS - 20)
+          || strobes_after_done[run] > 0 || (!finished[run] && unknown_bits[run] == 0)) begin
         dead_runs++;
-        $display("run %0d (release at %0.1f degrees): %0d strobes, end state not reached", run,
-                 release_phase(run / 2), strobes[run]);
+        $display("run %0d (release at %0.1f degrees): %0d strobes, %0d after cal_done, end state not reached",
+                 run, release_phase(run / 2), strobes[run], strobes_after_done[run]);
       end
     end
     $display("%0d runs from power-up, reset released in every quadrant", RUNS);

@@ -26,6 +26,7 @@ module ocaqps_ctrl_harness #(
   logic       cal_err;
   logic       decision;
   logic       half;
+  logic       servo_fast;
   logic       dec;
 
   ocaqps_ctrl #(
@@ -33,7 +34,7 @@ module ocaqps_ctrl_harness #(
       .SETTLE_PERIODS(SETTLE_PERIODS)
   ) dut (
       .clk, .rst_n, .cal_en, .code_in, .dec, .code, .trk, .stb, .code_out, .cal_done, .cal_err,
-      .decision, .half
+      .decision, .half, .servo_fast
   );
 
   ocaqps_chain_model #(.PERIOD_NS(PERIOD_NS)) chain (.code, .half, .trk, .stb, .dec);
@@ -73,12 +74,24 @@ module ocaqps_ctrl_harness #(
   real fault_time = 0.0;
   real word_times[$];
   int  words[$];  // {code, half} at each strobe
+  int  fast_falls = 0;
+  real fast_fall_time = 0.0;
+  real last_track_time = 0.0;
 
   always @(code, half)
     if (aligned && rst_n === 1'b1 && angle_error(0.0) > EDGE_TOLERANCE) misplaced++;
 
   always @(negedge trk)
     if (aligned && rst_n === 1'b1 && angle_error(90.0) > EDGE_TOLERANCE) misplaced++;
+
+  always @(posedge trk)
+    if (trk === 1'b1) last_track_time = $realtime;
+
+  always @(negedge servo_fast)
+    if (servo_fast === 1'b0) begin
+      fast_falls++;
+      fast_fall_time = $realtime;
+    end
 
   always @(posedge stb)
     if (stb === 1'b1) begin
@@ -116,6 +129,9 @@ module ocaqps_ctrl_harness #(
     fault_time  = 0.0;
     word_times.delete();
     words.delete();
+    fast_falls      = 0;
+    fast_fall_time  = 0.0;
+    last_track_time = 0.0;
   endtask
 
   // REFERENCE
@@ -148,7 +164,6 @@ module ocaqps_ctrl_harness #(
         repeat (FRAME_PERIODS) expected.push_back(trial);
         if (chain.lag_deg(trial) < 90.0) kept = trial;
       end
-      expected.push_back(2 * nearest_code());
     end
   endtask
 
@@ -187,7 +202,21 @@ module ocaqps_ctrl_harness #(
       verify(misplaced == 0, $sformatf("%s: %0d edges off their quadrant", label, misplaced));
       check_words(first_edge, 1'b0, label);
     end
+    verify(trk === 1'b0 && stb === 1'b0 && done_rises > 0 && last_track_time < done_time
+               && word_times.size() > 0 && word_times[word_times.size() - 1] < done_time,
+           $sformatf("%s: the detector still tracks or strobes after cal_done", label));
     if (cal_done === 1'b1 && code === 5'(target) && done_rises == 1) calibrated[target] = 1'b1;
+  endtask
+
+  // From a reset, the servo leaves its fast speed exactly where the settle wait ends
+  task automatic check_servo_speed(input real first_edge, input string label);
+    real expected_fall;
+    expected_fall = first_edge + SETTLE_PERIODS * PERIOD_NS;
+    verify(servo_fast === 1'b0 && fast_falls == 1
+               && magnitude(fast_fall_time - expected_fall) < TIME_TOLERANCE,
+           $sformatf("%s: servo_fast %b fell %0d times, last at %0.3f us, not once at %0.3f us",
+                     label, servo_fast, fast_falls, fast_fall_time / 1000.0,
+                     expected_fall / 1000.0));
   endtask
 
   task automatic check_fault(input real first_edge, input string label);
@@ -323,6 +352,8 @@ module ocaqps_ctrl_tb;
     if (in_window(release_deg)) begin
       nominal.check_calibration(first_edge, label);
       stretched.check_calibration(first_edge, label);
+      nominal.check_servo_speed(first_edge, label);
+      stretched.check_servo_speed(first_edge, label);
     end else begin
       // a slipped quadrant must end in cal_err
       nominal.check_fault(first_edge, label);
@@ -340,6 +371,8 @@ module ocaqps_ctrl_tb;
     wait_periods(3);
     nominal.check_fault(first_edge, label);
     stretched.check_fault(first_edge, label);
+    nominal.check_servo_speed(first_edge, label);
+    stretched.check_servo_speed(first_edge, label);
     wait_periods(10);
     nominal.check_fault(first_edge, {label, ", ten periods later"});
     stretched.check_fault(first_edge, {label, ", ten periods later"});
@@ -400,6 +433,8 @@ module ocaqps_ctrl_tb;
       nominal.check_manual(code_in, $sformatf("code_in %0d", value));
       stretched.check_manual(code_in, $sformatf("code_in %0d", value));
     end
+    nominal.check_servo_speed(first_edge, "manual codes");
+    stretched.check_servo_speed(first_edge, "manual codes");
     nominal.verify(nominal.misplaced == 0, "manual codes: edges off their quadrant");
     stretched.verify(stretched.misplaced == 0, "manual codes: edges off their quadrant");
   endtask

@@ -15,7 +15,8 @@ module ocaqps_ctrl #(
     output logic       cal_done,
     output logic       cal_err,
     output logic       decision,
-    output logic       half       // half-LSB bank unit, in during the search
+    output logic       half,      // half-LSB bank unit, in during the search
+    output logic       servo_fast // DC servo at its fast speed, through reset and the settle wait
 );
 
   localparam logic [4:0] RESET_CODE = 5'd16;
@@ -42,6 +43,10 @@ module ocaqps_ctrl #(
     FAULT      = 3'd6   // range or quadrant fault, bank back at the reset code
   } cal_state_t;
 
+  cal_state_t state;
+  logic       detector_idle;  // calibrated, so the hold and strobe stay low
+  logic       entering_done;  // the coming frame edge ends the search
+
   // RESET SYNCHRONISER
   logic [1:0] reset_sync;
   logic       reset_n;
@@ -65,8 +70,8 @@ module ocaqps_ctrl #(
       stb      <= 1'b0;
     end else begin
       quadrant <= quadrant + 2'd1;
-      trk      <= (quadrant == 2'd3);
-      stb      <= (quadrant == 2'd2);
+      trk      <= (quadrant == 2'd3) && !detector_idle && !entering_done;
+      stb      <= (quadrant == 2'd2) && !detector_idle;
     end
 
   // DECISION REGISTER
@@ -84,7 +89,6 @@ module ocaqps_ctrl #(
   // SEARCH WORD
   // The trial word is {code, half} in half steps. The final code rounds it up by half a step,
   // which centres the code step on the crossing.
-  cal_state_t             state;
   logic [COUNT_WIDTH-1:0] period_count;  // periods done in the settle wait or frame
   logic                   low_short;     // what the code 0 frame read
   logic [5:0]             trial_bit;
@@ -99,6 +103,12 @@ module ocaqps_ctrl #(
   assign final_code = rounded[5] ? HIGH_CODE : rounded[4:0];
   assign settle_end = (period_count == SETTLE_LAST);
   assign frame_end  = (period_count == FRAME_LAST);
+
+  // The hold capacitor, switched onto vout at each 0 degree edge, kicks the output that the
+  // demodulator takes as its reference. Once calibrated the detector rests, and the hold is not
+  // connected again from the frame edge that enters DONE on.
+  assign detector_idle = cal_en && (state == DONE);
+  assign entering_done = cal_en && (state == SEARCH) && frame_end && trial_bit[0];
 
   // CALIBRATION SEQUENCE
   always_ff @(posedge clk or negedge reset_n)
@@ -178,5 +188,19 @@ module ocaqps_ctrl #(
     end
 
   assign code_out = code;
+
+  // SERVO SPEED
+  // Fast from reset until the frame edge that ends the settle wait, where the check frames begin.
+  // The count runs in manual mode too, so the servo settles the same way whatever cal_en holds.
+  logic [COUNT_WIDTH-1:0] warm_count;  // frame edges since reset
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      warm_count <= '0;
+      servo_fast <= 1'b1;
+    end else if (frame_edge && servo_fast) begin
+      warm_count <= warm_count + 1'b1;
+      if (warm_count == COUNT_WIDTH'(SETTLE_PERIODS)) servo_fast <= 1'b0;
+    end
 
 endmodule

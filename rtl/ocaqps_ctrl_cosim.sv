@@ -1,7 +1,7 @@
 // Single-vector shell of ocaqps_ctrl for d_cosim, whose generator reorders named ports.
 module ocaqps_ctrl_cosim (
     input  logic [8:0]  din,   // {dec, code_in[4:0], cal_en, rst_n, clk}
-    output logic [15:0] dout   // {half, decision, cal_err, cal_done, code_out[4:0], stb, trk, code[4:0]}
+    output logic [16:0] dout   // {servo_fast, half, decision, cal_err, cal_done, code_out[4:0], stb, trk, code[4:0]}
 );
 
   ocaqps_ctrl ctrl (
@@ -17,7 +17,8 @@ module ocaqps_ctrl_cosim (
       .cal_done (dout[12]),
       .cal_err  (dout[13]),
       .decision (dout[14]),
-      .half     (dout[15])
+      .half     (dout[15]),
+      .servo_fast (dout[16])
   );
 
 endmodule
