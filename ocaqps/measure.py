@@ -10,9 +10,10 @@ from .waveform import WaveformError, column, read_table, window
 EXCITATION_HZ = 159e3
 NOMINAL_GAIN = 10
 INPUT_FLOOR = 5e-3  # volts peak, a quarter of the excitation
-# What nine harmonics leave of vout is 1.2 to 1.3 % of its amplitude rms at tt, mostly the hold
-# capacitor's kick of about 55 mV for 30 ns each period. Distortion is taken out first, so the
-# THD row still gets its figure, while a window still settling or ringing fails.
+# What nine harmonics leave of vout is 1.1 % of its amplitude rms in the gain testbench at tt,
+# nearly all of it the hold capacitor's kick of 53 mV for 30 ns each period, and 0.002 % after
+# calibration, where the detector rests. Distortion is taken out first, so the THD rows still get
+# their figures, while a window still settling or ringing fails.
 RESIDUAL_LIMIT = 0.03  # rms misfit of a nine-harmonic fit over the fundamental's amplitude
 STEP_SPAN = 50e-9  # span within which a change of vout's residual counts as a step
 

@@ -100,22 +100,23 @@ Every figure below is from the model or the schematic transistors with apf_core 
 outside CI with `signoff sim signoff/ocaqps.toml BENCH --corner C --samples N -j 2` on the commit
 named.
 
-Model against a calibration on transistors (model_check, nominal devices, commit 325ee81). The
-calibrate testbench, which model_check runs itself, is the whole chain with the co-simulated logic
-from reset.
+Model against a calibration on transistors (model_check, nominal devices, commit 38db7d2, where
+the detector rests once calibrated). The calibrate testbench, which model_check runs itself, is the
+whole chain with the co-simulated logic from reset.
 
 | corner | model code | model lag (deg) | transistor code | transistor lag (deg) | lag_error_deg | large-signal term (deg) | h3 (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 12 | 90.045 | 12 | 90.172 | 0.126 | 0.229 | 0.20 |
-| ss_cold | 4 | 89.819 | 4 | 89.961 | 0.142 | 0.177 | 0.12 |
-| ff_hot | 23 | 90.119 | 23 | 90.243 | 0.124 | 0.320 | 0.32 |
+| tt | 12 | 90.045 | 12 | 90.112 | 0.067 | 0.229 | 0.20 |
+| ss_cold | 4 | 89.819 | 4 | 89.894 | 0.076 | 0.177 | 0.12 |
+| ff_hot | 23 | 90.119 | 23 | 90.189 | 0.070 | 0.320 | 0.32 |
 
-The model reads 0.12 to 0.14 degree short of the transistors at every corner. With the
-large-signal term taken from the closed chain at code 31 (commit eb6c744) the error at tt was
-0.054 degree, so about 0.07 degree of the chain's large-signal lag is not in the stage deck
-(DDCC1's share and the interaction of the two stages at the working swing are the candidates).
-Note that the transistors' lag at tt lies 0.17 degree from 90, so the row's 1 degree tells a good
-model from a fixed answer of 90 degrees only where the search lands far from 90.
+The model reads 0.07 to 0.08 degree short of the transistors at every corner. On commit 325ee81,
+while the hold capacitor still kicked vout at every 0 degree edge, the transistors' fitted lag was
+0.06 to 0.07 degree larger (90.172, 89.961 and 90.243 degrees) and the error 0.126, 0.142 and 0.124
+degree. With the large-signal term still taken from the closed chain at code 31 (commit eb6c744)
+the error at tt was 0.054 degree. Note that the transistors' lag at tt lies 0.11 degree from 90,
+so the row's 1 degree tells a good model from a fixed answer of 90 degrees only where the search
+lands far from 90.
 
 Over 20 mismatch samples at tt (model_mc, commit 325ee81) the model's calibrated lag lies between
 89.26 and 90.98 degrees at codes 11 to 13, the untrimmed lag between 93.87 and 97.76 degrees with a
@@ -153,7 +154,7 @@ two-period transients of the analog chain) read code 12 and 90.112 degrees at tt
 The planted fault (bank code lines reversed) moves the model's calibrated lag at tt to 104.43 to
 107.14 degrees over 3 samples, all at code 29, against the row's 86 to 94 degrees
 (`signoff sim signoff/ocaqps.toml model_mc --corner tt --samples 3 -j 2` on a patched copy of the
-tree of commit 325ee81). The fault is aimed at phase_cal_model_short, the first three samples
+tree of commit 325ee81, whose model code is unchanged since). The fault is aimed at phase_cal_model_short, the first three samples
 at tt, so that a faults run costs three model runs and not sixty. At ff_hot the fault read 97.97 to
 100.31 degrees over 3 samples, all at code 31 (commit 99be408).
 
