@@ -116,9 +116,5 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 wrdata xloop.txt t1_re t1_im t2_re t2_im gz_re gz_im tb_re tb_im
-
-* MARGINS
-* Run here rather than as a post step, so that every configuration listing the bench gets them.
-shell env PYTHONPATH=$ROOT python3 -m ocaqps.xloop --table xloop.txt
 .endc
 .end

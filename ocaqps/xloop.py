@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 
 import numpy as np
@@ -58,7 +59,8 @@ def figures(freq, gains):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ocaqps.xloop")
-    parser.add_argument("--table", default="xloop.txt", help="the loop bench's wrdata output")
+    parser.add_argument("--table", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "xloop.txt"),
+                        help="the loop bench's wrdata output")
     arguments = parser.parse_args(argv)
     try:
         found = figures(*read_gains(arguments.table))
