@@ -2,7 +2,7 @@ CONFIG := signoff/ocaqps.toml
 BENCH ?= gain
 CORNER ?= tt
 
-.PHONY: all sim bench test pytest signoff datasheet-runs datasheet-plots startup-ramps psrr-mismatch layout layout-png
+.PHONY: all sim bench test pytest signoff datasheet-runs datasheet-plots startup-ramps psrr-mismatch psrr-terms layout layout-png
 .PHONY: gates logic-flow logic-sim logic-reset
 all: cosim layout gates
 
@@ -65,6 +65,19 @@ psrr-mismatch: cosim layout
 	mkdir -p build
 	printf 'include = "signoff/ocaqps.toml"\n[[spec]]\nname = "psrr_mismatch"\nfigure = "psrr.psrr_db"\nmin = 30\nunit = "dB"\nsamples = 10\ncorners = ["tt"]\nreason = "run once outside CI"\n' > build/psrr_mismatch.toml
 	signoff sim build/psrr_mismatch.toml psrr --corner tt -j 2 --out build/psrr_mismatch
+
+# Each block's supply term at 159 kHz at the CI corners and the two crossings where supply rejection
+# is least, outside CI. The table goes into the note on supply terms.
+TERMS := build/psrr_terms
+TERMS_CORNERS := tt ss_cold ff_hot ff_hot_low_supply ss_hot_passives_low
+
+psrr-terms: cosim layout
+	mkdir -p $(TERMS)
+	printf 'include = "signoff/ocaqps.toml"\n[[bench]]\nname = "psrr_terms"\ncommand = "python3 -m ocaqps.psrr_terms run"\ncell = $(LEAVES)\n' > $(TERMS)/terms.toml
+	printf '[[corner]]\nname = "ff_hot_low_supply"\nprocess = "ff"\nvdd = 1.62\ntemp = 70\nres = "low"\ncap = "low"\n' >> $(TERMS)/terms.toml
+	printf '[[corner]]\nname = "ss_hot_passives_low"\nprocess = "ss"\nvdd = 1.62\ntemp = 70\nres = "low"\ncap = "low"\n' >> $(TERMS)/terms.toml
+	signoff sim $(TERMS)/terms.toml psrr_terms --corner $(shell echo $(TERMS_CORNERS) | tr ' ' ',') -j 2 --out $(TERMS)/runs
+	python3 -m ocaqps.psrr_terms table $(TERMS)/runs $(TERMS_CORNERS)
 
 # Logic testbenches in Icarus, built in the run's own folder under signoff
 LOGIC_DIR ?= $(or $(SIGNOFF_DIR),build/logic)

@@ -208,7 +208,7 @@ def ddcc2(net):
         [net.split("xd2.xrz", 2, turned=True), net.split("xd2.xra", 2), net.split("xd2.xrp", 2),
          net.split("xd2.xrb", 2)],
         [net.resistors([None] + [u for pair in zip(r2, r3 + [None]) for u in pair if u] + [None])],
-        net.mim("xd2.xcc", "left") + net.mim("xcz", "right"),
+        net.mim("xd2.xcc", "left") + net.mim("xcx", "left") + net.mim("xcz", "right", 2),
     ]
 
 
