@@ -22,10 +22,15 @@ xmhg vb vb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.
 xmhh vb vb vssa vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * TAILS
-xta ta ib vssa vssa sky130_fd_pr__nfet_01v8 w=44 l=8 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ 10 % above the Y3/X tails, for 6 % more Gm that makes up the X2 loop's tracking loss at 159 kHz
-xtc tc ib vssa vssa sky130_fd_pr__nfet_01v8 w=44 l=8 ad=12.76 as=12.76 pd=88.58 ps=88.58
-xtb tb ib vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ long for output resistance, which keeps the tail current still as the common mode swings
-xtd td ib vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Two units a tail, drawn common-centroid in one row
+xtaa ta ib vssa vssa sky130_fd_pr__nfet_01v8 w=22 l=8 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ 10 % above the Y3/X tails, for 6 % more Gm that makes up the X2 loop's tracking loss at 159 kHz
+xtab ta ib vssa vssa sky130_fd_pr__nfet_01v8 w=22 l=8 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xtca tc ib vssa vssa sky130_fd_pr__nfet_01v8 w=22 l=8 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xtcb tc ib vssa vssa sky130_fd_pr__nfet_01v8 w=22 l=8 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xtba tb ib vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ long for output resistance, which keeps the tail current still as the common mode swings
+xtbb tb ib vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtda td ib vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtdb td ib vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * INPUT PAIRS
 * The bodies sit on vssa. Wells tied to the sources gave no better THD once the P pair took the
@@ -46,6 +51,12 @@ xb4a fl xs td vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58
 xb4b fl xs td vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xb4c fl xs td vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xb4d fl xs td vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+
+* ROW DUMMIES
+xdma vssa vssa vssa vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xdmb vssa vssa vssa vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xdpa vdda vdda vdda vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xdpb vdda vdda vdda vdda sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * DEGENERATION
 * The Y3/X pair carries the whole output swing as common mode, which moves its tail current and

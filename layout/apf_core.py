@@ -13,6 +13,7 @@ TRACK = 0.3       # metal 2 track width
 PITCH = 0.6       # track pitch
 TRUNK = 0.4       # metal 3 trunk width
 TRUNK_PITCH = 0.8
+SUPPLY_TRUNK = 2.0  # vssa and vdda
 EDGE = 0.16       # via centre to the end of a metal 1 terminal
 ROW_GAP = 2.5     # ring to the next row's ring, clear of wells and implants
 GROUP_GAP = 2.0   # between device groups of unlike height in one row
@@ -29,6 +30,7 @@ class Mos:
     def __init__(self, kind, w, l, nf, d, g, s, b):
         self.kind, self.w, self.l, self.nf = kind, w, l, nf
         self.nets = {"d": d, "g": g, "s": s, "b": b}
+        self.alone = False  # a ring and well of its own
 
     @property
     def cell(self):
@@ -65,6 +67,10 @@ class Mim:
 
     def gencell(self):
         return (self.cell, "sky130_fd_pr__cap_mim_m3_1", f"w {self.w:g} l {self.l:g}")
+
+
+def width(net):
+    return SUPPLY_TRUNK if net in ("vssa", "vdda") else TRUNK
 
 
 def cellname(*parts):
@@ -168,9 +174,9 @@ def ddcc1(net):
 
     return [
         mos("xnx xnz", 8),                                  # X and Z sinks
-        mos("xta xmb xtb", 20),                             # bias and tails
+        mos("xtaa xtba xmb xtbb xtab", 20),                # bias and tails, common-centroid
         # input quads, each common-centroid in one row
-        mos("xa1a xa2a xa2b xa1b xa2c xa1c xa1d xa2d xb3a xb4a xb4b xb3b xb4c xb3c xb3d xb4d", 12.5),
+        mos("xdma xa1a xa2a xa2b xa1b xa2c xa1c xa1d xa2d xb3a xb4a xb4b xb3b xb4c xb3c xb3d xb4d xdmb", 12.5),
         mos("xlaa xlba xlbb xlab", 10),                     # mirror load
         mos("xpx xpz", 8),                                  # X and Z sources
         [net.split("xr1", 3, turned=True), net.split("xd1.xrz", 1)],
@@ -183,6 +189,12 @@ def ddcc2(net):
     def mos(names, finger):
         return [net.mos(f"xd2.{name}", finger) for name in names.split()]
 
+    # The P pair's four wells are drawn alike, each in its own ring, between dummies.
+    def alone(devices):
+        for device in devices:
+            device.alone = True
+        return devices
+
     def stage(side, unit):
         return mos(f"xk{side}{unit}", 20) + mos(f"xn{side}{unit}", 2)
 
@@ -191,12 +203,14 @@ def ddcc2(net):
     return [
         # bias, mirror and P pair turnaround
         mos("xmla xmra xmrb xmlb", 4) + mos("xme xmc xmb", 20) + mos("xub xvb xvd xud", 4),
-        mos("xta", 22) + mos("xtb xtd", 20) + mos("xtc", 22),  # tails
+        # tails, common-centroid
+        mos("xtaa", 22) + mos("xtba", 20) + mos("xtca", 22) + mos("xtda xtdb", 20) + mos("xtcb", 22)
+        + mos("xtbb", 20) + mos("xtab", 22),
         # N pairs and handover devices, each pair common-centroid, and the handover reference
-        mos("xa1a xa2a xa2b xa1b xa2c xa1c xa1d xa2d xeda xeba xebb xedb "
-            "xb3a xb4a xb4b xb3b xb4c xb3c xb3d xb4d xmha xmhb xmhc xmhd xmhe xmhf xmhg xmhh", 12.5),
+        mos("xdma xa1a xa2a xa2b xa1b xa2c xa1c xa1d xa2d xeda xeba xebb xedb "
+            "xb3a xb4a xb4b xb3b xb4c xb3c xb3d xb4d xmha xmhb xmhc xmhd xmhe xmhf xmhg xmhh xdmb", 12.5),
         # P pair and its sources, cascodes
-        mos("xhb xqb", 8) + mos("xp3a xp4a xp4b xp3b", 12.5) + mos("xqd xhd", 8)
+        mos("xhb xqb", 8) + alone(mos("xdpa xp3a xp4a xp4b xp3b xdpb", 12.5)) + mos("xqd xhd", 8)
         + mos("xcl", 8) + mos("xmf", 1) + mos("xcr", 8),
         mos("xmd xsla xsra xslb xsrb xsrc xslc xsrd xsld xmg", 16),  # folding sources and bias diodes
         # drivers on their current-limit units, X and Z interleaved, common-centroid over two rows
@@ -358,7 +372,7 @@ class Core:
         y = 0.0
         rows = self.rows
         multi = self.multi_segment_nets(rows)
-        spine = TRUNK_PITCH * (len(multi) + 1) / 2
+        spine = max(abs(x) + width(net) / 2 for net, x in multi.items()) + TRUNK_PITCH - TRUNK / 2
         for row in rows:
             y = self.row(row, y, multi, spine) + ROW_GAP
         self.trunks(multi)
@@ -378,7 +392,14 @@ class Core:
         edge = {net: i for i, net in enumerate(SPINE_LEFT)}
         edge.update({net: 100 + i for i, net in enumerate(SPINE_RIGHT)})
         nets.sort(key=lambda net: (edge.get(net, 50), net))
-        return {net: (i - (len(nets) - 1) / 2) * TRUNK_PITCH for i, net in enumerate(nets)}
+        gap = TRUNK_PITCH - TRUNK
+        spans = [width(net) + gap for net in nets]
+        start = -sum(spans) / 2
+        places = {}
+        for net, span in zip(nets, spans):
+            places[net] = start + span / 2
+            start += span
+        return places
 
     def row(self, row, base, multi, spine):
         placed = []
@@ -399,12 +420,14 @@ class Core:
             for device in row:
                 cell, terminals, shapes, ring = self.device(device)
                 pitch = ring.width() - 0.17
-                share = isinstance(device, Mos) and previous == (device.kind, ring.height(), device.nets["b"])
+                share = (isinstance(device, Mos) and not device.alone
+                         and previous == (device.kind, ring.height(), device.nets["b"]))
                 if placed and not share:
                     x += GROUP_GAP + 0.17
                 placed.append([device, cell, terminals, shapes, x - ring.left - 0.085, base - ring.bottom - 0.085])
                 x += pitch
-                previous = (device.kind, ring.height(), device.nets["b"]) if isinstance(device, Mos) else None
+                previous = ((device.kind, ring.height(), device.nets["b"])
+                            if isinstance(device, Mos) and not device.alone else None)
             shift = -x / 2
             for entry in placed:
                 entry[4] += shift
@@ -416,7 +439,7 @@ class Core:
                 self.box(layer, shape.left + dx, shape.bottom + dy, shape.right + dx, shape.top + dy)
             if isinstance(device, Mos):
                 left, right = cell.dbbox().left + dx + 0.3, cell.dbbox().right + dx - 0.3
-                if body and body[-1][0] == device.nets["b"] and left - body[-1][2] < 1.0:
+                if body and body[-1][0] == device.nets["b"] and left - body[-1][2] < 1.0 and not device.alone:
                     body[-1][2] = right
                 else:
                     body.append([device.nets["b"], left, right])
@@ -512,7 +535,7 @@ class Core:
             ys = [y for n, y in self.segments if n == net]
             if len(ys) < 2:
                 continue
-            self.box(M3, x - TRUNK / 2, min(ys) - 0.25, x + TRUNK / 2, max(ys) + 0.25)
+            self.box(M3, x - width(net) / 2, min(ys) - 0.25, x + width(net) / 2, max(ys) + 0.25)
             for y in ys:
                 self.via("via2", x, y)
 
