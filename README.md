@@ -90,10 +90,10 @@ read_slang, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, Magic, Net
 numpy, scipy, pytest and the klayout module, and `signoff`, the sign-off command that judges every bench against
 the specification's limits. There are three configurations: signoff/apf_core.toml checks the drawn
 core (DRC, LVS, extraction and its own row), signoff/ocaqps.toml runs every bench of the whole chain
-at the three corners with the extracted core, and signoff/ocaqps_crossings.toml runs the loop and
-code-range rows at the crossings of the supply, temperature and process ranges. Only a last line of
-SIGNOFF PASS from each counts as signed off. Open items are listed in signoff/pending, and the runs
-print them.
+at the three corners with the extracted core, and signoff/ocaqps_crossings.toml runs the loop,
+code-range, supply-rejection and distortion rows at the crossings of the supply, temperature and
+process ranges. Only a last line of SIGNOFF PASS from each counts as signed off. Open items are
+listed in signoff/pending, and the runs print them.
 
 ```
 make sim     # the comparator-driven trim search at tt, printing the code, lag and gain
@@ -101,6 +101,7 @@ make test    # what CI runs: the measurement tests and the whole signoff run
 make bench BENCH=gain CORNER=ss_cold    # one bench at one corner
 make startup-ramps   # start-up from 1 us and 100 us supply ramps at every CI corner (outside CI)
 make psrr-mismatch   # supply rejection over 10 mismatch samples at tt (outside CI)
+make psrr-terms      # each block's supply term at 159 kHz at the CI corners and two crossings (outside CI)
 make datasheet-runs  # lag against code at three corners, the response and noise, a calibration (outside CI)
 make datasheet-plots # the datasheet's PNGs from those runs
 make logic-sim       # the calibration logic's self-checking testbench in Icarus

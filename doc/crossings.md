@@ -187,3 +187,47 @@ The larger compensation capacitor of DDCC2 (see the failure note on the X2 margi
 |---|---|---|---|
 | ss_hot_passives_high | 84.38 to 88.94, sigma 1.11; 85.41 nominal | 134.76 to 139.48 | 88.91 |
 | ff_cold_passives_low | 53.07 to 57.80 | 93.55 to 98.60, sigma 1.13; 94.73 nominal | 91.53 |
+
+## Supply rejection and distortion at the crossings
+
+signoff/ocaqps_crossings.toml now holds psrr and thd rows at every crossing, with the crossing
+ss_hot_passives_low (ss, 1.62 V, 70 C, low passives) added beside ff_hot_low_supply, the two ends
+where supply rejection was least. It also holds ss_cold, the CI corner where supply rejection is
+least on the extracted core, for a psrr row over 10 mismatch samples. Every other row of the
+configuration holds at ss_cold as well. The figures below come from the redrawn core with the
+folded out_buf and the balance MIMs of the note on supply terms (extracted core, other blocks
+schematic).
+
+`signoff sim signoff/ocaqps_crossings.toml psrr --corner ... --samples 0 -j 2` and
+`signoff sim signoff/ocaqps_crossings.toml thd --corner ... -j 2`:
+
+| corner | psrr fixed (dB) | psrr derived (dB) | THD at 200 mV peak (%) | output peak (mV) |
+|---|---|---|---|---|
+| ss_cold_passives_low | 45.97 | 37.20 | 0.952 | 199.90 |
+| ff_hot_low_supply | 45.98 | 34.40 | 0.810 | 199.84 |
+| ff_hot_low_supply_passives_high | 36.38 | 39.90 | 0.588 | 200.02 |
+| ss_hot_passives_high | 35.11 | 42.21 | 0.597 | 200.00 |
+| ff_cold_passives_low | 44.11 | 45.86 | 0.813 | 199.94 |
+| ss_hot_passives_low | 42.99 | 33.36 | 0.886 | 199.81 |
+
+At the CI corners `signoff sim signoff/ocaqps.toml psrr --corner tt,ss_cold,ff_hot -j 2` reads
+42.85 and 43.06 dB at tt, 36.34 and 36.47 dB at ss_cold, and 51.71 and 38.79 dB at ff_hot (fixed
+and derived). THD at ss_cold is 0.59 %.
+
+- Supply rejection holds 30 dB at every crossing with 3.4 dB to spare, and 36 dB at every CI corner.
+  The derived case is least at the two hot, low-supply crossings with low passives.
+- THD stays under 1 % at every crossing, but only by 0.05 % at ss_cold_passives_low.
+
+Over 10 mismatch samples at ss_cold (`signoff sim signoff/ocaqps_crossings.toml psrr --corner ss_cold --samples 10 -j 2`)
+the worse case reads 32.36 to 35.77 dB (sigma 1.08 dB), fixed 32.36 to 39.70 dB and derived 32.90
+to 41.59 dB. Every sample holds 30 dB, and none holds 36 dB.
+
+The loop rows on the same core, `signoff sim signoff/ocaqps_crossings.toml xloop` at the six
+crossings, read pm1 66.9 to 70.4 degrees, pm2 62.1 to 73.6 degrees, pm_buf 82.4 to 83.9 degrees and
+a Z2 loop margin of 0.84 to 0.90 dB. On nominal devices the code range at the two tightest ends is
+unchanged within 0.1 degree (85.35 degrees at code 0 at ss_hot_passives_high, 94.64 degrees at code
+31 at ff_cold_passives_low). The 20-sample rows of the code range were not run on this core.
+
+Run times on this machine at `-j 2`: psrr at seven corners 158 s, thd at seven corners about 190 s,
+psrr over 10 samples at ss_cold 229 s, xloop at six crossings 121 s. With the new rows the
+configuration adds about 20 minutes of single-core simulation to CI, about 3 minutes on 8 cores.
