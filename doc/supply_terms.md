@@ -66,7 +66,7 @@ Commit e499fe8, extracted core, `make psrr-terms`:
 
 ## After the changes
 
-Commit of the redrawn core on this branch, extracted core, `make psrr-terms`:
+Commit 6e64082 (the redrawn core), extracted core, `make psrr-terms`:
 
 | term | tt | ss_cold | ff_hot | ff_hot_low_supply | ss_hot_passives_low |
 |---|---|---|---|---|---|
@@ -103,3 +103,21 @@ The deck reads at least 36.69 dB at the CI corners and 33.45 dB at the two cross
 derived case the worse one everywhere. The 40 dB stretch is met only at tt. Note that at ss_cold
 the derived case still reads 3.4 dB better with the real bias lines than with ideal ones, so that
 corner leans on a bias-line term of -42.5 dB.
+
+## Transient check
+
+The psrr testbench on commit 6e64082, extracted core (`signoff sim signoff/ocaqps.toml psrr
+--corner tt,ss_cold,ff_hot -j 2`, and the crossing runs of the crossings note):
+
+| corner | fixed references (dB) | references from half the supply (dB) | worse case before (dB) |
+|---|---|---|---|
+| tt | 42.85 | 43.06 | 32.11 |
+| ss_cold | 36.34 | 36.47 | not run |
+| ff_hot | 51.71 | 38.79 | 30.07 |
+| ff_hot_low_supply | 45.98 | 34.40 | 28.8 |
+| ss_hot_passives_low | 42.99 | 33.36 | 28.7 |
+
+The figures before are the psrr testbench at tt on commit e499fe8, the CI run of commit 0e4347f at
+ff_hot and the second design review's crossing runs. Every CI
+corner holds 36 dB in both cases and every crossing 30 dB. Over 10 mismatch samples at ss_cold the
+worse case reads 32.36 to 35.77 dB.
