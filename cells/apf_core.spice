@@ -36,10 +36,13 @@ xr3i r3_8 vcm vssa sky130_fd_pr__res_high_po w=1.41 l=7.86
 xcz z2 vcm sky130_fd_pr__cap_mim_m3_1 w=32.02 l=32.02 $ R3 Cz about 1.3 g R2 Cx, with Cc, xcx and the Y3/X gates in Cx
 
 * COMMON-MODE BALANCE
-* These give x1 the vssa- and vdda-referred capacitance that vc carries in DDCC2's Y1 gates and
-* the bank's plates, so a ripple on either rail leaves no net Z1 current in the bank. Their sizes
-* null the output ripple of the extracted core at tt with fixed and with supply-derived references,
-* so they also absorb the drawn wiring's difference between the X and Z sides.
+* xcb1 and xcb3 give x1 the vssa- and vdda-referred capacitance that vc carries in DDCC2's Y1 gates
+* and the bank's plates, so a ripple on either rail leaves little net Z1 current in the bank. xcx
+* evens out the vssa-referred capacitance of the X2 and Z2 sides for references taken from half the
+* supply. The three were sized together on the extracted core for the worst of both reference
+* cases at the CI corners and the two low-supply, hot crossings with low passives, each against the
+* kit's model rather than the extraction's larger value, so they also absorb the drawn wiring's
+* difference between the X and Z sides.
 xcb1 x1 vssa sky130_fd_pr__cap_mim_m3_1 w=7.639 l=7.639
 xcb3 x1 vdda sky130_fd_pr__cap_mim_m3_1 w=4.676 l=4.676
 xcx x2 vssa sky130_fd_pr__cap_mim_m3_1 w=11.787 l=11.787
