@@ -24,6 +24,7 @@ xfbc fb out tail vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50
 xfbd fb out tail vssa sky130_fd_pr__nfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * FOLDING SOURCES
+* 25 uA a side against the pair's 10 uA, so the cascodes carry 15 uA
 xsaa fa pb vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsab fa pb vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsac fa pb vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -36,8 +37,10 @@ xsbd fb pb vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=
 xsbe fb pb vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * CASCODES
-xca m tail fa vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcb out tail fb vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The gates sit on the tail, so the folding nodes stand a cascode's Vsg above the input and never
+* follow the supply, which keeps vdda off the input devices' drains.
+xca m tail fa vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide lvt for a low Vsg, 0.19 V above out at ss_cold
+xcb out tail fb vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * MIRROR
 xma m m vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
