@@ -121,3 +121,7 @@ The figures before are the psrr testbench at tt on commit e499fe8, the CI run of
 ff_hot and the second design review's crossing runs. Every CI
 corner holds 36 dB in both cases and every crossing 30 dB. Over 10 mismatch samples at ss_cold the
 worse case reads 32.36 to 35.77 dB.
+
+After the cascodes of out_buf were given their junction areas (the commit after 6e64082), the same
+runs read 43.33 and 43.04 dB at tt, 36.35 and 36.47 dB at ss_cold and 51.53 and 38.88 dB at
+ff_hot.
