@@ -84,10 +84,12 @@ covers it now, or the step that will bring that run.
      - With vcm and the input's DC level taken from half the supply, the common-mode path misses
        the 30 dB supply-rejection row.
      - serious
-     - Held: the derived case read 28.5 dB at ss_cold. The cause was unequal vssa-referred
-       capacitance on the X and Z sides of each DDCC, whose ripple current Z copies. Two MIM
-       capacitors to vssa (60 fF at DDCC1's X node, 190 fF at vz) null it. They are the only
-       passives that return to vssa.
+     - Held: the derived case read 28.5 dB at ss_cold. The cause was unequal rail-referred
+       capacitance on the X and Z sides of each DDCC, whose ripple current Z copies. Three balance
+       MIMs now null it at the worst corners rather than at tt: xcb1 from x1 to vssa (121 fF
+       in the kit's model), xcb3 from x1 to vdda (47 fF) and xcx from x2 to vssa (285 fF), sized
+       against the kit's model and not against Magic's extracted MIM value (note on the drawn core).
+       They are the only passives of the core that return to a rail.
      - psrr and its own row psrr_derived at every corner
    * - D3
      - phase_cal passes at the slow and fast corners with a dead comparator, since the search
@@ -224,3 +226,59 @@ signoff configurations.
      - The bench says so in its printed lines and prints vout against ground for the record, and
        so do the psrr_derived row, the results and the datasheet.
      - psrr, psrr_derived
+
+Review of the second build and of the margin step
+-------------------------------------------------
+
+The second build (apf_core drawn and extracted, the calibration logic, the model) was read cell by
+cell and bench by bench, and its supply-rejection and distortion benches were run at the crossings
+that its crossing runs had left out (S1 to S6). The plan for this step was then read with the
+specification alone (T1, T4), and its change of architecture, the two-speed servo and DDCC2's
+compensation moved off x2, was read once more by one reviewer with only the specification and the
+change, by hand arithmetic and four small operating-point runs (V1 to V8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S3
+     - The loop rows folded the phase into 0 to 360 degrees, so a loop at -190 degrees at
+       crossover read 350 degrees of margin.
+     - serious
+     - Each margin is 180 degrees plus the phase at crossover, unwrapped from the loop's
+       low-frequency phase, the worst over every 0 dB crossing. A loop whose low-frequency phase
+       is more than 30 degrees from the expected one fails, so a sign slip gives no figure. Each
+       loop also gets a closed-loop peaking figure, and the Z2 loop the rise of 1/(1 - g).
+     - pytest (tests/test_loops.py: a loop past -180 degrees reads negative, a folded phase would
+       have read large, worst of three crossings in both orders; tests/test_xloop.py); pm_ddcc1,
+       pm_ddcc2, pm_buf, zloop_margin and the peaking rows at every corner and crossing
+   * - S4
+     - The model's agreement row took a large-signal term from a chain transient of the same
+       draw, which pinned it to the transistors.
+     - moderate
+     - The large-signal term and the harmonics come from a block deck of DDCC2 and the buffer
+       driven at the model's own vc phasor. The model's error is reported at each corner.
+     - model_match, model_match_corners, phase_cal_model; known-answer tests of the extraction
+       steps and the detector's flip point (tests/test_model.py)
+   * - S6
+     - The hold capacitor, still at the last held level, was switched onto vout at its negative
+       peak at every 0 degree edge: +53 mV for about 30 ns on the demodulator's reference.
+     - serious
+     - The detector rests once calibrated: the logic holds trk and stb low from the frame edge that
+       enters DONE. In manual mode the detector keeps running, so the manual-mode benches (gain,
+       thd, psrr, sweep) still carry the kick, which only adds to their distortion figure.
+     - vout_step (largest step of the sine-fit residual after calibration, at most 2 mV) at every
+       corner; logic_sim (no track or strobe after cal_done), logic_reset
+   * - V6
+     - A speed decoded from the sequencer's state or count would drop for 4.7 us after reset in
+       calibration mode and toggle every 8 periods in manual mode.
+     - moderate
+     - servo_fast is its own register, set by reset and cleared by a saturating count of frame
+       edges at the end of the settle wait, in both modes.
+     - logic_sim (one fall, exactly at the end of the settle wait, from reset in both modes),
+       logic_reset
