@@ -16,3 +16,28 @@ The row stays at 2 dB, the peaking of a two-pole loop at about 47 degrees. The f
 DDCC2's compensation, which must bring the gain down faster above the crossing (or move the second
 pole group higher) at the slow corner, and then be read again at the crossings of the
 specification's ranges. Not yet done.
+
+## Trials of the compensation
+
+On the redrawn core (commit f19cd53) the figure reads 2.84 dB at ss_cold. We then varied
+DDCC2's Miller capacitor (xcc, a square MIM) and its nulling resistor (xrz, res_high_po 1.41 um
+wide) on a scratch branch, one layout build and one `signoff sim signoff/ocaqps.toml xloop --corner
+ss_cold,ff_hot -j 2` each, extracted core:
+
+| xcc side (um) | xrz length (um) | pm2 ss_cold / ff_hot (deg) | wu2 ss_cold (MHz) | peaking2 ss_cold / ff_hot (dB) | Z2 margin ss_cold / ff_hot (dB) |
+|---|---|---|---|---|---|
+| 18 | 150 (as built) | 72.1 / 64.3 | 5.83 | 2.84 / 0.05 | 0.90 / 0.85 |
+| 21 | 150 | 84.6 / 74.6 | 4.88 | 2.37 / 0.01 | 0.89 / 0.84 |
+| 24 | 150 | 94.4 / 82.7 | 4.15 | 2.30 / 0.00 | 0.88 / 0.85 |
+| 18 | 138 | 71.6 / 62.9 | 5.50 | 1.37 / 0.06 | 0.90 / 0.84 |
+| 18 | 132 | 71.1 / 62.2 | 5.35 | 0.69 / 0.07 | 0.90 / 0.83 |
+| 18 | 125 | 70.4 / 61.3 | 5.21 | 0.02 / 0.09 | 0.90 / 0.82 |
+| 20 | 115 | 76.7 / 66.6 | 4.36 | 0.01 / 0.04 | 0.89 / 0.78 |
+| 18 | 100 | 66.5 / 57.9 | 4.83 | 0.03 / 0.35 | 0.90 / 0.65 |
+
+A larger capacitor leaves the peaking where it is: the nulling resistor sets it, since above the
+zero 1/(Cc (Rz - 1/gm)) the loop gain stays flat until the next pole. A shorter resistor brings the
+zero down and the peaking with it, at the cost of X2 bandwidth, which adds to the extra lag
+(10 w / wu2, about 1.5 degrees more at xrz = 132 um). That moves the code range toward 90 degrees at
+the hot crossing with high passives, where code 0 reads 85.4 degrees, so the crossings' code-range
+rows over mismatch must be run with any such change.
