@@ -34,7 +34,7 @@ test: pytest signoff
 # Lag and gain at all 32 codes at the three CI corners, the small-signal response, supply rejection
 # and noise at tt, and one calibration at tt. plots writes the datasheet's PNGs from these runs.
 DATASHEET := build/datasheet
-LEAVES := ["apf_core", "out_buf", "bias_tree", "cap_bank", "sample_hold", "comparator", "drivers"]
+LEAVES := ["apf_core", "out_buf", "bias_tree", "cap_bank", "sample_hold", "comparator", "drivers", "dc_servo"]
 
 datasheet-runs: cosim layout
 	mkdir -p $(DATASHEET)

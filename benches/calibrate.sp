@@ -3,7 +3,7 @@ ocaqps start-up calibration from reset release to the trimmed lag
 * 0 degree edge of period 2. It settles six periods at code 16, runs the two check frames and six
 * search frames of two periods each, and raises cal_done at period 24. The record runs from period 4
 * to period 28, and periods 26 and 27 are fitted.
-.param fexc=159k amp=20m cal=1 code=16 code_late=16 t_late=1 t_rst={0.875/fexc}
+.param fexc=159k amp=20m cal=1 code=16 code_late=16 t_late=1 t_rst={0.875/fexc} servo_skew=0
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}

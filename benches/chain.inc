@@ -1,5 +1,6 @@
 * Whole-chain fixture shared by the transient benches. The deck supplies vdda, vccd, vcm_src, vin_dc and
-* ibias, and the parameters fexc, amp, cal, code, code_late, t_late and t_rst.
+* ibias, and the parameters fexc, amp, cal, code, code_late, t_late, t_rst and servo_skew (0 but in the
+* shifted distortion runs).
 
 * EXCITATION
 vsig vin_s vin_dc sin(0 {amp} {fexc})
@@ -46,7 +47,7 @@ rcode4 code_s4 code_in4 500
 * DEVICE UNDER TEST
 xdut vdda 0 vccd 0 vin vcm ibias clk rst_n cal_en
 + code_in0 code_in1 code_in2 code_in3 code_in4 vout
-+ code_out0 code_out1 code_out2 code_out3 code_out4 cal_done cal_err decision ocaqps
++ code_out0 code_out1 code_out2 code_out3 code_out4 cal_done cal_err decision ocaqps servo_skew={servo_skew}
 
 * LOADS
 cload vout 0 2p

@@ -3,7 +3,7 @@ ocaqps supply current while calibrating
 * and the deck reads through $ROOT. The current is averaged over periods 4 to 6, inside the
 * calibration's settle wait at code 16. A run on to the search frames takes over 20 minutes with the
 * logic at transistor level, and the bank's drivers switch only once a frame there.
-.param fexc=159k amp=20m cal=1 code=16 code_late=16 t_late=1 t_rst={0.875/fexc}
+.param fexc=159k amp=20m cal=1 code=16 code_late=16 t_late=1 t_rst={0.875/fexc} servo_skew=0
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}

@@ -1,5 +1,6 @@
 ocaqps gain and untrimmed lag at 159 kHz
-.param fexc=159k amp=20m cal=0 code=16 code_late=16 t_late=1 t_rst={0.875/fexc}
+* The DC servo runs fast for the first 8 periods, so the fit takes periods 10 to 12 in its slow mode.
+.param fexc=159k amp=20m cal=0 code=16 code_late=16 t_late=1 t_rst={0.875/fexc} servo_skew=0
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
@@ -22,8 +23,8 @@ set wr_vecnames
 set numdgt=15
 save v(vin) v(vout) v(vcm)
 let period = 1/159e3
-let tstop = 6*period
-let tsave = 3*period
+let tstop = 12*period
+let tsave = 9*period
 tran 5n $&tstop $&tsave 10n
 wrdata wave.txt v(vin) v(vout) v(vcm)
 .endc

@@ -1,13 +1,14 @@
 ocaqps supply rejection at 159 kHz, fixed and supply-derived references
-* One run in four segments of four periods: fixed references with the ripple in phase, then inverted,
-* then supply-derived references with the ripple inverted, then in phase. Each segment's last two
-* periods are fitted; the signal and clock feedthrough cancel between the two ripple signs.
-.param fexc=159k amp=20m cal=0 code=16 code_late=16 t_late=1 t_rst={0.875/fexc} ripple=10m
+* One run in four segments of four periods after the DC servo's 8 fast periods: fixed references with
+* the ripple in phase, then inverted, then supply-derived references with the ripple inverted, then
+* in phase. Each segment's last two periods are fitted; the signal and clock feedthrough cancel
+* between the two ripple signs.
+.param fexc=159k amp=20m cal=0 code=16 code_late=16 t_late=1 t_rst={0.875/fexc} ripple=10m servo_skew=0
 
 * SUPPLIES WITH RIPPLE
 * The ripple's sign flips at whole periods, where the sine is at zero, so the supply stays continuous.
-vsign sign 0 pwl(0 1 {4/fexc} 1 {4/fexc + 1n} -1 {12/fexc} -1 {12/fexc + 1n} 1)
-vderived derived 0 pwl(0 0 {8/fexc} 0 {8/fexc + 1n} 1)
+vsign sign 0 pwl(0 1 {12/fexc} 1 {12/fexc + 1n} -1 {20/fexc} -1 {20/fexc + 1n} 1)
+vderived derived 0 pwl(0 0 {16/fexc} 0 {16/fexc + 1n} 1)
 bdda vdda 0 v = {vdd} + {ripple}*v(sign)*sin(2*pi*{fexc}*time)
 bccd vccd 0 v = {vdd} + {ripple}*v(sign)*sin(2*pi*{fexc}*time)
 
@@ -31,8 +32,8 @@ set wr_vecnames
 set numdgt=15
 save v(vin) v(vout) v(vcm)
 let period = 1/159e3
-let tstop = 16*period
-let tsave = 1.5*period
+let tstop = 24*period
+let tsave = 9.5*period
 tran 5n $&tstop $&tsave 10n
 wrdata wave.txt v(vin) v(vout) v(vcm)
 .endc

@@ -1,5 +1,5 @@
 ocaqps recovery from late references and from a dip of the input's DC level
-.param fexc=159k amp=0 cal=0 code=16 code_late=16 t_late=1 ramp=10u
+.param fexc=159k amp=0 cal=0 code=16 code_late=16 t_late=1 ramp=10u servo_skew=0
 * Reset is released at 315 degrees of the first period that ends after the ramp.
 .param t_rst={(ceil(ramp*fexc - 0.875) + 0.875)/fexc}
 

@@ -1,7 +1,7 @@
 ocaqps lag at the ends of the capacitor code range
 * The bank takes code 0 at period 2. Periods 4 to 6 are fitted, the pins step to 31, and the bank takes
 * it at period 7, so periods 9 to 11 are fitted.
-.param fexc=159k amp=20m cal=0 code=0 code_late=31 t_late={6.5/fexc} t_rst={0.875/fexc}
+.param fexc=159k amp=20m cal=0 code=0 code_late=31 t_late={6.5/fexc} t_rst={0.875/fexc} servo_skew=0
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}

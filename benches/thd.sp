@@ -1,15 +1,20 @@
 ocaqps distortion at 200 mV peak output, with the output's DC level shifted
-* One transient, since the co-simulated logic does not survive an ngspice reset. Periods 2 to 4 at
-* 20 mV give the gain, the input is then set for 200 mV peak at the output, and the last two of
-* periods 4 to 8 are fitted. The input's DC level sits shift/10 from vcm, which moves the output's DC
-* level by shift through the DC gain of 10.
+* One transient, since the co-simulated logic does not survive an ngspice reset. The DC servo runs
+* fast for the first 8 periods. Periods 10 to 12 at 20 mV then give the gain, the input is set for
+* 200 mV peak at the output, and the last two of periods 12 to 16 are fitted.
+* The servo removes any DC shift at the input, so shift moves the output's DC level through the
+* servo's own sense pair instead: servo_skew widens its vout-side device, which holds vout off vcm as
+* a pair offset does (the shift reached is printed as offset_mv).
 .param fexc=159k amp=20m cal=0 code=16 code_late=16 t_late=1 t_rst={0.875/fexc} shift=0
+* In weak inversion a width ratio r offsets the pair by n UT ln r; n UT is taken as 30 mV and the
+* shift reached is measured.
+.param servo_skew={exp(shift/30m) - 1}
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
 vccd vccd 0 {vdd}
 vcm vcm_src 0 {vdd/2}
-vindc vin_dc 0 {vdd/2 + shift/10}
+vindc vin_dc 0 {vdd/2}
 ibias vdda ibias 10u
 
 .include $ROOT/rtl/ocaqps_ctrl_cosim.spice
@@ -26,9 +31,9 @@ set wr_vecnames
 set numdgt=15
 save v(vin) v(vout) v(vcm)
 let period = 1/159e3
-let tstop = 8*period
-let t_from = 2*period
-let t_to = 4*period
+let tstop = 16*period
+let t_from = 10*period
+let t_to = 12*period
 let w = 2*pi*159e3
 
 * GAIN AT 20 MV

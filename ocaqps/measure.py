@@ -108,13 +108,16 @@ def rejection_db(time, vin, output, ripple, periods, positive_end, negative_end,
 
 
 def psrr(arguments):
-    """Fixed references in periods 0 to 8, supply-derived ones in 8 to 16, each as +ripple, -ripple."""
+    """Fixed references in the first 8 periods from --first-period, supply-derived ones in the next 8,
+    each as +ripple, -ripple."""
     path, table = load(arguments)
     time, vin = table["time"], column(table, "v(vin)", path)
+    first = arguments.first_period
     figures = {}
     for suffix, output in (("", output_of(table, path)), ("_gnd", column(table, "v(vout)", path))):
-        fixed = rejection_db(time, vin, output, arguments.ripple, arguments.periods, 4, 8, path)
-        derived = rejection_db(time, vin, output, arguments.ripple, arguments.periods, 16, 12, path)
+        fixed = rejection_db(time, vin, output, arguments.ripple, arguments.periods, first + 4, first + 8, path)
+        derived = rejection_db(time, vin, output, arguments.ripple, arguments.periods, first + 16, first + 12,
+                               path)
         figures[f"psrr{suffix}_fixed_db"] = fixed
         figures[f"psrr{suffix}_derived_db"] = derived
         figures[f"psrr{suffix}_db"] = sinefit.worst_rejection_db(fixed, derived)
@@ -225,6 +228,7 @@ def main(argv=None):
     stop.add_argument("--stop-us", type=float, help="the bench's stop time, us")
     parser.add_argument("--periods", type=int, default=2, help="whole periods fitted at the record's end")
     parser.add_argument("--ripple", type=float, default=0.01, help="supply ripple, volts peak")
+    parser.add_argument("--first-period", type=int, default=0, help="start of the psrr bench's first segment")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--reset-at", type=float, default=0.875 / EXCITATION_HZ,
                         help="reset release, s")

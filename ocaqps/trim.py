@@ -14,7 +14,7 @@ set norefvalue
 """
 
 BODY = """
-.param fexc=159k amp=20m cal=0 code={code} code_late={code} t_late=1 t_rst={{0.875/fexc}}
+.param fexc=159k amp=20m cal=0 code={code} code_late={code} t_late=1 t_rst={{0.875/fexc}} servo_skew=0
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {{vdd}}
