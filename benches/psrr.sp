@@ -32,7 +32,7 @@ set wr_vecnames
 set numdgt=15
 save v(vin) v(vout) v(vcm)
 let period = 1/159e3
-let tstop = 24*period
+let tstop = 24.0001*period
 let tsave = 9.5*period
 tran 5n $&tstop $&tsave 10n
 wrdata wave.txt v(vin) v(vout) v(vcm)

@@ -9,10 +9,10 @@ vccd vccd 0 pwl(0 0 {ramp} {vdd})
 
 * REFERENCES
 * vcm and the input's DC level arrive 10 us after the supply, from 20 to 22 us. The input's DC level
-* then dips by 40 mV from 42 to 47 us.
+* then dips by 40 mV from 70 to 75 us, in operation once the DC servo has left its fast speed.
 ibias vdda ibias pwl(0 0 {ramp + 1u} 0 {ramp + 2u} 10u)
 vcm vcm_src 0 pwl(0 0 {ramp + 10u} 0 {ramp + 12u} {vdd/2})
-vindc vin_dc 0 pwl(0 0 {ramp + 10u} 0 {ramp + 12u} {vdd/2} 42u {vdd/2} 42.1u {vdd/2 - 40m} 47u {vdd/2 - 40m} 47.1u {vdd/2})
+vindc vin_dc 0 pwl(0 0 {ramp + 10u} 0 {ramp + 12u} {vdd/2} 70u {vdd/2} 70.1u {vdd/2 - 40m} 75u {vdd/2 - 40m} 75.1u {vdd/2})
 
 .include $ROOT/rtl/ocaqps_ctrl_cosim.spice
 .model ocaqps_ctrl_sim d_cosim simulation="$ROOT/build/cosim/ocaqps_ctrl.so"
@@ -27,7 +27,7 @@ set wr_vecnames
 * Fifteen digits, since steps a femtosecond apart print alike with the default nine
 set numdgt=15
 save v(vout) v(vcm)
-let tstop = 62.5u
+let tstop = 90u
 tran 10n $&tstop 0 20n uic
 wrdata wave.txt v(vout) v(vcm)
 .endc

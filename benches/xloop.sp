@@ -65,7 +65,8 @@ ey3c y3c injc lpc 0 1
 vinjc injc 0 dc 0 ac 1
 
 * LOW COMMON MODE, LOOPS CLOSED
-* vin 20 mV below vcm puts the output about 0.2 V below vcm, where the latched state lies.
+* vin 20 mV below vcm puts the output about 0.2 V below vcm, where the latched state lies. The slow
+* DC servo takes most of that back at DC, so the guard accepts vx2 from vcm - 0.25 V to vcm + 0.05 V.
 vcmd vcmsd 0 {vdd/2}
 rcmd vcmsd vcmd 20
 vind vinsd 0 {vdd/2 - 0.02}
@@ -82,10 +83,10 @@ op
 let dev_a = abs(v(x2a) - v(vcma)) + abs(v(vouta) - v(x2a))
 let dev_b = abs(v(x2b) - v(vcmb)) + abs(v(voutb) - v(x2b))
 let dev_c = abs(v(x2c) - v(vcmc)) + abs(v(voutc) - v(x2c))
-let dev_d = abs(v(x2d) - v(vcmd) + 0.2) + abs(v(voutd) - v(x2d))
+let dev_d = abs(v(x2d) - v(vcmd) + 0.1) + abs(v(voutd) - v(x2d))
 let low_d = (v(x2d) - v(vcmd))*1e3
 echo "low_common_mode_mv = $&low_d"
-if dev_a > 0.15 or dev_b > 0.15 or dev_c > 0.15 or dev_d > 0.1
+if dev_a > 0.15 or dev_b > 0.15 or dev_c > 0.15 or dev_d > 0.15
   echo "xloop: operating point away from vcm, vx2 is latched or saturated"
   quit 1
 end
