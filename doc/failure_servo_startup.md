@@ -16,15 +16,21 @@ vcm.
 
 ## Cause
 
-Not yet separated. The overshoot and the slow creep are larger and slower than the fast loop's own
-step response (6.7 to 12.6 us with 3 to 7 % undershoot for a 3 mV step), so the loop is being driven
-far outside its small-signal range. The likely part is wind-up: before the references and ibias
-arrive the integrator runs to a rail, and the fast tail (0.25 uA into 10 pF) needs about 30 us to
-bring vint back from a rail. A run with the fast tail three times larger left the start-up waveform
-almost unchanged at ss_cold, so slew alone does not explain it.
+A start-up run at tt with vint, vf, vz and ibias saved (a scratch copy of the testbench) shows the
+sequence. From 14 to 20 us vout sits 21 mV below vcm while vint rises 4 mV/us, which is the fast loop
+working normally. At 22 to 24 us vout jumps to +127 mV in about 2 us, with vx2 and vz moving together
+and vint flat, so the jump is the core's own start (the chain without the servo settles 21.5 us after
+the ramp, near the same time) and not the servo. The servo then pulls vout back with its fast
+loop, undershoots to -16 mV (13 %, against 5 % for a 3 mV step) and creeps back with a time
+constant of about 10 us, which is the fast loop's own (6.7 us at tt and 12.6 us at ss_cold in the step
+testbench). At 54 us it still drifts 3.4 mV in 5 us, more than the measurement's quarter band.
+
+An earlier guess was wind-up of the integrator before the references arrive, with the fast tail
+slewing vint back. The saved vint stays within 60 mV of vcm through the start, and a run with the
+fast tail three times larger left the start-up waveform almost unchanged at ss_cold, so it is not that.
 
 ## Fix
 
-None yet. The next runs are a probe of vint, the tail node and z2 through the start-up, and a start
-with the integrator held at vcm while reset is low (a switch in the servo, opened by servo_fast's
-first edge), which bounds the wind-up without a clamp on vint.
+None yet. The fast loop must settle a 130 mV event within about 25 us, which needs an effective time
+constant near 4 us at ss_cold instead of 12.6 us. That means a faster fast speed with the input
+filter's pole moved up to keep the margin, and both speeds measured again.
