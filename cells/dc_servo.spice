@@ -39,14 +39,18 @@ xva fast_n fast vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 xvb fast_n fast vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * BIAS
-xnb pb ibias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA from the chip's bias line
+* The cascode's gate is vcm, so the tails stay off until the references arrive. Without it the
+* integrator winds up by about 200 mV while vcm is late and releases it into vout once vcm is up.
+xnb nb ibias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA from the chip's bias line
+xng pb vcm nb vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb pb pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT FILTER
-* The sense pair sees the excitation 5 times smaller, so it stays in its linear range and both loop
-* speeds hold with the signal present.
-xrf vout vf vssa sky130_fd_pr__res_high_po w=0.35 l=538 $ 500 kohm
-xcf vf vcm sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pF, 40 kHz
+* The pole sits at 159 kHz, so the pair sees the excitation at 0.7 of its level. A slower filter
+* spreads the core's own start-up transient past the pair's clipping, and the integrator then takes
+* in more of it and undershoots for tens of us.
+xrf vout vf vssa sky130_fd_pr__res_high_po w=0.35 l=135 $ 125 kohm
+xcf vf vcm sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pF
 
 * SENSE TAILS
 xts ts pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow, always on
@@ -78,4 +82,5 @@ xinj vdda vssa vint vcm z2 ibias pb dc_servo_injector
 cw_fast fast vssa 3f
 cw_vf vf vssa 2f
 cw_vint vint vssa 3f $ under 0.1 % of the integrator
+cw_nb nb vssa 1f
 .ends dc_servo

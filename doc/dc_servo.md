@@ -10,11 +10,11 @@ servo's own sense offset.
 
 The loop is, from vout around to vout:
 
-- An input filter of 500 kohm (res_high_po) and 8 pF to vcm, with its pole near 40 kHz. The sense
-  pair sees the 200 mV excitation cut to about 50 mV, so it stays near its linear range. Without it
-  the weak-inversion pair would be a sign detector with the signal present, with a DC gain of about
-  4 n UT / (pi A), a quarter of its small-signal value, and a fast speed of 6 us would leave a
-  triangle of about 150 mV peak to peak on vout.
+- An input filter of 125 kohm (res_high_po) and 8 pF to vcm, with its pole at 159 kHz. The sense
+  pair sees the 200 mV excitation at about 140 mV, beyond its linear range, so both speeds are sized
+  and measured with the excitation on. A slower filter (40 kHz was tried) spreads the core's own
+  start-up transient over several microseconds, and the integrator takes in more of it and
+  undershoots (failure note on the servo's start-up).
 - A PMOS sense pair (pfet_01v8_lvt, 8/4 um a side) with its wells on vdda and a cascode mirror of
   stacked diodes. The stacked diodes put the diode side's drain near vint, so the pair and the mirror
   see alike drain voltages (failure note on the sense mirror).
@@ -24,6 +24,10 @@ The loop is, from vout around to vout:
   res_high_po in its sources so that its transconductance (about 2.7 uS by hand) follows R3. One 1 uA tail
   bounds the injection, so the integrator needs no voltage clamp. Each side's current is mirrored to
   z2, one of them through a sink, with cascodes held 0.3 V from either rail.
+
+The servo's bias branch has a cascode whose gate is vcm, so the sense tails stay off until vcm
+arrives. Without it the integrator winds up by about 200 mV against a dead core when the references
+come late.
 
 The input pair of the injector is small on purpose, because in weak inversion most of its gate
 capacitance goes to the body and would divide vint against vssa (failure note on the integrator's
@@ -56,48 +60,62 @@ the trim absorbs.
 
 ## Results
 
-The figures below are from `signoff sim signoff/ocaqps.toml BENCH --corner C` on commit 8cf50ff.
-The psrr, startup, recovery and xloop runs are on the next commit, which changes only those
-testbenches. apf_core is the extracted layout, and every other block, the servo included, is the
-schematic.
+The figures below are from `signoff sim signoff/ocaqps.toml BENCH --corner C --samples 0` on the
+commit that adds the bias cascode on vcm and cuts the input filter to 125 kohm. apf_core is the
+extracted layout, and every other block, the servo included, is the schematic. ff_hot figures in
+parentheses are from commit 8cf50ff, before that change.
 
 | figure | tt | ss_cold | ff_hot | budget |
 |---|---|---|---|---|
-| slow loop margin, AC (deg) | 88.4 | 88.7 | 88.4 | 55 or more |
-| slow loop unity, AC, no signal (Hz) | 723 | 506 | 992 | |
-| slow loop unity with the excitation (Hz) | 654 | 467 | 870 | 200 to 1000 |
-| fast loop margin, AC (deg) | 62.6 | 62.7 | 64.3 | 55 or more |
-| fast loop unity, AC (kHz) | 16.7 | 13.8 | 19.0 | |
-| fast time constant with the excitation (us) | 6.7 | 12.6 | 9.2 | 4 to 20 |
-| fast step undershoot (%) | 5.3 | 6.8 | 3.1 | |
-| vout held against +15 mV at the input (mV) | 1.1 | 8.6 | 1.7 | within 5 |
-| vout held against -15 mV at the input (mV) | -3.2 | -1.3 | -18.0 | within 5 |
-| vint against vcm, derived references (dB) | -77.3 | -75.8 | -76.9 | -65 or less |
+| slow loop margin, AC (deg) | 89.3 | 89.4 | 89.3 | 55 or more |
+| slow loop unity, AC, no signal (Hz) | 699 | 489 | 960 | |
+| slow loop unity with the excitation (Hz) | 345 | 263 | 451 | 200 to 1000 |
+| fast loop margin, AC (deg) | 79.8 | 80.0 | 80.3 | 55 or more |
+| fast loop unity, AC (kHz) | 17.6 | 14.6 | 19.8 | |
+| fast time constant with the excitation (us) | 15.3 | 17.0 | 14.5 | 4 to 20 |
+| vout held against +15 mV at the input (mV) | 1.1 | 8.7 | 2.0 | within 5 |
+| vout held against -15 mV at the input (mV) | -3.3 | -1.3 | -18.3 | within 5 |
+| vint against vcm, derived references (dB) | -79.9 | -76.8 | -82.9 | -65 or less |
 | injector output resistance at 1 kHz (Mohm) | 128 | 106 | 145 | 200 or more |
-| injector, ripple to current from vdda, 159 kHz (Mohm) | 318 | 204 | 394 | 200 or more |
-| injector, ripple to current from vssa, 159 kHz (Mohm) | 212 | 67 | 182 | 200 or more |
+| injector, least rail ripple to current, 159 kHz (Mohm) | 212 | 67 | 182 | 200 or more |
 | injector noise into z2 at 159 kHz (pA/rtHz) | 0.95 | 0.89 | 1.01 | 1.06 or less |
-| supply current, fast / slow (uA) | 3.21 / 2.98 | 2.88 / 2.77 | 3.53 / 3.09 | 5 or less |
-| first check frame after late references, largest period mean (mV) | 16.5 | 14.2 | 17.0 | 10 or less |
-| change across the first check frame (mV) | 3.7 | 2.1 | 3.6 | 0.5 or less |
+| supply current, fast / slow (uA) | 3.19 / 2.96 | 2.87 / 2.76 | 3.50 / 3.07 | 5 or less |
+| start-up settling after the ramp (us) | 21.5 | 27.7 | 21.5 | 50 or less |
+| settling after late references (us) | 13.3 | 15.75 | not run | 15 or less |
+| input dip recovery (us) | 6.7 | 6.7 | not run | 10 or less |
+| first check frame after late references, largest period mean (mV) | 19.6 | 15.5 | not run | 10 or less |
+| change across the first check frame (mV) | 3.8 | 1.9 | not run | 0.5 or less |
 
-Over 20 mismatch samples of the gain testbench, vout's DC level lies from -12.3 to -1.4 mV at tt
-(mean -6.8 mV, sigma 2.59 mV) and from -9.2 to +1.7 mV at ss_cold (mean -3.7 mV, sigma 2.62 mV),
-against 30 to 41 mV sigma without the servo. The gain over the same samples is 18.93 to 19.94 dB at
-tt and 18.62 to 19.61 dB at ss_cold. ff_hot was not run over mismatch.
+The first check frame is set by two things. The fast loop is still 5.1 mV (tt) and 3.9 mV (ss_cold)
+out in the period before the switch, and the frame edge that moves the bank to code 0 shifts the
+period mean by about 14 mV.
 
-Other runs with the servo in, on nominal devices:
+Other runs on the same commit, on nominal devices:
 
 | run | corner | figure |
 |---|---|---|
-| calibrate | tt | code 12, lag 90.23 degrees, done 145.4 us after reset release, gain 19.55 dB |
+| calibrate | tt | code 11, lag 89.31 degrees, done 145.4 us after reset release, gain 19.46 dB |
+| gain | tt | 19.50 dB, untrimmed lag 97.2 degrees at code 16, DC level -11.5 mV |
+
+Over 20 mismatch samples of the gain testbench at tt on the same commit, vout's DC level lies from
+-16.4 to -3.2 mV (mean -10.3 mV, sigma 3.26 mV) and the gain from 18.85 to 19.86 dB. ss_cold and
+ff_hot were not run over mismatch after the change.
+
+Before the change, on commit 8cf50ff, 20 mismatch samples of the gain testbench put vout's DC level
+from -12.3 to -1.4 mV at tt (mean -6.8 mV, sigma 2.59 mV) and from -9.2 to +1.7 mV at ss_cold (mean -3.7 mV, sigma 2.62 mV),
+against 30 to 41 mV sigma without the servo. The gain over the same samples is 18.93 to 19.94 dB at
+tt and 18.62 to 19.61 dB at ss_cold. ff_hot was not run over mismatch.
+
+The runs below are from commit 8cf50ff and the next, which changes only their testbenches, and
+were not repeated after the filter change:
+
+| run | corner | figure |
+|---|---|---|
 | psrr | ff_hot | 33.8 dB fixed references, 30.2 dB derived |
 | psrr | ss_cold | 42.3 dB fixed references, 33.7 dB derived |
 | thd | ss_cold | 0.59 % at a level of -4.8 mV |
 | thd, sense pair skewed | ss_cold | 0.56 % at -15.8 mV, 0.63 % at +9.0 mV |
 | xloop | tt | pm1 69.1, pm2 73.6, buffer 83.1 degrees, Z2 loop margin 0.87 dB |
-| startup | ff_hot | 21.5 us; tt and ss_cold still moving at the record's end |
-| recovery | tt, ss_cold | late references 22.0 and 23.6 us, dip 6.7 and 6.7 us |
 
 The skewed runs use shift = -7.9 and +7.9 mV, 3 sigma at ss_cold. The levels they reach bracket the
 mean plus and minus 3 sigma (-11.6 and +4.2 mV).
@@ -107,13 +125,16 @@ mean plus and minus 3 sigma (-11.6 and +4.2 mV).
 - The injector's resistance to the rails and its output resistance fall short of 200 Mohm, worst at
   ss_cold against vssa (67 Mohm at 159 kHz).
 - At ss_cold the injector sinks at most about 0.73 uA, and at ff_hot vint cannot rise far enough
-  above vcm for more than about 0.75 uA of sourcing, so a 15 mV input offset is held only to 8.6 mV
-  and -18 mV there. The raw 3-sigma offset (about 120 mV at the output) is inside both limits.
-- After late references the first check frame starts 14 to 17 mV from vcm and moves 2 to 4 mV
-  across the frame. Before the switch the fast loop is still 4 to 6 mV out, and the frame edge also
-  changes the bank to code 0, so the step at the switch-over has not yet been split between the
-  servo and the bank.
-- Start-up and late references settle more slowly than without the servo (see the open items).
+  above vcm for more than about 0.75 uA of sourcing, so a 15 mV input offset is held only to 8.7 mV
+  at ss_cold and -18.3 mV at ff_hot. The raw 3-sigma offset (about 120 mV at the output) is inside both limits.
+- After late references the first check frame starts 15 to 20 mV from vcm and moves 2 to 4 mV
+  across the frame. About 14 mV of it is the step at the frame edge that moves the bank to code 0.
+- Late references settle in 15.75 us at ss_cold against 15 us. The core's own start-up transient
+  leaves the integrator an undershoot of about 20 mV, which decays with the fast loop's time
+  constant. A faster fast speed integrates more of the transient and does not help.
+- The 125 kohm filter lets the pair see more of the excitation, so both speeds with the signal are
+  slower than before (fast 15 to 17 us against a 20 us limit, slow unity down to 263 Hz against
+  200 Hz).
 
 ## Testbenches
 

@@ -3,34 +3,65 @@
 ## What was seen
 
 With the servo in, the start-up testbench (supply ramp of 10 us, references 2 us behind it, no
-excitation) no longer settles inside its record at tt and ss_cold. vout rises to about +120 mV from
-vcm at 24 us, falls to -16 mV (tt) and -18 mV (ss_cold) by 39 us, and then creeps back with a time
-constant of about 10 us, still 0.5 and 4.2 mV out at 54 us. ff_hot settles, at 21.5 us after the ramp
+excitation) no longer settled inside its record at tt and ss_cold. vout rose to about +120 mV from
+vcm at 24 us, fell to -16 mV (tt) and -18 mV (ss_cold) by 39 us, and then crept back with a time
+constant of about 10 us, still 0.5 and 4.2 mV out at 54 us. ff_hot settled, at 21.5 us after the ramp
 (limit 50 us). The record was lengthened from 30 to 45 us after the ramp, the most that stays inside
-the fast phase, and the measurement still finds the output moving at its end.
+the fast phase, and the measurement still found the output moving at its end.
 
-The recovery testbench shows the same shape after late references: +175 mV at 25 us, then a decay
-that is still 10 mV (tt) and 17 mV (ss_cold) out at 40 us, against 15 us allowed after the
-references arrive. With the excitation on (late_check), the first check frame starts 14 to 17 mV from
-vcm.
+The recovery testbench showed the same shape after late references: +175 mV at 25 us, then a decay
+that was still 10 mV (tt) and 17 mV (ss_cold) out at 40 us, and a settling time of 22.0 and 23.6 us
+against 15 us allowed after the references arrive.
 
 ## Cause
 
-A start-up run at tt with vint, vf, vz and ibias saved (a scratch copy of the testbench) shows the
-sequence. From 14 to 20 us vout sits 21 mV below vcm while vint rises 4 mV/us, which is the fast loop
-working normally. At 22 to 24 us vout jumps to +127 mV in about 2 us, with vx2 and vz moving together
-and vint flat, so the jump is the core's own start (the chain without the servo settles 21.5 us after
-the ramp, near the same time) and not the servo. The servo then pulls vout back with its fast
-loop, undershoots to -16 mV (13 %, against 5 % for a 3 mV step) and creeps back with a time
-constant of about 10 us, which is the fast loop's own (6.7 us at tt and 12.6 us at ss_cold in the step
-testbench). At 54 us it still drifts 3.4 mV in 5 us, more than the measurement's quarter band.
+We saved vint, vf, vz and vx2 in scratch copies of the start-up and recovery testbenches (commit
+70b8454, schematic) and ran the start-up copy once more with the injector's output taken off z2.
 
-An earlier guess was wind-up of the integrator before the references arrive, with the fast tail
-slewing vint back. The saved vint stays within 60 mV of vcm through the start, and a run with the
-fast tail three times larger left the start-up waveform almost unchanged at ss_cold, so it is not that.
+- The +127 mV step at 22 to 24 us is the core's own start. It is the same to a tenth of a mV without
+  the servo, and the core alone is back at +8 mV by 30 us.
+- With the servo, the integrator takes in that transient and vint swings from +55 to -44 mV. The
+  40 kHz input filter makes this worse, because it spreads the transient over about 8 us and keeps
+  the sense pair out of its clipping, so more of the transient is integrated. The undershoot that
+  follows (-16 mV at tt) then decays with the fast loop's small-signal time constant, about 9.5 us
+  without the excitation (unity near 16.7 kHz).
+- With late references, vcm sits at 0 V for 10 us after ibias is up. The sense pair works against
+  a dead core, and vint winds up to +195 mV before vcm arrives. That wind-up, not the core, set most
+  of the +127 mV peak in the recovery run and the 22 us settling.
+
+The fast tail alone cannot fix this. A larger tail integrates more of the transient and recovers
+faster, and the two cancel (attempt 3 below).
+
+## Attempts
+
+All runs are `signoff sim signoff/ocaqps.toml BENCH --corner C --samples 0 -j 1` on the schematic,
+or scratch copies of the recovery and step testbenches on the same netlists, on the working tree
+between commit 70b8454 and the fix.
+
+| attempt | recovery, late references (us) | start-up (us) | fast tau, excitation (us) | slow unity, excitation (Hz) |
+|---|---|---|---|---|
+| as built, 500 kohm filter | 22.0 tt, 23.6 ss_cold | moving at the end, tt and ss_cold | 6.7 tt, 12.6 ss_cold | 654 tt, 467 ss_cold |
+| 1: bias cascode on vcm | 22.0 tt (wind-up gone, undershoot -24 mV) | unchanged | not run | not run |
+| 2: 1 plus a 250 kohm filter | 16.4 tt, 19.0 ss_cold | 27.7 tt, 31.1 ss_cold, 21.5 ff_hot | 9.75 tt, 11.5 ss_cold | 501 tt, 376 ss_cold |
+| 3: 2 plus a fast tail 1.5 times wider | 16.7 tt (undershoot -27.6 mV) | not run | not run | not run |
+| 4: 1 plus a 125 kohm filter | 13.3 tt, 15.75 ss_cold | 21.5 tt, 27.7 ss_cold, 21.5 ff_hot | 15.3 tt, 17.0 ss_cold, 14.5 ff_hot | 345 tt, 263 ss_cold, 451 ff_hot |
+
+In attempt 2 the first check frame read 16.1 mV at tt and 12.1 mV at ss_cold. The fast loop had
+settled to -2.2 mV (tt) in the period before the switch, so the rest is the step at the frame edge
+that also moves the bank to code 0.
 
 ## Fix
 
-None yet. The fast loop must settle a 130 mV event within about 25 us, which needs an effective time
-constant near 4 us at ss_cold instead of 12.6 us. That means a faster fast speed with the input
-filter's pole moved up to keep the margin, and both speeds measured again.
+- A cascode in the servo's bias branch has its gate on vcm, so the servo's tails stay off until vcm
+  arrives and the integrator no longer winds up against a dead core.
+- The input filter is cut to 125 kohm and 8 pF, with its pole at 159 kHz. The pair sees the
+  excitation at 0.7 of its level. The loop speeds with the excitation move as in attempt 4 and stay
+  inside their rows.
+
+## What is left
+
+Late references still settle in 15.75 us at ss_cold on nominal devices, against 15 us. The first
+check frame reads 19.6 mV (tt) and 15.5 mV (ss_cold) from vcm, worse than the 16.5 and 14.2 mV
+before, because the fast loop with the excitation is slower (5.1 mV out at tt before the switch).
+About 14 mV of it is the step at the frame edge that moves the bank to code 0. None of this was
+run over mismatch.
