@@ -45,7 +45,7 @@ test: pytest signoff
 # Lag and gain at all 32 codes at the three CI corners, the small-signal response, supply rejection
 # and noise at tt, and one calibration at tt. plots writes the datasheet's PNGs from these runs.
 DATASHEET := build/datasheet
-LEAVES := ["apf_core", "out_buf", "bias_tree", "cap_bank", "sample_hold", "comparator", "drivers"]
+LEAVES := ["apf_core", "out_buf", "bias_tree", "cap_bank", "sample_hold", "comparator", "drivers", "dc_servo"]
 
 datasheet-runs: cosim layout
 	mkdir -p $(DATASHEET)
@@ -64,7 +64,7 @@ startup-ramps: cosim layout
 	printf 'include = "signoff/ocaqps.toml"\n' > build/ramps.toml
 	for ramp in 1 100; do \
 	  printf '[[bench]]\nname = "startup_ramp%s"\ndeck = "benches/startup.sp"\npost = "python3 -m ocaqps.measure startup --stop-us %s --ramp-end %se-6"\n' \
-	    $$ramp $$((ramp + 30)) $$ramp >> build/ramps.toml; \
+	    $$ramp $$((ramp + 45)) $$ramp >> build/ramps.toml; \
 	done
 	for ramp in 1 100; do \
 	  signoff sim build/ramps.toml startup_ramp$$ramp --corner tt,ss_cold,ff_hot --at ramp=$${ramp}u -j 2 \

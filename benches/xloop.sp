@@ -13,6 +13,7 @@ xbias vdda 0 ibias ib_int ib_gain ib_buf ib_cmp bias_tree
 xcore vdda 0 vin vcm vc x1 xs1 x2 xs2 z2 y3 ib_int ib_gain apf_core
 xbank vdda 0 vc vcm c0 c1 c2 c3 c4 ch c0_n c1_n c2_n c3_n c4_n ch_n cap_bank
 xbuf vdda 0 x2 vout ib_buf out_buf
+xservo vdda 0 vout vcm z2 0 ibias dc_servo $ slow
 xhold vdda 0 vout hold trk trk_n sample_hold
 xcmp vdda 0 hold vout strobe ib_cmp dec comparator
 xdrv vdda 0 0 0 0 0 vdda 0 vdda 0 c0 c1 c2 c3 c4 ch c0_n c1_n c2_n c3_n c4_n ch_n trk trk_n strobe drivers
@@ -69,7 +70,8 @@ ey3c y3c injc lpc 0 1
 vinjc injc 0 dc 0 ac 1
 
 * LOW COMMON MODE, LOOPS CLOSED
-* vin 20 mV below vcm puts the output about 0.2 V below vcm, where the latched state lies.
+* vin 20 mV below vcm puts the output about 0.2 V below vcm, where the latched state lies. The slow
+* DC servo takes most of that back at DC, so the guard accepts vx2 from vcm - 0.25 V to vcm + 0.05 V.
 vcmd vcmsd 0 {vdd/2}
 rcmd vcmsd vcmd 20
 vind vinsd 0 {vdd/2 - 0.02}
@@ -86,10 +88,10 @@ op
 let dev_a = abs(v(x2a) - v(vcma)) + abs(v(vouta) - v(x2a))
 let dev_b = abs(v(x2b) - v(vcmb)) + abs(v(voutb) - v(x2b))
 let dev_c = abs(v(x2c) - v(vcmc)) + abs(v(voutc) - v(x2c))
-let dev_d = abs(v(x2d) - v(vcmd) + 0.2) + abs(v(voutd) - v(x2d))
+let dev_d = abs(v(x2d) - v(vcmd) + 0.1) + abs(v(voutd) - v(x2d))
 let low_d = (v(x2d) - v(vcmd))*1e3
 echo "low_common_mode_mv = $&low_d"
-if dev_a > 0.15 or dev_b > 0.15 or dev_c > 0.15 or dev_d > 0.1
+if dev_a > 0.15 or dev_b > 0.15 or dev_c > 0.15 or dev_d > 0.15
   echo "xloop: operating point away from vcm, vx2 is latched or saturated"
   quit 1
 end
