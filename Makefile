@@ -20,11 +20,11 @@ pytest:
 	python3 -m pytest -q tests
 
 # The drawn core's configuration runs first. The main and crossings configurations then run side by
-# side, with three quarters of the cores for the main one, and the crossings' log is printed once
+# side, with five eighths of the cores for the main one, and the crossings' log is printed once
 # both have ended. Every configuration runs even when another fails, and the exit status is the
 # worst of the three.
 CORES := $(shell nproc)
-MAIN_CORES := $(shell expr $(CORES) \* 3 / 4 \| 1)
+MAIN_CORES := $(shell expr $(CORES) \* 5 / 8 \| 1)
 CROSSING_CORES := $(shell expr $(CORES) - $(MAIN_CORES) \| 1)
 CROSSING_LOG := build/signoff_crossings.log
 
@@ -131,7 +131,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/apf_core.gds
 
-build/layout/apf_core.gds: layout/apf_core.py $(wildcard $(CELLS)/*.spice)
+build/layout/apf_core.gds: layout/apf_core.py $(addprefix $(CELLS)/,apf_core.spice ddcc_int.spice ddcc_gain.spice)
 	rm -rf build/layout && mkdir -p build/layout/devices
 	$(PYTHON_KLAYOUT) layout/apf_core.py devices build/layout/devices.tcl build/layout/devices $(CELLS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) build/layout/devices.tcl > build/layout/devices.log 2>&1

@@ -246,6 +246,80 @@ change, by hand arithmetic and four small operating-point runs (V1 to V8).
      - severity
      - fix
      - covered by
+   * - S2
+     - The core had no DC control, so its DC gain was its AC gain of ten: the output offset had a
+       sigma of 27 to 38 mV, and THD at 200 mV peak was 20 % at ss, 1.62 V, 0 C with low passives
+       and the output 115 mV low.
+     - serious
+     - dc_servo holds vout's DC level at vcm by a current into z2, fast through reset and the
+       settle wait and slow from the first check frame (note on the DC servo). thd_shifted now
+       takes its shift from 3 sigma of the servo's own offset, measured, through a widened sense
+       device; the figures at 115 mV stay in the failure note on distortion with the output moved
+       3 sigma low.
+     - output_offset and output_offset_sigma over 20 samples at every corner, thd_shifted and
+       thd_shifted_peak at ss_cold, crossing_thd at every crossing
+   * - T1
+     - An injector of 20 Mohm to a rail puts ripple current into z2, which reaches vout through
+       189 kohm: -40.5 dB, which would take a 34.7 dB trial to 31.1 dB.
+     - serious
+     - A cascoded injector with its cascodes 0.3 V from either rail; its resistance to each rail
+       and its ripple current are printed. At 1 kHz it reads 106 to 145 Mohm and the vssa path
+       67 Mohm at ss_cold at 159 kHz, short of 200 Mohm (open items), while psrr with the servo
+       in still meets its rows.
+     - psrr, psrr_derived and crossing_psrr with the servo in; servo_injector_rout and
+       servo_injector_rails (open)
+   * - T4
+     - A single slow servo is slower than the rows that run with it: after 50 us of start-up 73 to
+       94 % of a 3 sigma offset would remain, and a late reference would wind the integrator.
+     - serious
+     - Two speeds from the logic's servo_fast, the sense tails held off until vcm arrives, and no
+       voltage clamp on the integrator (V3).
+     - startup, startup_mismatch, late_references, input_dip, servo_fast_tau, servo_slow_unity
+   * - V1
+     - A weak-inversion sense pair sees the 190 mV output as a sign detector, so both speeds would
+       run 3 to 4 times slower with the excitation on.
+     - serious
+     - An RC filter in front of the sense pair, only the tail switched between speeds, and each
+       speed measured with the excitation present.
+     - servo_fast_tau and servo_slow_unity (with the excitation), servo_check_frame (open)
+   * - V2
+     - Ripple of the integrator node against the injector's reference reaches the output times
+       0.54; a capacitor to vssa with derived references gives -11 dB.
+     - serious
+     - The integrator returns to vcm, the injector's reference, and vint's capacitance to a rail
+       is kept under 0.1 % of it.
+     - servo_vint_tracking (vint against vcm with derived references), psrr_derived
+   * - V3
+     - A voltage clamp on the integrator leaks about 100 nA at 70 C, which swamps the slow tail.
+     - serious
+     - No clamp; the injector's single 1 uA tail bounds the injection.
+     - servo_held_high and servo_held_low (15 mV planted at the input; open at ss_cold and
+       ff_hot, where the injector's range runs short)
+   * - V4
+     - A cascode biased from a diode stack leaves the injector no headroom over z2's swing at
+       ss_cold.
+     - moderate
+     - Cascodes held 0.3 V from either rail. The sink still stops near 0.73 uA at ss_cold (failure
+       note on the injector's range).
+     - servo_injector_rout, servo_held_high (open), thd_shifted
+   * - V5
+     - A shunt compensation of DDCC2 to vdda would inject supply ripple into na, and removing the
+       Miller capacitor moves Cz's balance.
+     - serious
+     - The shunt to vssa was built and measured: it raised THD to 1.2 to 1.9 %, so DDCC2 keeps its
+       Miller capacitor and Cz was set again for xcx (failure note on DDCC2's shunt compensation).
+     - pm_ddcc2, zloop_margin, peaking_ddcc2 (open at ss_cold), gain, thd
+   * - V7
+     - The switch-over from fast to slow freezes a step of tens of mV, not a fraction of one.
+     - minor
+     - Measured rather than assumed; the detector's held-minus-live comparison cancels a constant
+       level, and the drift across the first check frame is what moves the balance point.
+     - servo_frame_drift (open)
+   * - V8
+     - The servo's noise budget is 1.06 pA/rtHz into z2.
+     - minor
+     - Injector mirrors with about 0.2 V of overdrive.
+     - servo_noise (.noise at z2, an estimate, since ngspice's devices are silent in transient)
    * - S3
      - The loop rows folded the phase into 0 to 360 degrees, so a loop at -190 degrees at
        crossover read 350 degrees of margin.
@@ -265,6 +339,35 @@ change, by hand arithmetic and four small operating-point runs (V1 to V8).
        driven at the model's own vc phasor. The model's error is reported at each corner.
      - model_match, model_match_corners, phase_cal_model; known-answer tests of the extraction
        steps and the detector's flip point (tests/test_model.py)
+   * - S1
+     - Supply rejection missed 30 dB at two crossings (28.8 dB at ff, 1.62 V, 70 C and 28.7 dB at
+       ss, 1.62 V, 70 C, both with low passives and supply-derived references) and passed ff_hot by
+       0.07 dB. Balance MIMs nulled a term at tt that moved with the corner, and out_buf's own term
+       was about -37 dB.
+     - serious
+     - Each output-referred term was measured first with an AC deck (note on supply terms).
+       out_buf is folded onto cascodes biased from its tail, so its term fell to -63 to -69 dB. The
+       balance MIMs at x1 and x2 are nulled at the worst corners. DDCC2's compensation stays a
+       Miller capacitor, because the shunt form raised THD to 1.2 to 1.9 % (failure note on DDCC2's
+       shunt compensation). With ideal bias lines ss_cold reads 3 dB lower in the derived case, so
+       one bias-line term still cancels part of the others there (open item).
+     - psrr and psrr_derived at every corner, crossing_psrr at every crossing,
+       crossing_psrr_mismatch over 10 samples at ss_cold; `make psrr-terms` outside CI
+   * - S5
+     - The calibrate measurement had no test and no fit's residual was checked; comparator,
+       out_buf and sample_hold carried no wire loads; D2 and the datasheet described a removed
+       MIM; the drawn core's tails and X2/Z2 sinks were not common-centroid, the P pair's wells
+       differed, the input rows had no end dummies and vssa was one 0.4 um trunk; Magic's lone MIM
+       extraction looked counted twice; CI took 47.5 minutes.
+     - moderate
+     - Tests of the calibrate measurement (cal_err after cal_done, cal_done never rising, a cut
+       record) and a misfit bound on every sine fit; wire loads on the three cells; D2 rewritten.
+       The core is redrawn with common-centroid tails, alike P wells, end dummies and 2 um trunks;
+       the X2 and Z2 sinks are still interleaved only along their rows (open item). The double
+       count is 4.4 to 5.0 % of each MIM and is tabled in the note on the drawn core; the balance
+       MIMs are sized against the kit's model. The bank fault now runs a 3-sample row.
+     - tests/test_calibrate.py, tests/test_sinefit.py; apf_core's configuration (DRC, LVS,
+       core_gain, the layout fault); phase_cal_model_short for the bank fault
    * - S6
      - The hold capacitor, still at the last held level, was switched onto vout at its negative
        peak at every 0 degree edge: +53 mV for about 30 ns on the demodulator's reference.

@@ -1,4 +1,4 @@
-import glob
+import os
 import sys
 
 import klayout.db as db
@@ -78,10 +78,13 @@ def cellname(*parts):
 
 
 # NETLIST
+DRAWN_FILES = ("apf_core.spice", "ddcc_int.spice", "ddcc_gain.spice")
+
+
 def read_cells(folder):
-    """Subcircuits of the cells' SPICE files, as name -> (ports, [(instance, nets, model, params)])."""
+    """Subcircuits of the drawn core's SPICE files, as name -> (ports, [(instance, nets, model, params)])."""
     cells, current = {}, None
-    for path in sorted(glob.glob(f"{folder}/*.spice")):
+    for path in (os.path.join(folder, name) for name in DRAWN_FILES):
         lines = []
         for line in open(path):
             line = line.split("$")[0].rstrip()
