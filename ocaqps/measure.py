@@ -5,7 +5,7 @@ import os
 import sys
 
 from . import sinefit
-from .waveform import WaveformError, column, read_table, window
+from .waveform import WaveformError, column, print_figures, read_table, window
 
 EXCITATION_HZ = 159e3
 NOMINAL_GAIN = 10
@@ -261,16 +261,8 @@ def main(argv=None):
     parser.add_argument("--working", type=float, default=0.15, help="working band about vcm, V")
     parser.add_argument("--final-span", type=float, default=5e-6, help="span that sets the settled level, s")
     arguments = parser.parse_args(argv)
-    try:
-        figures = BENCHES[arguments.bench](arguments)
-    except WaveformError as error:
-        print(f"measure {arguments.bench}: {error}", file=sys.stderr)
-        return 2
-    if arguments.bench in NOTES:
-        print(NOTES[arguments.bench])
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    notes = [NOTES[arguments.bench]] if arguments.bench in NOTES else []
+    return print_figures(f"measure {arguments.bench}", lambda: BENCHES[arguments.bench](arguments), notes)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from . import loops
-from .waveform import WaveformError, column, read_table
+from .waveform import WaveformError, column, print_figures, read_table
 
 EXCITATION_HZ = 159e3
 
@@ -148,14 +148,7 @@ def main(argv=None):
     parser.add_argument("--stop-us", type=float, default=70, help="check-frame bench's stop time, us")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     arguments = parser.parse_args(argv)
-    try:
-        figures = BENCHES[arguments.bench](arguments)
-    except WaveformError as error:
-        print(f"servo {arguments.bench}: {error}", file=sys.stderr)
-        return 2
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(f"servo {arguments.bench}", lambda: BENCHES[arguments.bench](arguments))
 
 
 if __name__ == "__main__":

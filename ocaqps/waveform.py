@@ -1,5 +1,6 @@
 import math
 import re
+import sys
 
 import numpy as np
 
@@ -93,3 +94,17 @@ def window(time, frequency, periods, end=None):
             f"{periods} whole periods need {start:.4g} to {stop:.4g} s"
         )
     return start, stop
+
+
+def print_figures(label, measure, notes=()):
+    """Print each figure of measure() as 'name = value' and return 0, or the error and 2."""
+    try:
+        figures = measure()
+    except WaveformError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 2
+    for note in notes:
+        print(note)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from . import loops
-from .waveform import WaveformError, column, read_table
+from .waveform import WaveformError, column, print_figures, read_table
 
 START_HZ = 1e3
 STOP_HZ = 1e9
@@ -62,14 +62,7 @@ def main(argv=None):
     parser.add_argument("--table", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "xloop.txt"),
                         help="the loop bench's wrdata output")
     arguments = parser.parse_args(argv)
-    try:
-        found = figures(*read_gains(arguments.table))
-    except WaveformError as error:
-        print(f"xloop: {error}", file=sys.stderr)
-        return 2
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("xloop", lambda: figures(*read_gains(arguments.table)))
 
 
 if __name__ == "__main__":

@@ -26,6 +26,7 @@ output held at 90 degrees equal to the output at 270 degrees, which is exactly a
   clk, rst_n, cal_en, code_in ------>| drivers  <-  ocaqps_ctrl      |--> code_out, cal_done,
                                      +-------------------------------+    cal_err, decision
                  bias_tree: 10 uA ibias mirrored to each block
+                 dc_servo: vout against vcm, integrated, into ddcc_gain's Z node (servo_fast from the logic)
 ```
 
 ## Results

@@ -16,13 +16,20 @@ netlist at transistor level in the supply-current testbench.
 The signal path is a first-order all-pass of two DDCCs with grounded passives. Its gain is
 K = R2 / (R2 - R3) and its lag 2 atan(w R1 C) plus the DDCCs' own extra lag. C is the bank between
 vc and vcm, 3.5 pF plus 0.1935 pF a code step at tt (code 0 to 31), with a half-step unit that the
-calibration switches in during its search. Every passive returns to vcm. out_buf, a unity follower,
-drives vout, the S/H and the comparator, so that the 2 pF load stays out of DDCC2's regenerative
-Z2 loop.
+calibration switches in during its search. Every passive returns to vcm except three small
+balance MIMs. out_buf, a unity follower folded onto cascodes, drives vout, the S/H and the
+comparator, so that the 2 pF load stays out of DDCC2's regenerative Z2 loop.
+
+A DC servo (dc_servo) holds vout's DC level at vcm by a current of up to about 1 uA into DDCC2's Z
+node. It runs fast from reset to the end of the settle wait and slow from the first check frame on,
+with its loop's unity gain at a few hundred hertz, so its lead at 159 kHz is a fraction of a degree
+and is absorbed by the calibration (note on the DC servo).
 
 The detector compares the output held at 90 degrees with the live output at 270 degrees. For
 vout = A sin(wt - lag) the difference is 2 A cos(lag), so the comparator reads "short" while the lag
-is below 90 degrees, and a DC offset cancels.
+is below 90 degrees, and a DC offset cancels. Once calibrated the detector rests: the hold switch
+stays open and the comparator is not strobed, so the hold capacitor no longer kicks vout at the
+0 degree edge. In manual mode the detector keeps running and the decision pin follows the lag.
 
 ### Calibration
 
@@ -124,11 +131,12 @@ phase_untrimmed and phase_untrimmed_sigma above). The model's spread over the sa
 (phase_untrimmed_sigma_model) agrees with the transistors' to about 1 %, because sample k of the
 model's decks and of the gain testbench is the same draw (model note).
 
-The output's DC level against vcm over mismatch is the output_offset row. Its spread is wider than
-the plan's 60 mV at 3 sigma, mostly from DDCC2's Z2 offset current, and it stays open with three
-recorded attempts (failure note on the output offset). THD at 200 mV peak with the output moved
-115 mV low at ss_cold is 1.52 % on the extracted core (failure note on distortion with the output
-moved 3 sigma low), also open.
+The output's DC level against vcm over mismatch is the output_offset row, and its spread the
+output_offset_sigma row. Without the servo the sigma was 30 to 41 mV, mostly from DDCC2's Z2 offset
+current (failure note on the output offset); with it, what is left is the servo's own sense offset.
+THD with the output moved by 3 sigma of that offset is the thd_shifted row. The figures at the old
+115 mV shift (1.52 % at ss_cold on the extracted core) stay in the failure note on distortion with
+the output moved 3 sigma low.
 
 ## Output noise
 
@@ -168,9 +176,13 @@ The model, which carries every term but noise per sample, puts the calibrated la
   core's extra lag were counted (notes on the code range). A code step is then up to about
   2 degrees at code 0, which the centred step halves.
 - The bank has a half-step unit beside its five binary groups, switched in only during the search.
-- Two small MIMs in the core return to vssa rather than vcm. They balance the vssa-referred
-  capacitance of each DDCC's X and Z sides, which keeps a ripple on vcm out of the Z currents.
-- out_buf is a five-transistor NMOS-input follower at 20 uA, not a class-AB stage.
+- Three small MIMs in the core return to a rail rather than vcm: xcb1 (x1 to vssa, 121 fF), xcb3
+  (x1 to vdda, 47 fF) and xcx (x2 to vssa, 285 fF) in the kit's model. They balance the
+  rail-referred capacitance of each DDCC's X and Z sides at the worst corners, which keeps a supply
+  ripple out of the Z currents (note on supply terms).
+- out_buf is an NMOS-input follower folded onto lvt PMOS cascodes into an NMOS mirror, not a
+  class-AB stage, so its own supply term is -63 to -69 dB.
+- A DC servo, not in the specification's signal path, holds the output's DC level.
 - DDCC2's X2 loop reaches 5 to 6 MHz rather than the plan's 40 MHz, because the matching that the
   gain and the Z2 offset need sets a second pole near 5 MHz. Its extra lag is taken into the code
   range and the calibration.

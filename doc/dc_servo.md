@@ -40,7 +40,7 @@ the fast speed. Nothing else changes, so the loop's shape and its DC point stay 
 
 | servo_fast | sense tail | use |
 |---|---|---|
-| high | about 0.25 uA | from reset to the end of the settle wait, about 7 periods after reset release |
+| high | about 0.19 uA | from reset to the end of the settle wait, about 7 periods after reset release |
 | low | about 7 nA | from the first check frame on |
 
 The fast speed settles the output's DC level before the first check frame, including after late
@@ -61,7 +61,9 @@ the trim absorbs.
 ## Results
 
 The figures below are from `signoff sim signoff/ocaqps.toml BENCH --corner C --samples 0` on the
-commit that adds the bias cascode on vcm and cuts the input filter to 125 kohm. apf_core is the
+commit that adds the bias cascode on vcm and cuts the input filter to 125 kohm (ff48466), with the
+fast tail then narrowed from 4 to 3 um (commit 2699e61) and the rows it moves run again: the fast
+time constant, start-up, late references and the input dip. apf_core is the
 extracted layout, and every other block, the servo included, is the schematic. ff_hot figures in
 parentheses are from commit 8cf50ff, before that change.
 
@@ -72,7 +74,7 @@ parentheses are from commit 8cf50ff, before that change.
 | slow loop unity with the excitation (Hz) | 345 | 263 | 451 | 200 to 1000 |
 | fast loop margin, AC (deg) | 79.8 | 80.0 | 80.3 | 55 or more |
 | fast loop unity, AC (kHz) | 17.6 | 14.6 | 19.8 | |
-| fast time constant with the excitation (us) | 15.3 | 17.0 | 14.5 | 4 to 20 |
+| fast time constant with the excitation (us) | 17.4 | 19.5 | 16.4 | 4 to 20 |
 | vout held against +15 mV at the input (mV) | 1.1 | 8.7 | 2.0 | within 5 |
 | vout held against -15 mV at the input (mV) | -3.3 | -1.3 | -18.3 | within 5 |
 | vint against vcm, derived references (dB) | -79.9 | -76.8 | -82.9 | -65 or less |
@@ -80,11 +82,11 @@ parentheses are from commit 8cf50ff, before that change.
 | injector, least rail ripple to current, 159 kHz (Mohm) | 212 | 67 | 182 | 200 or more |
 | injector noise into z2 at 159 kHz (pA/rtHz) | 0.95 | 0.89 | 1.01 | 1.06 or less |
 | supply current, fast / slow (uA) | 3.19 / 2.96 | 2.87 / 2.76 | 3.50 / 3.07 | 5 or less |
-| start-up settling after the ramp (us) | 21.5 | 27.7 | 21.5 | 50 or less |
-| settling after late references (us) | 13.3 | 15.75 | not run | 15 or less |
-| input dip recovery (us) | 6.7 | 6.7 | not run | 10 or less |
-| first check frame after late references, largest period mean (mV) | 19.6 | 15.5 | not run | 10 or less |
-| change across the first check frame (mV) | 3.8 | 1.9 | not run | 0.5 or less |
+| start-up settling after the ramp (us), fast tail 2.5 um | 21.5 | 21.5 | not run | 50 or less |
+| settling after late references (us) | 12.3 | 13.3 | 10.0 | 15 or less |
+| input dip recovery (us) | 6.7 | 6.7 | 6.7 | 10 or less |
+| first check frame after late references, largest period mean (mV), fast tail 4 um | 19.6 | 15.5 | not run | 10 or less |
+| change across the first check frame (mV), fast tail 4 um | 3.8 | 1.9 | not run | 0.5 or less |
 
 The first check frame is set by two things. The fast loop is still 5.1 mV (tt) and 3.9 mV (ss_cold)
 out in the period before the switch, and the frame edge that moves the bank to code 0 shifts the

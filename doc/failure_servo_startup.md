@@ -45,6 +45,13 @@ between commit 70b8454 and the fix.
 | 2: 1 plus a 250 kohm filter | 16.4 tt, 19.0 ss_cold | 27.7 tt, 31.1 ss_cold, 21.5 ff_hot | 9.75 tt, 11.5 ss_cold | 501 tt, 376 ss_cold |
 | 3: 2 plus a fast tail 1.5 times wider | 16.7 tt (undershoot -27.6 mV) | not run | not run | not run |
 | 4: 1 plus a 125 kohm filter | 13.3 tt, 15.75 ss_cold | 21.5 tt, 27.7 ss_cold, 21.5 ff_hot | 15.3 tt, 17.0 ss_cold, 14.5 ff_hot | 345 tt, 263 ss_cold, 451 ff_hot |
+| 5: 4 with the fast tail 2.5 um wide, not 4 um | 9.47 ss_cold, 7.88 ff_hot | 21.5 tt, 21.5 ss_cold | 20.3 tt, 23.1 ss_cold (misses 20) | 345 tt, 263 ss_cold |
+| 6: 4 with the fast tail 3 um wide (kept) | 12.29 tt, 13.34 ss_cold, 9.96 ff_hot | 21.5 tt, 21.5 ss_cold | 17.4 tt, 19.5 ss_cold, 16.4 ff_hot | 345 tt, 263 ss_cold, 451 ff_hot |
+
+Attempts 5 and 6 are `signoff sim signoff/ocaqps.toml recovery` (and servo_step, startup) with
+`--samples 0`, on scratch copies of commit ff48466 with only the fast tail changed. A narrower fast
+tail integrates less of the core's own start, so less is left to unwind, while a wider one (attempt
+3) soaks up more of it. The input dip recovers in 6.7 us in every attempt.
 
 In attempt 2 the first check frame read 16.1 mV at tt and 12.1 mV at ss_cold. The fast loop had
 settled to -2.2 mV (tt) in the period before the switch, so the rest is the step at the frame edge
@@ -55,13 +62,14 @@ that also moves the bank to code 0.
 - A cascode in the servo's bias branch has its gate on vcm, so the servo's tails stay off until vcm
   arrives and the integrator no longer winds up against a dead core.
 - The input filter is cut to 125 kohm and 8 pF, with its pole at 159 kHz. The pair sees the
-  excitation at 0.7 of its level. The loop speeds with the excitation move as in attempt 4 and stay
-  inside their rows.
+  excitation at 0.7 of its level.
+- The fast tail is 3 um wide rather than 4 um (attempt 6), which brings late references to 13.3 us
+  at ss_cold. The fast time constant with the excitation, 19.5 us at ss_cold, sits just inside the
+  servo_fast_tau row's 20 us, so this speed has little room left either way.
 
 ## What is left
 
-Late references still settle in 15.75 us at ss_cold on nominal devices, against 15 us. The first
-check frame reads 19.6 mV (tt) and 15.5 mV (ss_cold) from vcm, worse than the 16.5 and 14.2 mV
-before, because the fast loop with the excitation is slower (5.1 mV out at tt before the switch).
-About 14 mV of it is the step at the frame edge that moves the bank to code 0. None of this was
-run over mismatch.
+The first check frame read 19.6 mV (tt) and 15.5 mV (ss_cold) from vcm in attempt 4, worse than the
+16.5 and 14.2 mV before, because the fast loop with the excitation is slower (5.1 mV out at tt before
+the switch). About 14 mV of it is the step at the frame edge that moves the bank to code 0. The
+figures over mismatch are those of the CI run named in the results page.
