@@ -2,7 +2,8 @@
 
 These runs are too long or too rare for CI and are repeated by hand after a change to the analog
 blocks. Every figure here is from the schematic (no extracted layout) on the reworked DDCC2 with its
-single DC state (merged from commit 036adba), with no nodeset anywhere.
+single DC state (merged from commit 036adba), with no nodeset anywhere, and none was repeated with
+the DC servo in. The supply terms of each block (`make psrr-terms`) are in the note on supply terms.
 
 ## Start-up from fast and slow supply ramps
 
@@ -31,6 +32,10 @@ corner, set by the first time the sample-and-hold tracked after reset. The hold 
 at 0 V then, and connecting it pulled vout down by 254 to 275 mV for about 30 ns.
 
 ## Supply rejection over mismatch
+
+These figures are from the build before the folded out_buf and the servo. CI now runs its own row
+over 10 mismatch samples at ss_cold (crossing_psrr_mismatch in the crossings configuration), whose
+figures are in the results page.
 
 `make psrr-mismatch` runs the supply-rejection testbench over 10 mismatch samples at tt. The output
 is taken as vout against vcm.
