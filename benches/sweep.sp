@@ -1,7 +1,8 @@
 ocaqps lag at the ends of the capacitor code range
-* The bank takes code 0 at period 2. Periods 4 to 6 are fitted, the pins step to 31, and the bank takes
-* it at period 7, so periods 9 to 11 are fitted.
-.param fexc=159k amp=20m cal=0 code=0 code_late=31 t_late={6.5/fexc} t_rst={0.875/fexc} servo_skew=0
+* The bank takes code 0 at period 2. The servo runs fast until about period 7, and its lead at 159 kHz
+* would move the lag, so periods 9 to 11 are fitted. The pins then step to 31, the bank takes it at
+* period 12, and periods 14 to 16 are fitted.
+.param fexc=159k amp=20m cal=0 code=0 code_late=31 t_late={11.5/fexc} t_rst={0.875/fexc} servo_skew=0
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
@@ -24,8 +25,8 @@ set wr_vecnames
 set numdgt=15
 save v(vin) v(vout) v(vcm)
 let period = 1/159e3
-let tstop = 11*period
-let tsave = 3.5*period
+let tstop = 16*period
+let tsave = 8.5*period
 tran 5n $&tstop $&tsave 10n
 wrdata wave.txt v(vin) v(vout) v(vcm)
 .endc

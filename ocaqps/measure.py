@@ -95,11 +95,11 @@ def thd(arguments):
 
 
 def sweep(arguments):
-    """Code 0 ends at period 6 and code 31 at period 11 of one run."""
+    """Code 0 ends at period 11 and code 31 at period 16 of one run, both after the servo's fast phase."""
     path, table = load(arguments)
     time, vin, vout = table["time"], column(table, "v(vin)", path), output_of(table, path)
     figures = {}
-    for code, periods in ((0, 6), (31, 11)):
+    for code, periods in ((0, 11), (31, 16)):
         lag, _, _ = fit_pair(time, vin, vout, arguments.periods, end=periods / EXCITATION_HZ,
                              label=f"{path} code {code}")
         figures[f"lag_code{code}_deg"] = lag

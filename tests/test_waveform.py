@@ -62,9 +62,9 @@ def test_gain_bench_figures(make_table, capsys):
 
 
 def test_sweep_bench_figures(make_table, capsys):
-    directory = os.path.dirname(make_table(periods=11, lag_deg=80.0, late_lag_deg=101.0,
-                                           late_period=6.5, points=24000))
-    assert measure.main(["sweep", "--dir", directory, "--stop-periods", "11"]) == 0
+    directory = os.path.dirname(make_table(periods=16, lag_deg=80.0, late_lag_deg=101.0,
+                                           late_period=11.5, points=32000))
+    assert measure.main(["sweep", "--dir", directory, "--stop-periods", "16"]) == 0
     printed = figures_of(capsys.readouterr().out)
     assert float(printed["lag_code0_deg"]) == pytest.approx(80.0, abs=0.01)
     assert float(printed["lag_code31_deg"]) == pytest.approx(101.0, abs=0.01)
@@ -185,7 +185,7 @@ def test_field_that_lost_digits_fails(tmp_path):
 
 # DEAD OUTPUT
 
-@pytest.mark.parametrize("bench, periods", [("gain", 4), ("thd", 4), ("sweep", 11)])
+@pytest.mark.parametrize("bench, periods", [("gain", 4), ("thd", 4), ("sweep", 16)])
 def test_flat_output_gives_no_figure(make_table, capsys, bench, periods):
     directory = os.path.dirname(make_table(periods=periods, points=24000, gain=0.0))
     assert measure.main([bench, "--dir", directory, "--stop-periods", str(periods)]) != 0
@@ -215,9 +215,9 @@ def test_gain_bench_fits_the_last_two_periods(make_table, capsys):
 
 
 def test_sweep_bench_fits_the_periods_before_each_code_change(make_table, capsys):
-    directory = os.path.dirname(make_table(periods=11, points=24000, lag_deg=60.0,
-                                           lags=[(4, 80.0), (6, 70.0), (9, 101.0)]))
-    assert measure.main(["sweep", "--dir", directory, "--stop-periods", "11"]) == 0
+    directory = os.path.dirname(make_table(periods=16, points=32000, lag_deg=60.0,
+                                           lags=[(9, 80.0), (11, 70.0), (14, 101.0)]))
+    assert measure.main(["sweep", "--dir", directory, "--stop-periods", "16"]) == 0
     printed = figures_of(capsys.readouterr().out)
     assert float(printed["lag_code0_deg"]) == pytest.approx(80.0, abs=0.01)
     assert float(printed["lag_code31_deg"]) == pytest.approx(101.0, abs=0.01)
