@@ -15,6 +15,6 @@ crossing_range_low_mismatch row (at most 90 degrees).
 
 The sweep now fits code 0 over periods 9 to 11 and code 31 over periods 14 to 16, both after the
 fast phase. `signoff sim signoff/ocaqps_crossings.toml sweep --corner ss_hot_passives_high -j 4` on
-the fixed deck read 86.10 degrees on nominal devices, and the first eight samples read 0.85 to
+the fixed deck read 86.10 degrees on nominal devices, and samples 1 to 7 read 0.83 to
 0.91 degree below their values in the CI run above. The rest of the run is in the results page's
 CI run. The trim search's decisions still run inside the fast phase (open item).
