@@ -20,12 +20,13 @@ pytest:
 	python3 -m pytest -q tests
 
 # The drawn core's configuration runs first. The main and crossings configurations then run side by
-# side, with five eighths of the cores for the main one, and the crossings' log is printed once
-# both have ended. Every configuration runs even when another fails, and the exit status is the
-# worst of the three.
+# side, and the crossings' log is printed once both have ended. The main run takes every core and the
+# crossings three eighths more, because the crossings end first and would otherwise leave their cores
+# idle for the main run's last half hour. Every configuration runs even when another fails, and the
+# exit status is the worst of the three.
 CORES := $(shell nproc)
-MAIN_CORES := $(shell expr $(CORES) \* 5 / 8 \| 1)
-CROSSING_CORES := $(shell expr $(CORES) - $(MAIN_CORES) \| 1)
+MAIN_CORES := $(CORES)
+CROSSING_CORES := $(shell expr $(CORES) \* 3 / 8 \| 1)
 CROSSING_LOG := build/signoff_crossings.log
 
 signoff: cosim layout gates
