@@ -9,7 +9,8 @@ from .waveform import WaveformError, column, print_figures, read_table
 
 START_HZ = 1e3
 STOP_HZ = 1e9
-Z_LOOP_LEAST = 0.5  # the chain's gain of 10 needs g near 0.9 at low frequency
+Z_LOOP_LEAST = 0.5  # the chain's gain of 10 needs g near 0.9 in band
+BAND_HZ = 10e3  # ten times the DC servo's slow unity-gain budget, about a sixteenth of the excitation
 
 
 def loop_gain(table, name, path):
@@ -28,20 +29,22 @@ def read_gains(path):
 
 
 def regenerative_figures(freq, gain):
-    """Margin below unity and the peaking of 1/(1 - g) above its low-frequency value, in dB.
+    """Margin below unity and the peaking of 1/(1 - g) above its in-band value, in dB.
 
     The Z2 loop is positive feedback with g near 0.9, so its closed loop 1/(1 - g) is the chain's
-    gain of about 10. A loop drawing near g = 1 at any frequency shows as a rise of that gain.
+    gain of about 10. A loop drawing near g = 1 at any frequency shows as a rise of that gain. The
+    in-band value is taken at BAND_HZ, above the DC servo's loop, which lowers g below a few kHz.
     """
     loops.unwrapped_phase_deg(freq, gain)
     magnitude = np.abs(gain)
-    if magnitude[0] < Z_LOOP_LEAST:
-        raise WaveformError(f"Z2 loop gain {magnitude[0]:.3g} at {freq[0]:.3g} Hz, the loop or its "
+    band = int(np.searchsorted(freq, BAND_HZ))
+    if band >= len(freq) or magnitude[band] < Z_LOOP_LEAST:
+        raise WaveformError(f"Z2 loop gain below {Z_LOOP_LEAST} at {BAND_HZ:.3g} Hz, the loop or its "
                             f"break is dead")
     if np.any(gain == 1):
         raise WaveformError("Z2 loop gain reaches 1, the closed loop has a pole on the axis")
-    closed = 1 / np.abs(1 - gain)
-    return -20 * np.log10(magnitude.max()), float(20 * np.log10(closed.max() / closed[0]))
+    closed = 1 / np.abs(1 - gain[band:])
+    return -20 * np.log10(magnitude.max()), float(max(0.0, 20 * np.log10(closed.max() / closed[0])))
 
 
 def figures(freq, gains):
