@@ -96,6 +96,12 @@ code-range, supply-rejection and distortion rows at the crossings of the supply,
 process ranges. Only a last line of SIGNOFF PASS from each counts as signed off. Open items are
 listed in signoff/pending, and the runs print them.
 
+CI is over its 30 minute aim. The last whole run of .ci/run on a fresh clone (commit 3d91c8c,
+before the DC servo, on 8 cores shared with other simulation jobs) took 53.7 minutes. A run on
+commit 1f6cdfd, with the servo, had not finished after 55 minutes, because the servo lengthens the
+gain, start-up, recovery, distortion and supply-rejection records past its fast phase, and the
+gain, start-up and recovery testbenches each run 60 mismatch samples.
+
 ```
 make sim     # the calibration with the logic at tt, printing the code, lag, gain and calibration time
 make test    # what CI runs: the measurement tests and the whole signoff run
