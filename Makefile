@@ -65,7 +65,7 @@ startup-ramps: cosim layout
 	printf 'include = "signoff/ocaqps.toml"\n' > build/ramps.toml
 	for ramp in 1 100; do \
 	  printf '[[bench]]\nname = "startup_ramp%s"\ndeck = "benches/startup.sp"\npost = "python3 -m ocaqps.measure startup --stop-us %s --ramp-end %se-6"\n' \
-	    $$ramp $$((ramp + 45)) $$ramp >> build/ramps.toml; \
+	    $$ramp $$((ramp + 70)) $$ramp >> build/ramps.toml; \
 	done
 	for ramp in 1 100; do \
 	  signoff sim build/ramps.toml startup_ramp$$ramp --corner tt,ss_cold,ff_hot --at ramp=$${ramp}u -j 2 \

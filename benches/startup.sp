@@ -1,6 +1,6 @@
 ocaqps start-up from zero supplies with the input at its DC level
 .param fexc=159k amp=0 cal=0 code=16 code_late=16 t_late=1 ramp=10u servo_skew=0
-.csparam tstop={ramp + 45u}
+.csparam tstop={ramp + 70u}
 * Reset is released at 315 degrees of the first period that ends after the ramp.
 .param t_rst={(ceil(ramp*fexc - 0.875) + 0.875)/fexc}
 

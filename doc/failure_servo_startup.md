@@ -73,3 +73,13 @@ The first check frame read 19.6 mV (tt) and 15.5 mV (ss_cold) from vcm in attemp
 16.5 and 14.2 mV before, because the fast loop with the excitation is slower (5.1 mV out at tt before
 the switch). About 14 mV of it is the step at the frame edge that moves the bank to code 0. The
 figures over mismatch are those of the CI run named in the results page.
+
+## Over mismatch
+
+In the CI run of commit 1f6cdfd, mismatch sample 5 at tt was still 10 mV from vcm and moving when the
+start-up record ended, 45 us after the ramp. The fast phase had ended at about 42 us after the ramp,
+and from there the slow loop removes the rest over milliseconds, so the output holds at its level
+and the record must run past the switch to find it. The record now runs 70 us past the ramp.
+`signoff sim signoff/ocaqps.toml startup --corner tt --samples 6 -j 7` (commit after 1f6cdfd) reads
+21.6 us on nominal devices and 23.0 to 34.0 us over samples 1 to 6, with sample 5 at 34.0 us and a
+settled level of -13.1 mV. The other corners and samples are in the results page's CI run.
