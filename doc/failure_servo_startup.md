@@ -83,3 +83,13 @@ and the record must run past the switch to find it. The record now runs 70 us pa
 `signoff sim signoff/ocaqps.toml startup --corner tt --samples 6 -j 7` (commit after 1f6cdfd) reads
 21.6 us on nominal devices and 23.0 to 34.0 us over samples 1 to 6, with sample 5 at 34.0 us and a
 settled level of -13.1 mV. The other corners and samples are in the results page's CI run.
+
+Late references fare worse over mismatch. In the same CI run the recovery testbench read 9.46 to
+28.34 us from the references' arrival over the first 46 samples of tt, ss_cold and ff_hot, against the
+late_references row's 15 us; the worst are the samples with the largest raw offsets (28.3 us at
+ss_cold sample 17, whose raw offset is about -97 mV). The fast loop removes a large offset with its
+17 to 20 us time constant, which no sizing tried here brings inside 15 us without breaking the fast
+time constant's own row or the start-up. The dip's recovery, 6.68 to 6.69 us, is unaffected. Not yet
+mended: the ways left are a shorter fast time constant for large errors only (a sense stage whose
+current grows with the error), or an offset that the servo need not remove at start-up (a trimmed
+Z2 sink).
