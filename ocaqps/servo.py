@@ -7,6 +7,7 @@ import numpy as np
 
 from . import loops
 from .waveform import WaveformError, column, print_figures, read_table
+from .xloop import loop_gain
 
 EXCITATION_HZ = 159e3
 
@@ -14,28 +15,15 @@ EXCITATION_HZ = 159e3
 LOOP_FROM_HZ = {"slow": 30.0, "fast": 1e3}
 
 
-def read_ac(path):
-    """Columns of an AC wrdata file by name, frequency first."""
-    try:
-        with open(path) as handle:
-            names = handle.readline().split()
-            data = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise WaveformError(f"{path}: cannot read ({error})") from None
-    if not names or names[0] != "frequency" or data.shape[1] != len(names) or len(data) < 8:
-        raise WaveformError(f"{path}: expected a frequency column and {len(names) - 1} more, 8 rows or more")
-    if not np.all(np.isfinite(data)):
-        raise WaveformError(f"{path}: non-finite value")
-    return dict(zip(names, data.T))
-
-
 def loop(arguments):
     path = os.path.join(arguments.dir, "servo_loop.txt")
-    table = read_ac(path)
+    table = read_table(path, scale="frequency")
     freq = table["frequency"]
+    if len(freq) < 8:
+        raise WaveformError(f"{path}: {len(freq)} rows, 8 or more expected")
     figures = {}
     for speed, start in LOOP_FROM_HZ.items():
-        gain = column(table, f"{speed}_re", path) + 1j * column(table, f"{speed}_im", path)
+        gain = loop_gain(table, speed, path)
         kept = freq >= start
         unity, margin = loops.phase_margin(freq[kept], gain[kept], start_deg=-90)
         figures[f"pm_{speed}_deg"] = margin
