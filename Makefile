@@ -114,8 +114,9 @@ ROUTED := build/flow/results/sky130hd/ocaqps_ctrl/base/6_final.v
 
 gates: $(GATES)
 
-# The first run of the flow has the machine to itself, so it takes every core.
-$(ROUTED): rtl/ocaqps_ctrl.sv flow/config.mk flow/ocaqps_ctrl.sdc flow/logic_flow.py
+# The flow runs once, here, with the machine to itself, so it takes every core. The logic_flow
+# testbench judges this run's reports.
+$(ROUTED): rtl/ocaqps_ctrl.sv flow/config.mk flow/ocaqps_ctrl.sdc flow/corner_slack.tcl flow/logic_flow.py
 	python3 flow/logic_flow.py --work build/flow --cores $(CORES)
 
 $(GATES): $(ROUTED) rtl/ocaqps_ctrl_cosim.spice flow/gates.py

@@ -12,6 +12,8 @@ import time
 FLOW_DIR = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(FLOW_DIR)
 CORNERS = ("slow", "fast")
+SOURCES = ("config.mk", "ocaqps_ctrl.sdc", "corner_slack.tcl", "logic_flow.py")
+SECONDS_FILE = "flow_seconds.txt"
 
 
 def fail(message):
@@ -32,7 +34,26 @@ def run_flow(work, cores):
         result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         fail(f"the flow stopped with exit {result.returncode}, see {work}/flow.log")
-    return time.time() - start
+    seconds = time.time() - start
+    with open(os.path.join(work, SECONDS_FILE), "w") as record:
+        record.write(f"{seconds:.0f}\n")
+    return seconds
+
+
+def finished_run(work):
+    """A finished run of this script, no older than any file that it was made from."""
+    routed = os.path.join(work, "results", "sky130hd", "ocaqps_ctrl", "base", "6_final.v")
+    if not os.path.isfile(routed):
+        fail(f"no finished flow run in {work} (run make gates first)")
+    made = os.path.getmtime(routed)
+    sources = [os.path.join(ROOT, "rtl", "ocaqps_ctrl.sv")] + [os.path.join(FLOW_DIR, name) for name in SOURCES]
+    stale = [os.path.relpath(path, ROOT) for path in sources if os.path.getmtime(path) > made]
+    if stale:
+        fail(f"the flow run in {work} is older than " + ", ".join(stale))
+    try:
+        return float(open(os.path.join(work, SECONDS_FILE)).read())
+    except (OSError, ValueError) as error:
+        fail(f"no run time recorded in {work}: {error}")
 
 
 def metric(path, key):
@@ -72,10 +93,15 @@ def main():
     default_work = os.path.join(os.environ["SIGNOFF_DIR"], "orfs") if os.environ.get("SIGNOFF_DIR") else os.path.join(ROOT, "build", "flow")
     parser.add_argument("--work", default=default_work)
     parser.add_argument("--cores", type=int, default=2)
+    parser.add_argument("--read", metavar="DIR", help="judge a finished run in DIR instead of running the flow")
     args = parser.parse_args()
 
-    work = os.path.abspath(args.work)
-    seconds = run_flow(work, args.cores)
+    if args.read:
+        work = os.path.abspath(args.read)
+        seconds = finished_run(work)
+    else:
+        work = os.path.abspath(args.work)
+        seconds = run_flow(work, args.cores)
     logs = os.path.join(work, "logs", "sky130hd", "ocaqps_ctrl", "base")
     reports = os.path.join(work, "reports", "sky130hd", "ocaqps_ctrl", "base")
 
