@@ -19,7 +19,7 @@ ibias vdda ibias 10u
 
 * The default truncation tolerance let 0.5 ns steps cross the flops' clock edges, and the quadrant
 * counter then missed edges in the gate netlist.
-.option trtol=1
+.option trtol=1 klu
 
 .control
 set num_threads=1

@@ -3,6 +3,8 @@ detector: S/H and comparator decision flip against a synthetic output of known l
 
 .include $ROOT/benches/detector.inc
 
+.option klu
+
 .control
 set num_threads=1
 save v(vdda) v(dec) v(trk_in) v(trk) v(trk_n) v(stb_in) v(xcmp.latch_p) v(xcmp.latch_n)

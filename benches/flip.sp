@@ -3,6 +3,8 @@ detector flip point over mismatch, bracketed at 88.5 and 91.5 degrees
 
 .include $ROOT/benches/detector.inc
 
+.option klu
+
 .control
 set num_threads=1
 save v(vdda) v(dec)

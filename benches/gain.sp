@@ -15,6 +15,8 @@ ibias vdda ibias 10u
 .include $ROOT/cells/ocaqps.spice
 .include $ROOT/benches/chain.inc
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -25,7 +27,9 @@ save v(vin) v(vout) v(vcm)
 let period = 1/159e3
 let tstop = 12*period
 let tsave = 9*period
-tran 5n $&tstop $&tsave 10n
+* A 40 ns step limit moved the fit by under 0.001 dB and 0.01 degree against 10 ns, at tt,
+* and took the run from 86 s to 36 s with KLU
+tran 5n $&tstop $&tsave 40n
 wrdata wave.txt v(vin) v(vout) v(vcm)
 .endc
 .end

@@ -20,6 +20,8 @@ vindc vin_dc 0 pwl(0 0 {ramp + 10u} 0 {ramp + 12u} {vdd/2})
 .include $ROOT/cells/ocaqps.spice
 .include $ROOT/benches/chain.inc
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -27,7 +29,8 @@ set wr_vecnames
 set numdgt=15
 save v(vout) v(vcm) v(xdut.servo_fast)
 let tstop = 75u
-tran 10n $&tstop 0 20n uic
+* A 40 ns step limit moved the frame figures by under 0.05 mV against 20 ns at tt
+tran 10n $&tstop 0 40n uic
 wrdata wave.txt v(vout) v(vcm) v(xdut.servo_fast)
 .endc
 .end

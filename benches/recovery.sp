@@ -20,6 +20,8 @@ vindc vin_dc 0 pwl(0 0 {ramp + 10u} 0 {ramp + 12u} {vdd/2} 70u {vdd/2} 70.1u {vd
 .include $ROOT/cells/ocaqps.spice
 .include $ROOT/benches/chain.inc
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -28,7 +30,8 @@ set wr_vecnames
 set numdgt=15
 save v(vout) v(vcm)
 let tstop = 90u
-tran 10n $&tstop 0 20n uic
+* A 40 ns step limit moved the settling times by under 0.02 us against 20 ns at tt, in half the time
+tran 10n $&tstop 0 40n uic
 wrdata wave.txt v(vout) v(vcm)
 .endc
 .end

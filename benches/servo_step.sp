@@ -57,6 +57,8 @@ vdch vin_dh 0 {vdd/2}
 rsigh vin_sh vin_h 1k
 xh vdda vin_h vcm_slow_ref vout_slow_ref 0 servo_chain
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -20,6 +20,8 @@ vindc vin_dc 0 pwl(0 0 {ramp + 2u} 0 {ramp + 4u} {vdd/2})
 .include $ROOT/cells/ocaqps.spice
 .include $ROOT/benches/chain.inc
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -27,7 +29,8 @@ set wr_vecnames
 * Fifteen digits, since steps a femtosecond apart print alike with the default nine
 set numdgt=15
 save v(vout) v(vcm)
-tran 10n $&tstop 0 20n uic
+* A 40 ns step limit moved the settling time by 0.002 us against 20 ns at tt
+tran 10n $&tstop 0 40n uic
 wrdata wave.txt v(vout) v(vcm)
 .endc
 .end

@@ -23,6 +23,8 @@ ibias vdda ibias 10u
 .include $ROOT/cells/ocaqps.spice
 .include $ROOT/benches/chain.inc
 
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -149,6 +149,8 @@ echo "op_vc_mv = $&vc_mv"
 """
 
 TRANSIENT = """
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -329,6 +331,7 @@ DETECTOR = """ocaqps model: detector flip point, pedestal and sampling delays
 .include {netlist}
 .param lag=90 h3=0 per={{1/{frequency}}}
 .include {root}/benches/detector.inc
+.option klu
 
 .control
 save v(vdda) v(dec) v(vout) v(hold) v(trk_in) v(trk) v(trk_n) v(stb_in) v(xcmp.latch_p) v(xcmp.latch_n)
@@ -577,6 +580,8 @@ def model_mc(arguments):
 # half unit on fixed levels and the hold and strobe lines clocked as the logic drives them.
 
 FRAME = """
+.option klu
+
 .control
 save v(dec) v(vdda)
 tran 10n {stop} 0 10n

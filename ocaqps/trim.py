@@ -30,6 +30,8 @@ ibias vdda ibias 10u
 """
 
 DECISION_CONTROL = """
+.option klu
+
 .control
 save v(decision)
 tran 10n {stop} 0 20n
@@ -40,6 +42,8 @@ echo "decision_level = $&level"
 """
 
 FIT_CONTROL = """
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

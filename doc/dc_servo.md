@@ -68,83 +68,51 @@ that step over milliseconds. This is most of the check-frame figures below.
 
 ## Results
 
-The figures below are from `signoff sim signoff/ocaqps.toml BENCH --corner C --samples 0` on the
-commit that adds the bias cascode on vcm and cuts the input filter to 125 kohm (ff48466), with the
-fast tail then narrowed from 4 to 3 um (commit 2699e61) and the rows it moves run again: the fast
-time constant, start-up, late references and the input dip. apf_core is the
-extracted layout, and every other block, the servo included, is the schematic. ff_hot figures in
-parentheses are from commit 8cf50ff, before that change.
+The figures below are from `signoff sim signoff/ocaqps.toml BENCH --corner C` on commit 00169a1,
+which adds the fast transconductor, with --samples 20 where a range is given. apf_core is the
+extracted layout, and every other block, the servo included, is the schematic.
 
 | figure | tt | ss_cold | ff_hot | budget |
 |---|---|---|---|---|
 | slow loop margin, AC (deg) | 89.3 | 89.4 | 89.3 | 55 or more |
-| slow loop unity, AC, no signal (Hz) | 699 | 489 | 960 | |
-| slow loop unity with the excitation (Hz) | 345 | 263 | 451 | 200 to 1000 |
-| fast loop margin, AC (deg) | 79.8 | 80.0 | 80.3 | 55 or more |
-| fast loop unity, AC (kHz) | 17.6 | 14.6 | 19.8 | |
-| fast time constant with the excitation (us) | 17.4 | 19.5 | 16.4 | 4 to 20 |
-| vout held against +15 mV at the input (mV) | 1.1 | 8.7 | 2.0 | within 5 |
-| vout held against -15 mV at the input (mV) | -3.3 | -1.3 | -18.3 | within 5 |
-| vint against vcm, derived references (dB) | -79.9 | -76.8 | -82.9 | -65 or less |
+| slow loop unity, AC, no signal (Hz) | 707 | 495 | 971 | |
+| slow loop unity with the excitation (Hz) | 347 | 264 | 454 | 200 to 1000 |
+| fast loop margin, AC (deg) | 67.9 | 68.7 | 68.0 | 55 or more |
+| fast loop unity, AC (kHz) | 64.9 | 54.0 | 73.5 | |
+| fast time constant with the excitation (us) | 5.80 | 6.86 | 4.79 | 4 to 20 |
+| vout held against +15 mV at the input (mV) | 1.0 | 8.6 | 0.1 | within 5 |
+| vout held against -15 mV at the input (mV) | -3.5 | -1.3 | -22.8 | within 5 |
+| vint against vcm, derived references (dB) | -76.8 | -75.5 | -77.7 | -65 or less |
 | injector output resistance at 1 kHz (Mohm) | 128 | 106 | 145 | 200 or more |
 | injector, least rail ripple to current, 159 kHz (Mohm) | 212 | 67 | 182 | 200 or more |
 | injector noise into z2 at 159 kHz (pA/rtHz) | 0.95 | 0.89 | 1.01 | 1.06 or less |
-| supply current, fast / slow (uA) | 3.19 / 2.96 | 2.87 / 2.76 | 3.50 / 3.07 | 5 or less |
-| start-up settling after the ramp (us), fast tail 2.5 um | 21.5 | 21.5 | not run | 50 or less |
-| settling after late references (us) | 12.3 | 13.3 | 10.0 | 15 or less |
-| input dip recovery (us) | 6.7 | 6.7 | 6.7 | 10 or less |
-| first check frame after late references, largest period mean (mV), fast tail 4 um | 19.6 | 15.5 | not run | 10 or less |
-| change across the first check frame (mV), fast tail 4 um | 3.8 | 1.9 | not run | 0.5 or less |
+| supply current, fast / slow (uA) | 3.79 / 2.96 | 3.38 / 2.76 | 4.33 / 3.07 | 5 or less |
+| start-up settling after the ramp, 20 samples (us) | 22.2 to 22.9 | 24.8 to 27.8 | 20.1 to 21.5 | 50 or less |
+| settling after late references, 20 samples (us) | 10.1 to 10.7 | 9.5 to 12.5 | 8.5 to 9.5 | 15 or less |
+| input dip recovery, 20 samples (us) | 6.68 to 6.69 | 6.68 to 6.69 | 6.67 to 6.68 | 10 or less |
+| vout's DC level in the gain testbench, 20 samples (mV) | -23.3 to -10.7 | -30.8 to -15.7 | -6.7 to 6.6 | within 60 |
+| sigma of that level (mV) | 3.62 | 4.04 | 3.14 | 5 or less |
+| first check frame after late references, largest period mean (mV) | 22.9 | 27.6 | 6.7 | 10 or less |
+| change across the first check frame (mV) | 7.5 | 4.7 | 7.1 | 0.5 or less |
 
-The first check frame is set by two things. The fast loop is still 5.1 mV (tt) and 3.9 mV (ss_cold)
-out in the period before the switch, and the frame edge that moves the bank to code 0 shifts the
-period mean by about 14 mV.
-
-Other runs on the same commit, on nominal devices:
-
-| run | corner | figure |
-|---|---|---|
-| calibrate | tt | code 11, lag 89.31 degrees, done 145.4 us after reset release, gain 19.46 dB |
-| gain | tt | 19.50 dB, untrimmed lag 97.2 degrees at code 16, DC level -11.5 mV |
-
-Over 20 mismatch samples of the gain testbench at tt on the same commit, vout's DC level lies from
--16.4 to -3.2 mV (mean -10.3 mV, sigma 3.26 mV) and the gain from 18.85 to 19.86 dB. ss_cold and
-ff_hot were not run over mismatch after the change.
-
-Before the change, on commit 8cf50ff, 20 mismatch samples of the gain testbench put vout's DC level
-from -12.3 to -1.4 mV at tt (mean -6.8 mV, sigma 2.59 mV) and from -9.2 to +1.7 mV at ss_cold (mean -3.7 mV, sigma 2.62 mV),
-against 30 to 41 mV sigma without the servo. The gain over the same samples is 18.93 to 19.94 dB at
-tt and 18.62 to 19.61 dB at ss_cold. ff_hot was not run over mismatch.
-
-The runs below are from commit 8cf50ff and the next, which changes only their testbenches, and
-were not repeated after the filter change:
-
-| run | corner | figure |
-|---|---|---|
-| psrr | ff_hot | 33.8 dB fixed references, 30.2 dB derived |
-| psrr | ss_cold | 42.3 dB fixed references, 33.7 dB derived |
-| thd | ss_cold | 0.59 % at a level of -4.8 mV |
-| thd, sense pair skewed | ss_cold | 0.56 % at -15.8 mV, 0.63 % at +9.0 mV |
-| xloop | tt | pm1 69.1, pm2 73.6, buffer 83.1 degrees, Z2 loop margin 0.87 dB |
-
-The skewed runs use shift = -7.9 and +7.9 mV, 3 sigma at ss_cold. The levels they reach bracket the
-mean plus and minus 3 sigma (-11.6 and +4.2 mV).
+The gain testbench reads vout's DC level in the two periods after the switch, so its mean carries the
+step that the transmission gate freezes out of vint's ripple. The gain over the same samples is
+18.95 to 19.99 dB at tt, 18.63 to 19.65 dB at ss_cold and 19.24 to 20.25 dB at ff_hot.
 
 ## Open points
 
 - The injector's resistance to the rails and its output resistance fall short of 200 Mohm, worst at
   ss_cold against vssa (67 Mohm at 159 kHz).
 - At ss_cold the injector sinks at most about 0.73 uA, and at ff_hot vint cannot rise far enough
-  above vcm for more than about 0.75 uA of sourcing, so a 15 mV input offset is held only to 8.7 mV
-  at ss_cold and -18.3 mV at ff_hot. The raw 3-sigma offset (about 120 mV at the output) is inside both limits.
-- After late references the first check frame starts 15 to 20 mV from vcm and moves 2 to 4 mV
-  across the frame. About 14 mV of it is the step at the frame edge that moves the bank to code 0.
-- Late references settle in 15.75 us at ss_cold against 15 us. The core's own start-up transient
-  leaves the integrator an undershoot of about 20 mV, which decays with the fast loop's time
-  constant. A faster fast speed integrates more of the transient and does not help.
-- The 125 kohm filter lets the pair see more of the excitation, so both speeds with the signal are
-  slower than before (fast 15 to 17 us against a 20 us limit, slow unity down to 263 Hz against
-  200 Hz).
+  above vcm for more than about 0.75 uA of sourcing, so a 15 mV input offset is held only to 8.6 mV
+  at ss_cold and -22.8 mV at ff_hot. The raw 3-sigma offset (about 120 mV at the output) is inside both limits.
+- The first check frame starts up to 28 mV from vcm and moves up to 7.5 mV across the frame. Two
+  steps make it: the freeze of vint's ripple at the switch (about -30 mV on vint at tt), and the frame
+  edge that moves the bank to code 0. A fast transconductor whose current fades over a few periods
+  was tried (a ramp of 0.125 uA into 2 pF on the tail switch's gate) and read 10.0 to 12.8 mV at the
+  frame but 11 to 14 mV of change across it, so it was not kept.
+- The slow transconductor's mirror runs at about 3.5 nA a side, and its nodes take about 100 us to
+  reach their levels after vcm arrives. The slow loop's drift in the first frames includes it.
 
 ## Testbenches
 
