@@ -29,7 +29,8 @@ save v(vin) v(vout) v(vcm)
 let period = 1/159e3
 let tstop = 16*period
 let tsave = 8.5*period
-tran 5n $&tstop $&tsave 10n
+* A 40 ns step limit moved both lags by under 0.01 degree against 10 ns at tt
+tran 5n $&tstop $&tsave 40n
 wrdata wave.txt v(vin) v(vout) v(vcm)
 .endc
 .end

@@ -63,7 +63,8 @@ xts ts pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 p
 
 * The wells sit on vdda. Body effect lifts ts, which leaves vint room above vcm for the injector's
 * full current.
-* skew widens the vout side only in the shifted distortion runs, which need a known servo offset.
+* skew widens the vout side of both pairs only in the shifted distortion runs, which need a known
+* servo offset at either speed.
 xsa vint vf ts vdda sky130_fd_pr__pfet_01v8_lvt w={8*(1 + skew)} l=4 ad={2.32*(1 + skew)} as={2.32*(1 + skew)} pd={2*8*(1 + skew) + 0.58} ps={2*8*(1 + skew) + 0.58} $ 32 um2 a side for the residual offset
 xsb sd vcm ts vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -82,7 +83,7 @@ xsw tq fast_n tf vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 
 * The pair's wells sit on its sources. With the wells on vdda the pair would leave the tail too
 * little headroom at 1.62 V.
-xfa fo vff tq tq sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ long, for output resistance, so the fast loop holds its step to a few percent
+xfa fo vff tq tq sky130_fd_pr__pfet_01v8_lvt w={32*(1 + skew)} l=8 ad={9.28*(1 + skew)} as={9.28*(1 + skew)} pd={2*32*(1 + skew) + 0.58} ps={2*32*(1 + skew) + 0.58} $ long, for output resistance, so the fast loop holds its step to a few percent
 xfb fd vcm tq tq sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xfma fka fka vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfmb fkb fka vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58

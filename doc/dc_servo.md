@@ -64,7 +64,7 @@ that step over milliseconds. This is most of the check-frame figures below.
 | z2 | out | injection into DDCC2's Z node |
 | fast | in | servo_fast from the logic, a logic level buffered on vdda |
 | ibias | in | the chip's bias line, from which the servo mirrors its currents |
-| skew | parameter | widens the sense pair's vout side; 0 but in the shifted distortion runs |
+| skew | parameter | widens the vout side of both sense pairs; 0 but in the shifted distortion runs |
 
 ## Results
 
@@ -128,7 +128,11 @@ step that the transmission gate freezes out of vint's ripple. The gain over the 
   vout's period means over the first check frame, which starts where servo_fast falls.
 - gain, thd and psrr now fit after the fast phase (periods 10 to 12, 12 to 16 and 8 to 24).
 - The servo removes a DC shift at the input, so the shifted distortion runs move the output's DC
-  level through the sense pair itself. The skew parameter widens the pair's vout side, which offsets
-  the pair by n UT ln(1 + skew), as a mismatch of the pair would. The rest of the loop (filter,
-  integrator, injector at its real current) then works exactly as it does with a real offset, and no
-  source is added in the signal path. The shift reached is the run's printed offset.
+  level through the sense pairs themselves. The skew parameter widens the vout side of both pairs,
+  which offsets the slow pair by n UT ln(1 + skew), as a mismatch would, and the fast pair, in
+  moderate inversion, by more. The rest of the loop (filters, integrator, injector at its real
+  current) then works exactly as it does with a real offset, and no source is added in the signal
+  path. The shift reached is the run's printed offset. At ss_cold a setting of -7.9 and +7.9 mV
+  moved the level from -23.4 mV to -37.5 and -9.8 mV (0.48 and 0.53 % THD; thd on commit 3a781fe
+  with the fast pair skewed as well). Skewing the slow pair alone moved it by less than 1.3 mV,
+  because the fit comes two periods after the switch and the slow loop has barely moved by then.
