@@ -24,8 +24,8 @@ ibias vdda ib dc 5u
 rbias vdda ib 5meg
 
 * DEVICE UNDER TEST
-xdrv vccd 0 0 0 0 0 0 0 trk_in stb_in c0 c1 c2 c3 c4 ch c0_n c1_n c2_n c3_n c4_n ch_n trk trk_n strobe drivers
-xsh vdda 0 vout hold trk trk_n sample_hold
+xdrv vccd 0 0 0 0 0 0 0 trk_in stb_in c0 c1 c2 c3 c4 ch c0_n c1_n c2_n c3_n c4_n ch_n trk trk_n strobe soft soft_n firm firm_n drivers
+xsh vdda 0 vout hold trk trk_n soft soft_n firm firm_n sample_hold
 xcmp vdda 0 hold vout strobe ib dec comparator
 cwhold hold 0 5f $ wire
 cwdec dec 0 5f $ wire and logic input

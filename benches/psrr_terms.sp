@@ -11,9 +11,9 @@ ocaqps supply terms at 159 kHz, each block's supply rippled alone
 xcore vdd1 vdd2 0 vin vcm vc nx1 nx1 vx2 vx2 vz vz ib_int ib_gain apf_core_split
 xbank vdd_detector 0 vc vcm c0 c1 c2 c3 c4 ch c0_n c1_n c2_n c3_n c4_n ch_n cap_bank
 xbuf vdd_buf 0 vx2 vout ib_buf out_buf
-xhold vdd_detector 0 vout hold trk trk_n sample_hold
+xhold vdd_detector 0 vout hold trk trk_n soft soft_n firm firm_n sample_hold
 xcmp vdd_detector 0 hold vout strobe ib_cmp dec comparator
-xdrv vccd 0 0 0 0 0 vccd 0 vccd 0 c0 c1 c2 c3 c4 ch c0_n c1_n c2_n c3_n c4_n ch_n trk trk_n strobe drivers
+xdrv vccd 0 0 0 0 0 vccd 0 vccd 0 c0 c1 c2 c3 c4 ch c0_n c1_n c2_n c3_n c4_n ch_n trk trk_n strobe soft soft_n firm firm_n drivers
 * SERVO
 * dc_servo's instance goes here, on vdd_servo, as in the top level; until then vdd_servo is open.
 cload vout 0 2p

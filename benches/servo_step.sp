@@ -16,9 +16,9 @@ xcore vdda 0 vin vcm vc x1 x1 x2 x2 z2 z2 ib_int ib_gain apf_core
 xbank vdda 0 vc vcm c0 c1 c2 c3 c4 ch c0_n c1_n c2_n c3_n c4_n ch_n cap_bank
 xbuf vdda 0 x2 vout ib_buf out_buf
 xservo vdda 0 vout vcm z2 fast ibias dc_servo
-xhold vdda 0 vout hold trk trk_n sample_hold
+xhold vdda 0 vout hold trk trk_n soft soft_n firm firm_n sample_hold
 xcmp vdda 0 hold vout strobe ib_cmp dec comparator
-xdrv vdda 0 0 0 0 0 vdda 0 vdda 0 c0 c1 c2 c3 c4 ch c0_n c1_n c2_n c3_n c4_n ch_n trk trk_n strobe drivers
+xdrv vdda 0 0 0 0 0 vdda 0 vdda 0 c0 c1 c2 c3 c4 ch c0_n c1_n c2_n c3_n c4_n ch_n trk trk_n strobe soft soft_n firm firm_n drivers
 cw_vc vc 0 25f
 cw_vx2 x2 0 10f
 cw_vout vout 0 30f

@@ -1,5 +1,5 @@
 .subckt drivers vccd vssd code0 code1 code2 code3 code4 half trk_in stb_in c0 c1 c2 c3 c4 ch c0_n c1_n
-+ c2_n c3_n c4_n ch_n trk trk_n strobe
++ c2_n c3_n c4_n ch_n trk trk_n strobe soft soft_n firm firm_n
 
 * Each complementary pair splits after its input buffer into an inverter on the true side and an
 * always-on pass gate on the complement side, which have about the same delay, so the two outputs
@@ -101,9 +101,23 @@ XBHL ch_n passh vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 CWHP ch vssd 10f $ wire
 CWHN ch_n vssd 10f $ wire
 
+* TRACK DELAY
+* The switch closes about 100 ns after trk_in rises, once the firm path has brought the hold
+* capacitor to vout, and opens with trk_in's fall through the NAND below.
+XDA firm_n trk_in vccd vccd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDB firm_n trk_in vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDF firm firm_n vccd vccd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDG firm firm_n vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDR firm_n delay_rc vssd sky130_fd_pr__res_high_po w=0.35 l=323 $ 300 kohm
+XDC delay_rc vssd sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF, 150 ns with the resistor
+XDD trk_late delay_rc vccd vccd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, since the slow edge crosses it
+XDE trk_late delay_rc vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * TRACK
 XTA trkbuf_n trk_in vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTB trkbuf_n trk_in vssd vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTM trkbuf_n trk_late vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTB trkbuf_n trk_in trk_stack vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTN trk_stack trk_late vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTC trkbuf trkbuf_n vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTD trkbuf trkbuf_n vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTE trktrue_n trkbuf vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -116,6 +130,20 @@ XTK trk_n trkpass vccd vccd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 p
 XTL trk_n trkpass vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 CWTP trk vssd 10f $ wire
 CWTN trk_n vssd 10f $ wire
+CWTD delay_rc vssd 5f
+CWTF firm vssd 5f
+CWTG firm_n vssd 5f
+
+* SOFT START
+* High from the strobe to the end of tracking, 270 to 90 degrees
+XFA soft_stack trk_in vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFB soft_n stb_in soft_stack vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFC soft_n trk_in vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFD soft_n stb_in vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XFE soft soft_n vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFF soft soft_n vssd vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+CWFP soft vssd 5f $ wire
+CWFN soft_n vssd 5f
 
 * STROBE
 XSA stbbuf_n stb_in vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

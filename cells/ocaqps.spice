@@ -12,7 +12,7 @@ xbuf vdda vssa vx2 vout ib_buf out_buf
 xservo vdda vssa vout vcm vz servo_fast ibias dc_servo skew={servo_skew}
 
 * DETECTOR
-xhold vdda vssa vout hold trk trk_n sample_hold
+xhold vdda vssa vout hold trk trk_n soft soft_n firm firm_n sample_hold
 xcmp vdda vssa hold vout strobe ib_cmp dec comparator
 
 * LOGIC AND DRIVERS
@@ -20,7 +20,7 @@ xctrl vccd vssd clk rst_n cal_en code_in0 code_in1 code_in2 code_in3 code_in4 de
 + code0 code1 code2 code3 code4 trk_in stb_in
 + code_out0 code_out1 code_out2 code_out3 code_out4 cal_done cal_err decision half servo_fast ocaqps_ctrl
 xdrv vccd vssd code0 code1 code2 code3 code4 half trk_in stb_in
-+ c0 c1 c2 c3 c4 ch c0_n c1_n c2_n c3_n c4_n ch_n trk trk_n strobe drivers
++ c0 c1 c2 c3 c4 ch c0_n c1_n c2_n c3_n c4_n ch_n trk trk_n strobe soft soft_n firm firm_n drivers
 
 * WIRING ESTIMATES
 cw_vc vc vssa 25f $ 150 um of met2 from the core to the bank

@@ -10,10 +10,10 @@ from .waveform import WaveformError, column, print_figures, read_table, window
 EXCITATION_HZ = 159e3
 NOMINAL_GAIN = 10
 INPUT_FLOOR = 5e-3  # volts peak, a quarter of the excitation
-# What nine harmonics leave of vout is 1.1 % of its amplitude rms in the gain testbench at tt,
-# nearly all of it the hold capacitor's kick of 53 mV for 30 ns each period, and 0.002 % after
-# calibration, where the detector rests. Distortion is taken out first, so the THD rows still get
-# their figures, while a window still settling or ringing fails.
+# In manual mode the detector's switching leaves short steps on vout that nine harmonics do not fit
+# (the single hold switch once left 1.1 % of the amplitude rms in the gain testbench at tt). The
+# limit lets those through, and distortion is taken out first, so the THD rows still get their
+# figures, while a window still settling or ringing fails.
 RESIDUAL_LIMIT = 0.03  # rms misfit of a nine-harmonic fit over the fundamental's amplitude
 STEP_SPAN = 50e-9  # span within which a change of vout's residual counts as a step
 
@@ -91,6 +91,8 @@ def thd(arguments):
         "thd_pct": sinefit.thd_pct(time, vout, EXCITATION_HZ, arguments.periods),
         "vout_peak_mv": 1e3 * output.amplitude,
         "offset_mv": 1e3 * output.dc,
+        "vout_step_mv": 1e3 * sinefit.largest_step(time, vout, output, EXCITATION_HZ, arguments.periods,
+                                                   STEP_SPAN),
     }
 
 

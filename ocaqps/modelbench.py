@@ -104,10 +104,10 @@ xcore vdda 0 vin vcm vc nx1 nx1 vx2 vx2 vz {y3} ib_int ib_gain apf_core
 xbank vdda 0 vc vcm c0 c1 c2 c3 c4 ch c0_n c1_n c2_n c3_n c4_n ch_n cap_bank
 xbuf vdda 0 vx2 vout ib_buf out_buf
 xservo vdda 0 vout vcm vz 0 ibias dc_servo $ slow
-xhold vdda 0 vout hold trk trk_n sample_hold
+xhold vdda 0 vout hold trk trk_n soft soft_n firm firm_n sample_hold
 xcmp vdda 0 hold vout strobe ib_cmp dec comparator
 xdrv vccd 0 code0 code1 code2 code3 code4 half trk_in stb_in
-+ c0 c1 c2 c3 c4 ch c0_n c1_n c2_n c3_n c4_n ch_n trk trk_n strobe drivers
++ c0 c1 c2 c3 c4 ch c0_n c1_n c2_n c3_n c4_n ch_n trk trk_n strobe soft soft_n firm firm_n drivers
 cload vout 0 2p
 
 * WIRING ESTIMATES
