@@ -102,7 +102,7 @@ CWHP ch vssd 10f $ wire
 CWHN ch_n vssd 10f $ wire
 
 * TRACK DELAY
-* The switch closes about 100 ns after trk_in rises, once the firm path has brought the hold
+* The switch closes 130 to 220 ns after trk_in rises, once the firm path has brought the hold
 * capacitor to vout, and opens with trk_in's fall through the NAND below.
 XDA firm_n trk_in vccd vccd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDB firm_n trk_in vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -7,7 +7,7 @@ XSP in trk_n hold vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 p
 * SOFT START
 * The hold capacitor is brought to vout in three steps so that out_buf supplies its charge as a
 * small current rather than a step. The soft path closes at the strobe, where vout and the held
-* level are equal at 90 degrees lag, the firm path at the 0 degree edge, and the switch about 100 ns
+* level are equal at 90 degrees lag, the firm path at the 0 degree edge, and the switch 130 to 220 ns
 * later onto a hold already within a few millivolts of vout.
 XKN in soft soft_mid vssa sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XKP in soft_n soft_mid vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

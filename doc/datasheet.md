@@ -31,6 +31,32 @@ is below 90 degrees, and a DC offset cancels. Once calibrated the detector rests
 stays open and the comparator is not strobed, so the hold capacitor no longer kicks vout at the
 0 degree edge. In manual mode the detector keeps running and the decision pin follows the lag.
 
+The hold capacitor is connected to vout in three steps, so that out_buf supplies its charge as a
+small current rather than as a step on vout. A soft path of 200 kohm closes with the strobe at 270
+degrees, after the comparator has decided. vout and the held level are equal there at 90 degrees
+lag, and they differ by 2 A sin(lag - 90) otherwise. A firm path of 30 kohm closes at the 0 degree
+edge. The switch itself closes 130 to 220 ns later (ff_hot to ss_cold), through a delay of a
+300 kohm poly resistor and a 0.5 pF MIM capacitor in the drivers, onto a hold that is within a few
+millivolts of vout. All three open at the 90 degree edge, and the switch still sets the hold
+instant.
+
+The distortion testbench runs in manual mode at code 16, so it sees every step that the detector
+leaves on vout. The figures below are the largest change of vout's sine-fit residual within 50 ns
+over its two fitted periods (thd_vout_step), schematic blocks with the extracted core, from
+`signoff sim signoff/ocaqps.toml thd` on commit d2278a8 (single switch) and commit cfdafce (as
+built).
+
+| corner | lag at code 16 (deg) | single switch (mV) | as built (mV) | as built at track start (mV) | THD, single switch (%) | THD, as built (%) |
+|---|---|---|---|---|---|---|
+| tt | 97.1 | 53.8 | 1.99 | 1.71 | 0.588 | 0.413 |
+| ss_cold | 112.4 | 35.7 | 2.24 | 2.24 | 0.541 | 0.492 |
+| ff_hot | 82.3 | 63.5 | 4.07 | 2.16 | 0.751 | 0.439 |
+
+What is left at ff_hot comes from the switch's opening at 90 degrees (4.07 mV, 3.13 mV with the
+single switch) and the strobe at 270 degrees (2.78 mV, 1.72 mV with the single switch). At the
+crossing ss_cold_passives_low the distortion is 0.638 % (signoff/ocaqps_crossings.toml, commit
+cfdafce).
+
 ### Calibration
 
 With cal_en high at reset release, the logic holds code 16, checks both ends of the range and then
