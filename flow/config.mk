@@ -17,8 +17,10 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY = 0.5
+# At 30 % and 0.5 the detailed router spent 13 minutes on five stubborn spacing violations among
+# the packed cells; at 20 % and 0.3 it finishes clean in two.
+export CORE_UTILIZATION = 20
+export PLACE_DENSITY = 0.3
 
 # REPORTS
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
