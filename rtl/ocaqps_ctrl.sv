@@ -104,9 +104,8 @@ module ocaqps_ctrl #(
   assign settle_end = (period_count == SETTLE_LAST);
   assign frame_end  = (period_count == FRAME_LAST);
 
-  // The hold capacitor, switched onto vout at each 0 degree edge, kicks the output that the
-  // demodulator takes as its reference. Once calibrated the detector rests, and the hold is not
-  // connected again from the frame edge that enters DONE on.
+  // Tracking loads the output that the demodulator takes as its reference. Once calibrated the
+  // detector rests, and the hold is not connected again from the frame edge that enters DONE on.
   assign detector_idle = cal_en && (state == DONE);
   assign entering_done = cal_en && (state == SEARCH) && frame_end && trial_bit[0];
 
