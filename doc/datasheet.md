@@ -21,9 +21,11 @@ balance MIMs. out_buf, a unity follower folded onto cascodes, drives vout, the S
 comparator, so that the 2 pF load stays out of DDCC2's regenerative Z2 loop.
 
 A DC servo (dc_servo) holds vout's DC level at vcm by a current of up to about 1 uA into DDCC2's Z
-node. It runs fast from reset to the end of the settle wait and slow from the first check frame on,
-with its loop's unity gain at a few hundred hertz, so its lead at 159 kHz is a fraction of a degree
-and is absorbed by the calibration (note on the DC servo).
+node. From reset to the end of the settle wait a second transconductor of its own makes it fast
+(a time constant near 5 us with the excitation on), and from the first check frame on only the slow
+one drives it, with its loop's unity gain at a few hundred hertz, so its lead at 159 kHz is a
+fraction of a degree and is absorbed by the calibration. It starts about 4 us after vcm arrives,
+once the core's own start-up step has passed (note on the DC servo).
 
 The detector compares the output held at 90 degrees with the live output at 270 degrees. For
 vout = A sin(wt - lag) the difference is 2 A cos(lag), so the comparator reads "short" while the lag
@@ -159,7 +161,9 @@ model's decks and of the gain testbench is the same draw (model note).
 
 The output's DC level against vcm over mismatch is the output_offset row, and its spread the
 output_offset_sigma row. Without the servo the sigma was 30 to 41 mV, mostly from DDCC2's Z2 offset
-current (failure note on the output offset); with it, what is left is the servo's own sense offset.
+current (failure note on the output offset); with it, what is left is the servo's own sense offset
+and, for some milliseconds after the speed switch, the step that the switch freezes out of the fast
+loop's ripple (about -20 mV at ss_cold, which the slow loop removes).
 THD with the output moved by 3 sigma of that offset is the thd_shifted row. The figures at the old
 115 mV shift (1.52 % at ss_cold on the extracted core) stay in the failure note on distortion with
 the output moved 3 sigma low.
