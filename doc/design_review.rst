@@ -279,9 +279,13 @@ change, by hand arithmetic and four small operating-point runs (V1 to V8).
      - A weak-inversion sense pair sees the 190 mV output as a sign detector, so both speeds would
        run 3 to 4 times slower with the excitation on.
      - serious
-     - An RC filter in front of the sense pair, only the tail switched between speeds, and each
-       speed measured with the excitation present.
-     - servo_fast_tau and servo_slow_unity (with the excitation), servo_check_frame (open)
+     - An RC filter in front of the sense pair, and each speed measured with the excitation
+       present. Switching only the tail left the mirror's nodes to settle at 7 nA after the switch
+       and let late references settle in up to 28 us over mismatch, so the fast speed became a
+       transconductor of its own with a 470 kHz filter, cut from the integrator by a transmission
+       gate, and the servo starts about 4 us after vcm (failure note on late references).
+     - servo_fast_tau and servo_slow_unity (with the excitation), late_references over 20 samples
+       at every corner, servo_check_frame (open)
    * - V2
      - Ripple of the integrator node against the injector's reference reaches the output times
        0.54; a capacitor to vssa with derived references gives -11 dB.
@@ -313,7 +317,10 @@ change, by hand arithmetic and four small operating-point runs (V1 to V8).
      - The switch-over from fast to slow freezes a step of tens of mV, not a fraction of one.
      - minor
      - Measured rather than assumed; the detector's held-minus-live comparison cancels a constant
-       level, and the drift across the first check frame is what moves the balance point.
+       level, and the drift across the first check frame is what moves the balance point. With
+       the fast transconductor the step is the fast loop's ripple on vint frozen at the switch
+       (about -30 mV on vint at tt). A tail that fades over a few periods was tried and moved the
+       drift the wrong way (note on the DC servo).
      - servo_frame_drift (open)
    * - V8
      - The servo's noise budget is 1.06 pA/rtHz into z2.
@@ -373,10 +380,14 @@ change, by hand arithmetic and four small operating-point runs (V1 to V8).
        peak at every 0 degree edge: +53 mV for about 30 ns on the demodulator's reference.
      - serious
      - The detector rests once calibrated: the logic holds trk and stb low from the frame edge that
-       enters DONE. In manual mode the detector keeps running, so the manual-mode benches (gain,
-       thd, psrr, sweep) still carry the kick, which only adds to their distortion figure.
-     - vout_step (largest step of the sine-fit residual after calibration, at most 2 mV) at every
-       corner; logic_sim (no track or strobe after cal_done), logic_reset
+       enters DONE. In manual mode the detector keeps running, so the hold capacitor now reaches
+       vout in three steps: through 200 kohm from the strobe at 270 degrees, where held and live
+       levels agree at lock, through 30 kohm from the 0 degree edge, and through the main switch
+       130 to 220 ns later. The kick fell from 36 to 64 mV to 1.7 to 2.2 mV in manual mode
+       (failure notes on the hold's kick).
+     - vout_step (after calibration, at most 2 mV) at every corner; thd_vout_step (manual mode,
+       at most 2 mV; open at ss_cold and ff_hot, where the opening step at 90 degrees is the
+       largest); crossing_thd; logic_sim (no track or strobe after cal_done), logic_reset
    * - V6
      - A speed decoded from the sequencer's state or count would drop for 4.7 us after reset in
        calibration mode and toggle every 8 periods in manual mode.
