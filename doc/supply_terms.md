@@ -125,3 +125,21 @@ worse case reads 32.36 to 35.77 dB.
 After the cascodes of out_buf were given their junction areas (the commit after 6e64082), the same
 runs read 43.33 and 43.04 dB at tt, 36.35 and 36.47 dB at ss_cold and 51.53 and 38.88 dB at
 ff_hot.
+
+## Resolution of the transient figure
+
+The psrr testbench takes a ripple of 10 mV, so at 44 dB the output term is about 60 uV beside a
+200 mV excitation, and the two ripple signs must cancel the excitation to a few parts in 1e5. We ran
+the tt deck of the CI run of commit 1f6cdfd again with other solver settings and read the
+following, in dB.
+
+| solver, step limit | fixed references | supply-derived references |
+|---|---|---|
+| sparse, 10 ns (as in that CI run) | 44.20 | 44.66 |
+| KLU, 10 ns | 43.73 | 45.53 |
+| KLU, 20 ns | 44.97 | 45.53 |
+| KLU, 40 ns | 44.26 | 45.55 |
+
+So the figure moves by up to 0.9 dB with the solver alone, which is the testbench's resolution
+rather than the circuit's. The testbench keeps the 10 ns step limit, and the rows are read with
+this spread in mind; a larger ripple would resolve the figure better and was not tried.
