@@ -24,7 +24,8 @@ ibias vdda ibias 10u
 .include $ROOT/cells/ocaqps.spice
 .include $ROOT/benches/chain.inc
 
-.option klu
+* The default solver. With KLU the operating point at ss, 1.62 V, 0 C with low passives left the
+* comparator's decision between levels, and the logic's input bridge stalled the run at its start.
 
 .control
 set num_threads=1
