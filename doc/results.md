@@ -2,71 +2,106 @@
 
 # Results
 
-Every figure below comes from one run: the CI run (.ci/run, signoff run signoff/ocaqps.toml, apf_core extracted) on a fresh clone of commit 0e4347f, finished 2026-12-25 16:21 UTC.
+Every figure below comes from one run: the CI run (.ci/run, signoff run signoff/ocaqps.toml, apf_core extracted) on a fresh clone of commit e4e579a, finished 2026-12-26 05:24 UTC.
 Least and greatest are taken over corners and mismatch samples.
-The schematic columns come from signoff sim signoff/ocaqps.toml calibrate gain thd psrr xloop startup sweep detector trim with --schematic --samples 0 on the same commit (nominal devices only), with every block as its schematic (apf_core's without wire loads, since its extraction carries them). The netlist column is signoff's own label, which reads schematic wherever any block is a schematic, so it reads so in both runs. A dash in a schematic column is a row with mismatch samples only, or a run that gave no figure. Supply rejection (psrr, psrr_stretch and psrr_derived) takes the output as vout against vcm, the reference that the synchronous demodulator shares. The psrr bench also prints psrr_gnd_db, vout against ground, for the record.
+Supply rejection (psrr, psrr_stretch and psrr_derived) takes the output as vout against vcm, the reference that the synchronous demodulator shares. The psrr bench also prints psrr_gnd_db, vout against ground, for the record.
 
-| row | limit | least | greatest | unit | runs | netlist | status | schematic least | schematic greatest |
-|---|---|---|---|---|---|---|---|---|---|
-| phase_cal | at least 86, at most 94 | 89.96 | 90.24 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met | 89.37 | 90.15 |
-| phase_cal_stretch | at least 88, at most 92 (stretch) | 89.96 | 90.24 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met | 89.37 | 90.15 |
-| phase_cal_model | at least 86, at most 94 | 89.09 | 91.26 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met | - | - |
-| phase_cal_model_stretch | at least 88, at most 92 (stretch) | 89.09 | 91.26 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met | - | - |
-| phase_untrimmed | reported (stretch) | 79.38 | 113.5 | deg | 60 (ff_hot, ss_cold, tt) | schematic | reported | - | - |
-| gain | at least 18.5, at most 21.5 | 18.63 | 20.28 | dB | 60 (ff_hot, ss_cold, tt) | schematic | met | - | - |
-| thd | at most 1 | 0.6171 | 0.7536 | % | 3 (ff_hot, ss_cold, tt) | schematic | met | 0.5944 | 0.6518 |
-| psrr | at least 30 | 30.07 | 33.53 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met | 29.14 | 33.89 |
-| psrr_stretch | at least 40 (stretch) | 30.07 | 33.53 | dB | 3 (ff_hot, ss_cold, tt) | schematic | missed in 3 of 3 | 29.14 | 33.89 |
-| cal_time | at most 200 | 145.4 | 145.4 | us | 3 (ff_hot, ss_cold, tt) | schematic | met | 145.4 | 145.4 |
-| pm_ddcc1 | at least 55 | 64.21 | 69.06 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met | 64.24 | 69.62 |
-| pm_ddcc2 | at least 55 | 68.17 | 78 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met | 72.99 | 83.56 |
-| zloop_margin | at least 0.5 | 0.8648 | 0.8991 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met | 0.8821 | 0.9024 |
-| startup | at most 50 | 21.45 | 21.47 | us | 3 (ff_hot, ss_cold, tt) | schematic | met | 17.09 | 21.46 |
-| supply_current | at most 300 | 164.9 | 164.9 | uA | 1 (tt) | schematic | met | - | - |
-| trim_tt | at least 86, at most 94 | 88.54 | 88.54 | deg | 1 (tt) | schematic | met | 89.37 | 89.37 |
-| trim_range_low | at most 90 | 57.86 | 81.2 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met | 55.32 | 78.82 |
-| trim_range_high | at least 90 | 99.35 | 131.3 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met | 96.88 | 129.2 |
-| model_match | at most 1 | 0.05443 | 0.05443 | deg | 1 (tt) | schematic | met | - | - |
-| logic_bench | at most 0 | 0 | 0 |  | 1 (tt) | configured | met | - | - |
-| logic_checks | at least 32 | 2344 | 2344 |  | 1 (tt) | configured | met | - | - |
-| logic_reset | at most 0 | 0 | 0 |  | 1 (tt) | configured | met | - | - |
-| flow_violations | at most 0 | 0 | 0 |  | 1 (tt) | configured | met | - | - |
-| flow_setup_slack | at least 0 | 2.937 | 2.937 | ns | 1 (tt) | configured | met | - | - |
-| flow_hold_slack | at least 0 | 0.1006 | 0.1006 | ns | 1 (tt) | configured | met | - | - |
-| psrr_derived | at least 30 | 30.07 | 33.53 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met | 29.14 | 33.89 |
-| sample_delay | at most 8 | 0.2605 | 1.048 | ns | 3 (ff_hot, ss_cold, tt) | schematic | met | 0.2605 | 1.048 |
-| pm_buf | at least 55 | 81.63 | 84.88 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met | 81.63 | 84.87 |
-| output_offset | at least -60, at most 60 | -98.47 | 57.87 | mV | 60 (ff_hot, ss_cold, tt) | schematic | missed in 3 of 60, pending | - | - |
-| startup_mismatch | at most 50 | 17.13 | 21.48 | us | 60 (ff_hot, ss_cold, tt) | schematic | met | - | - |
-| late_references | at most 15 | 5.112 | 9.481 | us | 60 (ff_hot, ss_cold, tt) | schematic | met | - | - |
-| input_dip | at most 10 | 3.24 | 4.818 | us | 60 (ff_hot, ss_cold, tt) | schematic | met | - | - |
-| thd_peak | at least 196, at most 204 | 199.8 | 200.1 | mV | 3 (ff_hot, ss_cold, tt) | schematic | met | 199.8 | 200.1 |
-| thd_shifted | at most 1 | 0.8284 | 1.523 | % | 2 (ss_cold) | schematic | missed in 1 of 2, pending | 0.6769 | 0.7365 |
-| thd_shifted_peak | at least 196, at most 204 | 198.5 | 200 | mV | 2 (ss_cold) | schematic | met | 199.4 | 200 |
-| detector_flip | at least 88.5, at most 91.5 | 89.34 | 90.47 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met | - | - |
-| phase_untrimmed_sigma_model | reported (stretch) | 0.9032 | 1.243 | deg | 3 (ff_hot,, ss_cold,, tt,) | schematic | reported | - | - |
-| phase_untrimmed_sigma | reported (stretch) | 0.8945 | 1.227 | deg | 3 (ff_hot,, ss_cold,, tt,) | schematic | reported | - | - |
+| row | limit | least | greatest | unit | runs | netlist | status |
+|---|---|---|---|---|---|---|---|
+| phase_cal | at least 86, at most 94 | 88.94 | 90.33 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| phase_cal_stretch | at least 88, at most 92 (stretch) | 88.94 | 90.33 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| phase_cal_model | at least 86, at most 94 | 88.59 | 91.12 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| phase_cal_model_stretch | at least 88, at most 92 (stretch) | 88.59 | 91.12 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| phase_untrimmed | reported (stretch) | 81.16 | 115 | deg | 60 (ff_hot, ss_cold, tt) | schematic | reported |
+| gain | at least 18.5, at most 21.5 | 18.62 | 20.26 | dB | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| thd | at most 1 | 0.3833 | 0.4706 | % | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| psrr | at least 30 | 36.17 | 43.43 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| psrr_stretch | at least 40 (stretch) | 36.17 | 43.43 | dB | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3 |
+| cal_time | at most 200 | 145.4 | 145.4 | us | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| pm_ddcc1 | at least 55 | 64.63 | 70.62 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| pm_ddcc2 | at least 55 | 64.31 | 72.23 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| zloop_margin | at least 0.5 | 0.8444 | 0.8935 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| startup | at most 50 | 20.55 | 25.04 | us | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| supply_current | at most 300 | 204.5 | 204.5 | uA | 1 (tt) | schematic | met |
+| trim_tt | at least 86, at most 94 | 88.29 | 88.29 | deg | 1 (tt) | schematic | met |
+| trim_range_low | at most 90 | 59.35 | 82.43 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| trim_range_high | at least 90 | 100.7 | 132.4 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| model_match | at most 1 | 0.04561 | 0.04561 | deg | 1 (tt) | schematic | met |
+| logic_bench | at most 0 | 0 | 0 |  | 1 (tt) | configured | met |
+| logic_checks | at least 32 | 2806 | 2806 |  | 1 (tt) | configured | met |
+| logic_reset | at most 0 | 0 | 0 |  | 1 (tt) | configured | met |
+| flow_violations | at most 0 | 0 | 0 |  | 1 (tt) | configured | met |
+| flow_setup_slack | at least 0 | 2.844 | 2.844 | ns | 1 (tt) | configured | met |
+| flow_hold_slack | at least 0 | 0.1334 | 0.1334 | ns | 1 (tt) | configured | met |
+| psrr_derived | at least 30 | 37.08 | 46.43 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| sample_delay | at most 8 | 0.257 | 1.008 | ns | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| pm_buf | at least 55 | 86.98 | 88.1 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| peaking_ddcc1 | at most 2 | 0 | 0 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| peaking_ddcc2 | at most 2 | 0.05034 | 2.794 | dB | 3 (ff_hot, ss_cold, tt) | schematic | missed in 1 of 3, pending |
+| peaking_buf | at most 2 | 0 | 0 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| peaking_zloop | at most 1 | 0 | 0.008947 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| output_offset | at least -60, at most 60 | -29.42 | 7.394 | mV | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| output_offset_sigma | at most 5 | 2.789 | 3.391 | mV | 3 (ff_hot,, ss_cold,, tt,) | schematic | met |
+| servo_pm_slow | at least 55 | 89.27 | 89.37 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| servo_pm_fast | at least 55 | 67.85 | 68.69 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| servo_fast_tau | at least 4, at most 20 | 4.792 | 6.859 | us | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| servo_slow_unity | at least 200, at most 1000 | 264.4 | 454 | Hz | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| servo_held_high | at least -5, at most 5 | 0.0782 | 8.634 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 1 of 3, pending |
+| servo_held_low | at least -5, at most 5 | -22.81 | -1.323 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 1 of 3, pending |
+| servo_vint_tracking | at most -65 | -77.71 | -75.48 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| servo_injector_rails | at least 200 | 67.43 | 212.2 | Mohm | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3, pending |
+| servo_injector_rout | at least 200 | 105.7 | 144.8 | Mohm | 3 (ff_hot, ss_cold, tt) | schematic | missed in 3 of 3, pending |
+| servo_noise | at most 1.06 | 0.8943 | 1.008 | pA/rtHz | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| servo_current | at most 5 | 3.38 | 4.325 | uA | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| servo_check_frame | at most 10 | 6.899 | 27.55 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3, pending |
+| servo_frame_drift | at most 0.5 | 4.671 | 7.456 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 3 of 3, pending |
+| startup_mismatch | at most 50 | 19.88 | 26.37 | us | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| late_references | at most 15 | 7.896 | 12.21 | us | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| input_dip | at most 10 | 3.054 | 5.282 | us | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| thd_peak | at least 196, at most 204 | 200 | 200 | mV | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| thd_shifted | at most 1 | 0.4198 | 0.5017 | % | 2 (ss_cold) | schematic | met |
+| thd_shifted_peak | at least 196, at most 204 | 199.9 | 200 | mV | 2 (ss_cold) | schematic | met |
+| detector_flip | at least 88.5, at most 91.5 | 89.53 | 90.47 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| vout_step | at most 2 | 0.1098 | 0.177 | mV | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| thd_vout_step | at most 2 | 1.957 | 4.151 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3, pending |
+| phase_cal_model_short | at least 86, at most 94 | 89.56 | 91.01 | deg | 3 (tt) | schematic | met |
+| model_match_corners | at most 1 (stretch) | 0.01201 | 2.076 | deg | 3 (ff_hot, ss_cold, tt) | schematic | missed in 1 of 3 |
+| phase_untrimmed_sigma_model | reported (stretch) | 1.067 | 1.348 | deg | 3 (ff_hot,, ss_cold,, tt,) | schematic | reported |
+| phase_untrimmed_sigma | reported (stretch) | 0.8164 | 0.9806 | deg | 3 (ff_hot,, ss_cold,, tt,) | schematic | reported |
+
+## Model against the transistors
+
+The model's calibrated lag against the calibrate testbench's at each CI corner (model_check). The specification's row, model_match, is judged at tt only.
+
+| corner | model minus transistors, absolute (deg) | netlist |
+|---|---|---|
+| ff_hot | 0.0120112 | schematic |
+| ss_cold | 2.07624 | schematic |
+| tt | 0.0456078 | schematic |
 
 ## Run time
 
 Seconds from the start to the end of each ngspice run of the same signoff run, from its deck's and its log's file times, summed over mismatch samples. Every run is single-threaded, so this is close to its CPU time unless the runs outnumbered the cores, which the run does not record. The trim search runs six ngspice processes one after another and counts as one run.
 
-| bench | ff_hot | ss_cold | ss_cold_shift_-115m | ss_cold_shift_115m | tt |
+| bench | ff_hot | ss_cold | ss_cold_shift_-12.1m | ss_cold_shift_12.1m | tt |
 |---|---|---|---|---|---|
-| calibrate | 74 | 78 | - | - | 81 |
-| current | - | - | - | - | 502 |
-| detector | 34 | 38 | - | - | 37 |
-| flip | 187 (20 runs) | 199 (20 runs) | - | - | 199 (20 runs) |
-| gain | 328 (20 runs) | 360 (20 runs) | - | - | 320 (20 runs) |
-| logic_flow | - | - | - | - | 81 |
+| calibrate | 270 | 249 | - | - | 235 |
+| current | - | - | - | - | 741 |
+| detector | 67 | 75 | - | - | 67 |
+| flip | 288 (20 runs) | 324 (20 runs) | - | - | 316 (20 runs) |
+| gain | 1368 (20 runs) | 1397 (20 runs) | - | - | 1493 (20 runs) |
+| late_check | 58 | 50 | - | - | 53 |
+| logic_flow | - | - | - | - | 0 |
 | logic_reset | - | - | - | - | 1 |
-| logic_sim | - | - | - | - | 0 |
-| model_check | - | - | - | - | 111 |
-| model_mc | 847 (20 runs) | 859 (20 runs) | - | - | 866 (20 runs) |
-| psrr | 43 | 44 | - | - | 44 |
-| recovery | 398 (20 runs) | 387 (20 runs) | - | - | 346 (20 runs) |
-| startup | 230 (21 runs) | 225 (21 runs) | - | - | 242 (21 runs) |
-| sweep | 28 | 29 | - | - | 28 |
-| thd | 21 | 21 | 23 | 21 | 21 |
-| trim | - | - | - | - | 69 |
-| xloop | 57 | 62 | - | - | 53 |
+| logic_sim | - | - | - | - | 1 |
+| model_check | 214 | 206 | - | - | 332 |
+| model_mc | 3131 (20 runs) | 2872 (20 runs) | - | - | 2953 (20 runs) |
+| psrr | 208 | 257 | - | - | 261 |
+| recovery | 1289 (20 runs) | 1559 (20 runs) | - | - | 1579 (20 runs) |
+| servo_loop | 186 | 195 | - | - | 193 |
+| servo_step | 217 | 233 | - | - | 268 |
+| startup | 1367 (21 runs) | 1312 (21 runs) | - | - | 1176 (21 runs) |
+| sweep | 91 | 89 | - | - | 112 |
+| thd | 154 | 156 | 95 | 109 | 187 |
+| trim | - | - | - | - | 267 |
+| xloop | 185 | 167 | - | - | 193 |
