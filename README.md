@@ -119,7 +119,7 @@ process ranges. Only a last line of SIGNOFF PASS from each counts as signed off.
 listed in signoff/pending, and the runs print them.
 
 CI is over its 30 minute aim. The last whole run of .ci/run on a fresh clone (commit e4e579a, on
-8 cores with nothing else running) took 70.3 minutes. apf_core signed off, the main configuration
+8 cores, with one other simulation beside it for its first 15 minutes) took 70.3 minutes. apf_core signed off, the main configuration
 ended open (every failure on the open-items list) and the crossings configuration failed on one run:
 the supply-rejection testbench at ss, 1.62 V, 0 C with low passives, whose start stalled under the
 KLU solver, which that testbench no longer uses. Most of the time goes to the 60-sample gain,
