@@ -2,7 +2,7 @@
 
 # Results
 
-Every figure below comes from one run: the CI run (.ci/run, signoff run signoff/ocaqps.toml, apf_core extracted) on a fresh clone of commit e4e579a, finished 2026-12-26 05:24 UTC.
+Every figure below comes from one run: the CI run (.ci/run, signoff run signoff/ocaqps.toml, apf_core extracted) on a fresh clone of commit b12c3a5, finished 2026-12-26 06:32 UTC.
 Least and greatest are taken over corners and mismatch samples.
 Supply rejection (psrr, psrr_stretch and psrr_derived) takes the output as vout against vcm, the reference that the synchronous demodulator shares. The psrr bench also prints psrr_gnd_db, vout against ground, for the record.
 
@@ -15,8 +15,8 @@ Supply rejection (psrr, psrr_stretch and psrr_derived) takes the output as vout 
 | phase_untrimmed | reported (stretch) | 81.16 | 115 | deg | 60 (ff_hot, ss_cold, tt) | schematic | reported |
 | gain | at least 18.5, at most 21.5 | 18.62 | 20.26 | dB | 60 (ff_hot, ss_cold, tt) | schematic | met |
 | thd | at most 1 | 0.3833 | 0.4706 | % | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| psrr | at least 30 | 36.17 | 43.43 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| psrr_stretch | at least 40 (stretch) | 36.17 | 43.43 | dB | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3 |
+| psrr | at least 30 | 36.2 | 43.41 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| psrr_stretch | at least 40 (stretch) | 36.2 | 43.41 | dB | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3 |
 | cal_time | at most 200 | 145.4 | 145.4 | us | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | pm_ddcc1 | at least 55 | 64.63 | 70.62 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | pm_ddcc2 | at least 55 | 64.31 | 72.23 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
@@ -33,7 +33,7 @@ Supply rejection (psrr, psrr_stretch and psrr_derived) takes the output as vout 
 | flow_violations | at most 0 | 0 | 0 |  | 1 (tt) | configured | met |
 | flow_setup_slack | at least 0 | 2.844 | 2.844 | ns | 1 (tt) | configured | met |
 | flow_hold_slack | at least 0 | 0.1334 | 0.1334 | ns | 1 (tt) | configured | met |
-| psrr_derived | at least 30 | 37.08 | 46.43 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| psrr_derived | at least 30 | 37.07 | 46.45 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | sample_delay | at most 8 | 0.257 | 1.008 | ns | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | pm_buf | at least 55 | 86.98 | 88.1 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | peaking_ddcc1 | at most 2 | 0 | 0 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
@@ -85,23 +85,23 @@ Seconds from the start to the end of each ngspice run of the same signoff run, f
 
 | bench | ff_hot | ss_cold | ss_cold_shift_-12.1m | ss_cold_shift_12.1m | tt |
 |---|---|---|---|---|---|
-| calibrate | 270 | 249 | - | - | 235 |
-| current | - | - | - | - | 741 |
-| detector | 67 | 75 | - | - | 67 |
-| flip | 288 (20 runs) | 324 (20 runs) | - | - | 316 (20 runs) |
-| gain | 1368 (20 runs) | 1397 (20 runs) | - | - | 1493 (20 runs) |
-| late_check | 58 | 50 | - | - | 53 |
+| calibrate | 251 | 274 | - | - | 257 |
+| current | - | - | - | - | 750 |
+| detector | 52 | 80 | - | - | 68 |
+| flip | 311 (20 runs) | 369 (20 runs) | - | - | 342 (20 runs) |
+| gain | 1045 (20 runs) | 1039 (20 runs) | - | - | 1245 (20 runs) |
+| late_check | 45 | 45 | - | - | 46 |
 | logic_flow | - | - | - | - | 0 |
 | logic_reset | - | - | - | - | 1 |
 | logic_sim | - | - | - | - | 1 |
-| model_check | 214 | 206 | - | - | 332 |
-| model_mc | 3131 (20 runs) | 2872 (20 runs) | - | - | 2953 (20 runs) |
-| psrr | 208 | 257 | - | - | 261 |
-| recovery | 1289 (20 runs) | 1559 (20 runs) | - | - | 1579 (20 runs) |
-| servo_loop | 186 | 195 | - | - | 193 |
-| servo_step | 217 | 233 | - | - | 268 |
-| startup | 1367 (21 runs) | 1312 (21 runs) | - | - | 1176 (21 runs) |
-| sweep | 91 | 89 | - | - | 112 |
-| thd | 154 | 156 | 95 | 109 | 187 |
-| trim | - | - | - | - | 267 |
-| xloop | 185 | 167 | - | - | 193 |
+| model_check | 221 | 210 | - | - | 328 |
+| model_mc | 2438 (20 runs) | 2600 (20 runs) | - | - | 2666 (20 runs) |
+| psrr | 255 | 243 | - | - | 201 |
+| recovery | 1488 (20 runs) | 1199 (20 runs) | - | - | 1200 (20 runs) |
+| servo_loop | 210 | 220 | - | - | 247 |
+| servo_step | 231 | 263 | - | - | 260 |
+| startup | 790 (21 runs) | 1200 (21 runs) | - | - | 1369 (21 runs) |
+| sweep | 79 | 90 | - | - | 93 |
+| thd | 123 | 156 | 154 | 138 | 129 |
+| trim | - | - | - | - | 277 |
+| xloop | 157 | 128 | - | - | 148 |
