@@ -17,8 +17,8 @@ def kick(height, width=30e-9, at_deg=0.0):
     return added
 
 
-def run(make_table, capsys, **options):
-    path = make_table(periods=STOP_PERIODS, points=POINTS, **options)
+def run(make_table, capsys, periods=STOP_PERIODS, **options):
+    path = make_table(periods=periods, points=POINTS, **options)
     directory = path.rsplit("/", 1)[0]
     status = measure.main(["thd", "--dir", directory, "--stop-periods", str(STOP_PERIODS)])
     captured = capsys.readouterr()
@@ -58,8 +58,6 @@ def test_dead_output_gives_no_step(make_table, capsys):
 
 
 def test_truncated_record_gives_no_step(make_table, capsys):
-    path = make_table(periods=STOP_PERIODS - 0.5, points=POINTS)
-    directory = path.rsplit("/", 1)[0]
-    status = measure.main(["thd", "--dir", directory, "--stop-periods", str(STOP_PERIODS)])
+    status, found = run(make_table, capsys, periods=STOP_PERIODS - 0.5)
     assert status != 0
-    assert "vout_step_mv" not in capsys.readouterr().out
+    assert "vout_step_mv" not in found
