@@ -83,17 +83,50 @@ def gain(arguments):
     return {"gain_db": gain_db, "lag_deg": lag, "offset_mv": 1e3 * output.dc}
 
 
-def thd(arguments):
-    path, table = load(arguments)
+def distortion(path, table, periods):
     time, vout = table["time"], output_of(table, path)
-    _, _, output = fit_pair(time, column(table, "v(vin)", path), vout, arguments.periods, label=path)
+    _, _, output = fit_pair(time, column(table, "v(vin)", path), vout, periods, label=path)
     return {
-        "thd_pct": sinefit.thd_pct(time, vout, EXCITATION_HZ, arguments.periods),
+        "thd_pct": sinefit.thd_pct(time, vout, EXCITATION_HZ, periods),
         "vout_peak_mv": 1e3 * output.amplitude,
         "offset_mv": 1e3 * output.dc,
-        "vout_step_mv": 1e3 * sinefit.largest_step(time, vout, output, EXCITATION_HZ, arguments.periods,
-                                                   STEP_SPAN),
+        "vout_step_mv": 1e3 * sinefit.largest_step(time, vout, output, EXCITATION_HZ, periods, STEP_SPAN),
     }
+
+
+def thd(arguments):
+    path, table = load(arguments)
+    return distortion(path, table, arguments.periods)
+
+
+def thd_cal(arguments):
+    """Distortion after calibration, taken only where the detector rests with cal_done high.
+
+    From the rest period on, cal_done must be high, cal_err low, and the hold's track and the
+    comparator's strobe low, so the figure is that of the calibrated code with nothing switching.
+    """
+    path, table = load(arguments)
+    if not math.isfinite(arguments.vdd):
+        raise WaveformError("no supply voltage given (--vdd or SIGNOFF_VDD)")
+    vdd = arguments.vdd
+    time = table["time"]
+    if arguments.rest_from_period is None:
+        raise WaveformError("no start of the rest window given (--rest-from-period)")
+    rest_from = arguments.rest_from_period / EXCITATION_HZ
+    if time[0] > rest_from:
+        raise WaveformError(f"{path}: record starts at {1e6 * time[0]:.4g} us, after the rest window's "
+                            f"start at {1e6 * rest_from:.4g} us")
+    resting = time >= rest_from
+    for name, high in (("v(cal_done)", True), ("v(cal_err)", False), ("v(xdut.trk)", False),
+                       ("v(xdut.strobe)", False)):
+        level = column(table, name, path)[resting]
+        if (high and (level < 0.9 * vdd).any()) or (not high and (level > 0.1 * vdd).any()):
+            state = "low" if high else "high"
+            raise WaveformError(f"{path}: {name} goes {state} after {1e6 * rest_from:.4g} us, so the "
+                                f"calibrated detector is not at rest")
+    figures = distortion(path, table, arguments.periods)
+    figures["code"] = sum(logic_level(table, f"v(code_out{bit})", path, vdd) << bit for bit in range(5))
+    return figures
 
 
 def sweep(arguments):
@@ -236,8 +269,8 @@ def calibrate(arguments):
     return figures
 
 
-BENCHES = {"calibrate": calibrate, "gain": gain, "thd": thd, "sweep": sweep, "psrr": psrr, "startup": startup,
-           "recovery": recovery}
+BENCHES = {"calibrate": calibrate, "gain": gain, "thd": thd, "thd_cal": thd_cal, "sweep": sweep, "psrr": psrr,
+           "startup": startup, "recovery": recovery}
 NOTES = {"psrr": "psrr: every psrr figure but psrr_gnd takes the output as vout against vcm; "
                  "psrr_gnd takes vout against ground"}
 
@@ -252,6 +285,8 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=2, help="whole periods fitted at the record's end")
     parser.add_argument("--ripple", type=float, default=0.01, help="supply ripple, volts peak")
     parser.add_argument("--first-period", type=int, default=0, help="start of the psrr bench's first segment")
+    parser.add_argument("--rest-from-period", type=float,
+                        help="start of the thd_cal bench's rest window, in excitation periods")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--reset-at", type=float, default=0.875 / EXCITATION_HZ,
                         help="reset release, s")
