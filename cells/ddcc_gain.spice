@@ -122,6 +122,11 @@ xcc nc x sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.65 pF against the drawn x node
 * Ten 2.5 uA tops give 25 uA, which with R2 at 21 kohm limits x at vcm + 0.52 V on current
 * before the tops leave saturation. Z then limits with X near either rail, and the Z2-to-Y3 loop
 * gain stays below one there. The sinks limit at twice their unit current in xk.
+* Every X and Z sink has its own 20 kohm, and all ten return through one node, lim, on the ten
+* limiters. A sink's threshold mismatch against its Z copy then moves Z's current by an amount that
+* hardly follows the signal, since the limiters' knee is common to both sides and the resistor sets
+* most of each sink's transconductance. With a limiter per sink, the Z2 loop turned that error into
+* about 1 % of second harmonic on ordinary mismatch samples.
 xpxa x pb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpxb x pb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpxc x pb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -132,16 +137,21 @@ xpxg x pb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 p
 xpxh x pb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpxi x pb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpxj x pb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnxa x na sxa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkxa sxa ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ L = 4 um against the diode's 8 um, since a limit needs no precision
-xnxb x na sxb vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkxb sxb ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xnxc x na sxc vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkxc sxc ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xnxd x na sxd vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkxd sxd ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xnxe x na sxe vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkxe sxe ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xnxa x na dxa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the 2/4 sink's gate area on na, and W/L for transconductance against the 20 kohm
+xrxa dxa lim vssa sky130_fd_pr__res_high_po w=1.41 l=86.8 $ 20 kohm, wide for 0.19 % matching, since R mismatch moves the copy ratio
+xkxa lim ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ L = 4 um against the diode's 8 um, since a limit needs no precision
+xnxb x na dxb vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrxb dxb lim vssa sky130_fd_pr__res_high_po w=1.41 l=86.8
+xkxb lim ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xnxc x na dxc vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrxc dxc lim vssa sky130_fd_pr__res_high_po w=1.41 l=86.8
+xkxc lim ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xnxd x na dxd vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrxd dxd lim vssa sky130_fd_pr__res_high_po w=1.41 l=86.8
+xkxd lim ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xnxe x na dxe vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrxe dxe lim vssa sky130_fd_pr__res_high_po w=1.41 l=86.8
+xkxe lim ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * Z COPY
 xpza z pb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -154,15 +164,20 @@ xpzg z pb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 p
 xpzh z pb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpzi z pb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpzj z pb vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xnza z na sza vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkza sza ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xnzb z na szb vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkzb szb ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xnzc z na szc vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkzc szc ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xnzd z na szd vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkzd szd ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xnze z na sze vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkze sze ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xnza z na dza vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrza dza lim vssa sky130_fd_pr__res_high_po w=1.41 l=86.8
+xkza lim ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xnzb z na dzb vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrzb dzb lim vssa sky130_fd_pr__res_high_po w=1.41 l=86.8
+xkzb lim ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xnzc z na dzc vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrzc dzc lim vssa sky130_fd_pr__res_high_po w=1.41 l=86.8
+xkzc lim ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xnzd z na dzd vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrzd dzd lim vssa sky130_fd_pr__res_high_po w=1.41 l=86.8
+xkzd lim ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xnze z na dze vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrze dze lim vssa sky130_fd_pr__res_high_po w=1.41 l=86.8
+xkze lim ib vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 .ends ddcc_gain

@@ -154,6 +154,14 @@ class Netlist:
         units.turned = turned
         return units
 
+    def folded(self, name, count):
+        """One resistor drawn as an odd count of equal units in series, entering at the bottom of the
+        first and leaving at the top of the last, with a dummy at each end."""
+        model, (first, second, body), params = self.get(name)
+        nodes = [first] + [f"{name}_{i}" for i in range(1, count)] + [second]
+        ends = [(nodes[i], nodes[i + 1]) if i % 2 == 0 else (nodes[i + 1], nodes[i]) for i in range(count)]
+        return Res(params["w"], round(params["l"] / count, 3), [(body, body)] + ends + [(body, body)], body)
+
     def mim(self, name, side, pieces=1):
         model, (top, bottom), params = self.get(name)
         return [Mim(params["w"] / pieces, params["l"] / pieces, top, bottom, side) for _ in range(pieces * pieces)]
@@ -198,8 +206,10 @@ def ddcc2(net):
             device.alone = True
         return devices
 
+    # A driver's degeneration resistor stands beside it, entering at the bottom, where the driver's
+    # source strip reaches, and leaving at the top for the limiters' node.
     def stage(side, unit):
-        return mos(f"xk{side}{unit}", 20) + mos(f"xn{side}{unit}", 2)
+        return mos(f"xk{side}{unit}", 20) + mos(f"xn{side}{unit}", 4) + [net.folded(f"xd2.xr{side}{unit}", 5)]
 
     r2 = [f"xr2{u}" for u in "abcdefghij"]
     r3 = [f"xr3{u}" for u in "abcdefghi"]
@@ -216,7 +226,8 @@ def ddcc2(net):
         mos("xhb xqb", 8) + alone(mos("xdpa xp3a xp4a xp4b xp3b xdpb", 12.5)) + mos("xqd xhd", 8)
         + mos("xcl", 8) + mos("xmf", 1) + mos("xcr", 8),
         mos("xmd xsla xsra xslb xsrb xsrc xslc xsrd xsld xmg", 16),  # folding sources and bias diodes
-        # drivers on their current-limit units, X and Z interleaved, common-centroid over two rows
+        # drivers with their current-limit units and degeneration resistors, X and Z interleaved,
+        # common-centroid over two rows
         sum((stage(s, u) for s, u in zip("xzxzx", "aabbc")), []),
         sum((stage(s, u) for s, u in zip("zxzxz", "cddee")), []),
         # X and Z tops, common-centroid over two rows
@@ -334,6 +345,12 @@ def mim_terminals(layout, cell, device):
             Terminal(device.top, "mim_top", top.center().x, plate.top + MIM_CLEAR)], [], plate
 
 
+def low_kind(kind):
+    """A resistor's bottom head and a transistor's source and drain strips both start at the ring's
+    bottom, so in one row they share a track."""
+    return "sd" if kind == "head_bottom" else kind
+
+
 # DRAWING
 # Metal 1 stays inside the devices, metal 2 runs tracks along each row, and metal 3 runs upright
 # trunks in a spine on the centre line. The MIMs keep clear of the spine, since their bottom
@@ -388,7 +405,7 @@ class Core:
         for index, row in enumerate(rows):
             for device in row:
                 for terminal in self.device(device)[1]:
-                    places.setdefault(terminal.net, set()).add((index, terminal.kind.replace("ring", "sd")))
+                    places.setdefault(terminal.net, set()).add((index, low_kind(terminal.kind).replace("ring", "sd")))
                 if isinstance(device, Mos):
                     places.setdefault(device.nets["b"], set()).add((index, "body"))
         nets = [net for net, where in places.items() if len(where) > 1 or net in self.ports]
@@ -469,7 +486,7 @@ class Core:
         # the rest on a grid of tracks
         groups = {}
         for t, x, low, high in terminals:
-            groups.setdefault((t.net, t.kind.replace("head_bottom", "hb")), []).append((t, x, low, high))
+            groups.setdefault((t.net, low_kind(t.kind)), []).append((t, x, low, high))
         start = min(low for t, x, low, high in terminals) + EDGE
         grid = [start + i * PITCH for i in range(400)]
 

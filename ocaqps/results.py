@@ -92,6 +92,7 @@ DATASHEET_ROWS = (
     ("untrimmed lag sigma over 20 samples", "phase_untrimmed_sigma", "phase_untrimmed_sigma_model"),
     ("gain at 159 kHz", "gain", None),
     ("THD at 200 mV peak", "thd", None),
+    ("THD at 200 mV peak over 10 samples, calibrated", "thd_mismatch", None),
     ("supply rejection, vout against vcm", "psrr", None),
     ("calibration time", "cal_time", None),
     ("DDCC1 phase margin", "pm_ddcc1", None),

@@ -18,9 +18,9 @@ The rows run from DDCC1 at the bottom to DDCC2 at the top, each DDCC followed by
 - DDCC1's tails are two units each, common-centroid about the bias diode (A B diode B A). DDCC2's four tails are two units each in one row, mirrored about the centre (A B C D D C B A).
 - DDCC2's N pairs (four units a side) are common-centroid in one row with the handover devices (ABBA) and the eight handover reference units, with an end dummy at each end.
 - DDCC2's P pair is common-centroid (ABBA) in its own row between two dummies tied to vdda. Each of its four devices and both dummies has a ring and an n-well of its own, so the wells of the two sides are drawn alike.
-- DDCC2's X2 and Z2 drivers and their current-limit units alternate X and Z over two rows, and so do the twenty X and Z tops.
+- DDCC2's X2 and Z2 drivers alternate X and Z over two rows, each beside its current-limit unit and its degeneration resistor, and so do the twenty X and Z tops. Each degeneration resistor is drawn as five units in series, with a dummy at each end, entering at the bottom where the driver's source strip reaches.
 - R2 and R3 are one row of 1.41 um stripes, R2 and R3 units alternating, with a dummy stripe tied to vssa at each end.
-- R1 and the compensation and degeneration resistors are each one device in the schematic. Every extra unit in the layout adds about 280 ohm of head resistance that LVS does not see, so they are drawn with few units: R1 as three straight units turned along its row, DDCC2's compensation resistor as two turned units, its degeneration resistors as two units each, and DDCC1's compensation resistor as one unit, all with dummies at both ends.
+- R1 and the compensation and degeneration resistors are each one device in the schematic. Every extra unit in the layout adds about 280 ohm of head resistance that LVS does not see, so they are drawn with few units: R1 as three straight units turned along its row, DDCC2's compensation resistor as two turned units, its pair degeneration resistors as two units each, and DDCC1's compensation resistor as one unit, all with dummies at both ends. The X2 and Z2 drivers' 20 kohm resistors take five units each to stand no taller than their row, which adds heads alike on the X and Z sides.
 - MIMs wider than the generator's 30 um are split into four equal parts (DDCC1's Cc and Cz). Note that each part carries the model's edge term, so Cz drawn as four 16.01 um parts is about 19 fF (0.9 %) above the schematic's one 32.02 um device.
 - Every MOSFET and resistor has the generator's guard ring. Devices of one kind, size and body share ring sides, so each row is a tap-ringed strip, and the pfet rows share one n-well.
 
