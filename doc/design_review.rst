@@ -312,7 +312,7 @@ change, by hand arithmetic and four small operating-point runs (V1 to V8).
      - serious
      - The shunt to vssa was built and measured: it raised THD to 1.2 to 1.9 %, so DDCC2 keeps its
        Miller capacitor and Cz was set again for xcx (failure note on DDCC2's shunt compensation).
-     - pm_ddcc2, zloop_margin, peaking_ddcc2 (open at ss_cold), gain, thd
+     - pm_ddcc2, zloop_margin, peaking_ddcc2, gain, thd
    * - V7
      - The switch-over from fast to slow freezes a step of tens of mV, not a fraction of one.
      - minor

@@ -213,7 +213,7 @@ The model, which carries every term but noise per sample, puts the calibrated la
 - out_buf is an NMOS-input follower folded onto lvt PMOS cascodes into an NMOS mirror, not a
   class-AB stage, so its own supply term is -63 to -69 dB.
 - A DC servo, not in the specification's signal path, holds the output's DC level.
-- DDCC2's X2 loop reaches 5 to 6 MHz rather than the plan's 40 MHz, because the matching that the
+- DDCC2's X2 loop reaches about 5 MHz rather than the plan's 40 MHz, because the matching that the
   gain and the Z2 offset need sets a second pole near 5 MHz. Its extra lag is taken into the code
   range and the calibration.
 

@@ -16,7 +16,7 @@ Each sink then had its own limiter in series, in triode near its knee at the sig
 - Each sink has its own 20 kohm of res_high_po (1.41 by 86.8 um, 0.19 % matching a unit) in its source, and the sinks are 4/2 rather than 2/4, the same gate area on na, so the resistor sets most of each sink's transconductance.
 - In the layout each driver stands beside its limiter and its resistor, drawn as five 17.36 um units in series that enter at the bottom, where the driver's source strip reaches. LVS, DRC and extraction pass.
 
-The same DC sweep gives 0.014 % per sigma in the copy and a linear copy error of -0.092 % per sigma, which moves the gain by about 0.06 dB per sigma. The X2 loop's closed-loop peaking fell with the X stage's lower transconductance (schematic xloop: 0.92 dB at ss_cold against 4.52 dB before).
+The same DC sweep gives 0.014 % per sigma in the copy and a linear copy error of -0.092 % per sigma, which moves the gain by about 0.06 dB per sigma. The X2 loop's closed-loop peaking fell with the X stage's lower transconductance, to 0.01 to 0.05 dB on the extracted core (note on the X2 loop's closed-loop peaking).
 
 ## Attempts
 

@@ -41,3 +41,12 @@ zero down and the peaking with it, at the cost of X2 bandwidth, which adds to th
 (10 w / wu2, about 1.5 degrees more at xrz = 132 um). That moves the code range toward 90 degrees at
 the hot crossing with high passives, where code 0 reads 85.4 degrees, so the crossings' code-range
 rows over mismatch must be run with any such change.
+
+## Later change
+
+The 20 kohm degeneration of the X2 and Z2 sinks (failure note on THD over mismatch) lowered the X
+stage's transconductance, and with it the zero's frequency. On the extracted core the figure reads
+0.014 dB at ss_cold, 0.023 dB at tt and 0.046 dB at ff_hot, with pm2 of 74.0, 70.0 and 65.8 degrees
+and wu2 of 5.0 to 5.1 MHz (`signoff sim signoff/ocaqps.toml xloop --corner ss_cold,tt,ff_hot -j 3`,
+commit e0d96a2). Code 0 at ss_hot_passives_high then reads 86.98 degrees on nominal devices and
+89.22 degrees at the mean plus 3 sigma of 20 samples, inside the crossing's row.
