@@ -397,8 +397,7 @@ change, by hand arithmetic and four small operating-point runs (V1 to V8).
      - logic_sim (one fall, exactly at the end of the settle wait, from reset in both modes),
        logic_reset
    * - M1
-     - THD exceeded 1 % in a third of mismatch samples: a Z2 sink's offset met its own limiter's
-       knee.
+     - THD passed 1 % on a third of mismatch samples: a Z2 sink's offset met its limiter's knee.
      - serious
-     - One limiter node for all X2 and Z2 sinks, 20 kohm each (failure note on THD over mismatch).
+     - One limiter node for the X2 and Z2 sinks, 20 kohm each (failure note on THD over mismatch).
      - thd_mismatch, ten samples a corner

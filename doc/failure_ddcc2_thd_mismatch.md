@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The THD row held on nominal devices (0.38 to 0.47 %), but about a third of ordinary mismatch samples read above 1 % at every CI corner. The thd_cal testbench, which calibrates and then measures with the detector at rest, read 0.41 to 1.57 % over ten samples at tt on the extracted core (commit 93f6fcb), three of them above 1 %. The excess was second harmonic, already on vx2 and z2, and a sample high at one corner was high at the others.
+The THD row held on nominal devices (0.38 to 0.47 %), but ordinary mismatch samples did not. The thd_cal testbench, which calibrates and then measures with the detector at rest, read 0.41 to 1.57 % over ten samples at tt on the extracted core (commit 93f6fcb), three of them above 1 %. A scratch run of 16 samples at tt (schematic, manual mode at code 11 with the detector held at rest) read 0.41 to 2.10 %, four above 1 %. The excess was second harmonic, already on vx2 and z2.
 
 ## Cause
 
@@ -32,6 +32,10 @@ Whole-chain runs at tt in manual mode with the detector held at rest, code 11, s
 | 4/4 sinks with 20 kohm, shared | 0.39 | 0.52 | gain 0.13 dB lower, wu2 4.8 MHz |
 | 4/2 sinks with 10 kohm, limiters at 100/4 each | 0.72 | 1.04 | |
 | 4/2 sinks with 20 kohm, shared (built) | 0.44 | 0.74 | |
+
+## Results
+
+In the CI run of commit e0d96a2 (extracted core), thd_mismatch read 0.29 to 0.47 % at tt, 0.29 to 0.53 % at ss_cold and 0.43 to 0.55 % at ff_hot over ten samples each. On the same run the nominal thd row read 0.41 to 0.59 %, thd_shifted 0.57 to 0.67 %, gain 18.91 to 20.24 dB over 60 samples, and pm_ddcc2 65.8 to 74.0 degrees. The schematic read higher at ss_cold (0.38 to 0.93 %, `signoff sim signoff/ocaqps.toml thd_cal --corner tt,ss_cold,ff_hot --schematic`), so we looked at what is left there.
 
 ## What is left
 

@@ -40,24 +40,24 @@ Antenna and density rules are not run, and wire resistance is not extracted (par
 
 ## Results
 
-From `signoff run signoff/apf_core.toml` on the redrawn core of this branch, extracted:
+From `signoff run signoff/apf_core.toml` in the CI run of commit e942759, extracted, tables by `python3 layout/figures.py`:
 
 | check | result |
 |---|---|
 | verdict | PASS |
-| LVS | match, 95 devices and 46 nets after netgen's parallel merging |
-| extraction | 4594 fF of wiring capacitance in all |
-| area | 86043 um2 |
-| core_gain at the worst corner | 19.52 dB |
+| LVS | match, 96 devices and 47 nets after netgen's parallel merging |
+| extraction | 4826 fF of wiring capacitance in all |
+| area | 94221 um2 |
+| core_gain at the worst corner | 19.50 dB |
 
 Extracted capacitance on the signal nodes, in fF, with each loop port counted with its node. It includes the MIMs' extra plate capacitance described below, which is most of z2's 103 fF to vcm (Cz) and part of x2's to vssa (xcx).
 
 | node | to vssa | to vdda | to vcm | total |
 |---|---|---|---|---|
-| x1 with xs1 | 31.4 | 4.8 | 0.0 | 65.8 |
-| vc | 26.7 | 2.1 | 13.2 | 90.5 |
-| x2 with xs2 | 64.8 | 38.2 | 0.3 | 224.3 |
-| z2 with y3 | 46.1 | 36.2 | 102.7 | 284.0 |
+| x1 with xs1 | 31.7 | 4.8 | 0.0 | 65.9 |
+| vc | 26.9 | 2.1 | 13.2 | 90.5 |
+| x2 with xs2 | 68.0 | 38.3 | 0.3 | 234.4 |
+| z2 with y3 | 50.6 | 36.3 | 102.8 | 290.9 |
 
 ## MIM extraction
 

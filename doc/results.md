@@ -2,72 +2,74 @@
 
 # Results
 
-Every figure below comes from one run: the CI run (.ci/run, signoff run signoff/ocaqps.toml, apf_core extracted) on a fresh clone of commit b12c3a5, finished 2026-12-26 06:32 UTC.
+Every figure below comes from one run: the CI run (.ci/run, signoff run signoff/ocaqps.toml, apf_core extracted) on a fresh clone of commit e942759, finished 2026-12-26 17:44 UTC.
 Least and greatest are taken over corners and mismatch samples.
 Supply rejection (psrr, psrr_stretch and psrr_derived) takes the output as vout against vcm, the reference that the synchronous demodulator shares. The psrr bench also prints psrr_gnd_db, vout against ground, for the record.
 
 | row | limit | least | greatest | unit | runs | netlist | status |
 |---|---|---|---|---|---|---|---|
-| phase_cal | at least 86, at most 94 | 88.94 | 90.33 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| phase_cal_stretch | at least 88, at most 92 (stretch) | 88.94 | 90.33 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| phase_cal_model | at least 86, at most 94 | 88.59 | 91.12 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met |
-| phase_cal_model_stretch | at least 88, at most 92 (stretch) | 88.59 | 91.12 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met |
-| phase_untrimmed | reported (stretch) | 81.16 | 115 | deg | 60 (ff_hot, ss_cold, tt) | schematic | reported |
-| gain | at least 18.5, at most 21.5 | 18.62 | 20.26 | dB | 60 (ff_hot, ss_cold, tt) | schematic | met |
-| thd | at most 1 | 0.3833 | 0.4706 | % | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| psrr | at least 30 | 36.2 | 43.41 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| psrr_stretch | at least 40 (stretch) | 36.2 | 43.41 | dB | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3 |
+| phase_cal | at least 86, at most 94 | 89.2 | 90.1 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| phase_cal_stretch | at least 88, at most 92 (stretch) | 89.2 | 90.1 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| phase_cal_model | at least 86, at most 94 | 88.66 | 91.08 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| phase_cal_model_stretch | at least 88, at most 92 (stretch) | 88.66 | 91.08 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| phase_untrimmed | reported (stretch) | 81.72 | 114.5 | deg | 60 (ff_hot, ss_cold, tt) | schematic | reported |
+| gain | at least 18.5, at most 21.5 | 18.91 | 20.24 | dB | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| thd | at most 1 | 0.4079 | 0.5912 | % | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| psrr | at least 30 | 36.04 | 43.45 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| psrr_stretch | at least 40 (stretch) | 36.04 | 43.45 | dB | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3 |
 | cal_time | at most 200 | 145.4 | 145.4 | us | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| pm_ddcc1 | at least 55 | 64.63 | 70.62 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| pm_ddcc2 | at least 55 | 64.31 | 72.23 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| zloop_margin | at least 0.5 | 0.8444 | 0.8935 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| startup | at most 50 | 20.55 | 25.04 | us | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| pm_ddcc1 | at least 55 | 64.62 | 70.61 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| pm_ddcc2 | at least 55 | 65.78 | 74.02 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| zloop_margin | at least 0.5 | 0.845 | 0.8959 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| startup | at most 50 | 19.88 | 24.72 | us | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | supply_current | at most 300 | 204.5 | 204.5 | uA | 1 (tt) | schematic | met |
-| trim_tt | at least 86, at most 94 | 88.29 | 88.29 | deg | 1 (tt) | schematic | met |
-| trim_range_low | at most 90 | 59.35 | 82.43 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| trim_range_high | at least 90 | 100.7 | 132.4 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| model_match | at most 1 | 0.04561 | 0.04561 | deg | 1 (tt) | schematic | met |
+| trim_tt | at least 86, at most 94 | 88.43 | 88.43 | deg | 1 (tt) | schematic | met |
+| trim_range_low | at most 90 | 59.09 | 82.67 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| trim_range_high | at least 90 | 100.4 | 132.6 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| model_match | at most 1 | 0.1788 | 0.1788 | deg | 1 (tt) | schematic | met |
 | logic_bench | at most 0 | 0 | 0 |  | 1 (tt) | configured | met |
 | logic_checks | at least 32 | 2806 | 2806 |  | 1 (tt) | configured | met |
 | logic_reset | at most 0 | 0 | 0 |  | 1 (tt) | configured | met |
 | flow_violations | at most 0 | 0 | 0 |  | 1 (tt) | configured | met |
 | flow_setup_slack | at least 0 | 2.844 | 2.844 | ns | 1 (tt) | configured | met |
 | flow_hold_slack | at least 0 | 0.1334 | 0.1334 | ns | 1 (tt) | configured | met |
-| psrr_derived | at least 30 | 37.07 | 46.45 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| psrr_derived | at least 30 | 36.9 | 45.48 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | sample_delay | at most 8 | 0.257 | 1.008 | ns | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | pm_buf | at least 55 | 86.98 | 88.1 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | peaking_ddcc1 | at most 2 | 0 | 0 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| peaking_ddcc2 | at most 2 | 0.05034 | 2.794 | dB | 3 (ff_hot, ss_cold, tt) | schematic | missed in 1 of 3, pending |
+| peaking_ddcc2 | at most 2 | 0.01354 | 0.04606 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | peaking_buf | at most 2 | 0 | 0 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| peaking_zloop | at most 1 | 0 | 0.008947 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| output_offset | at least -60, at most 60 | -29.42 | 7.394 | mV | 60 (ff_hot, ss_cold, tt) | schematic | met |
-| output_offset_sigma | at most 5 | 2.789 | 3.391 | mV | 3 (ff_hot,, ss_cold,, tt,) | schematic | met |
-| servo_pm_slow | at least 55 | 89.27 | 89.37 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| servo_pm_fast | at least 55 | 67.85 | 68.69 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| servo_fast_tau | at least 4, at most 20 | 4.792 | 6.859 | us | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| servo_slow_unity | at least 200, at most 1000 | 264.4 | 454 | Hz | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| servo_held_high | at least -5, at most 5 | 0.0782 | 8.634 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 1 of 3, pending |
-| servo_held_low | at least -5, at most 5 | -22.81 | -1.323 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 1 of 3, pending |
-| servo_vint_tracking | at most -65 | -77.71 | -75.48 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| peaking_zloop | at most 1 | 0 | 0.008936 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| output_offset | at least -60, at most 60 | -31.52 | 5.282 | mV | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| output_offset_sigma | at most 5 | 2.77 | 3.664 | mV | 3 (ff_hot,, ss_cold,, tt,) | schematic | met |
+| servo_pm_slow | at least 55 | 89.28 | 89.38 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| servo_pm_fast | at least 55 | 67.91 | 68.71 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| servo_fast_tau | at least 4, at most 20 | 4.844 | 6.883 | us | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| servo_slow_unity | at least 200, at most 1000 | 264.1 | 452.4 | Hz | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| servo_held_high | at least -5, at most 5 | 0.04252 | 8.964 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 1 of 3, pending |
+| servo_held_low | at least -5, at most 5 | -23.87 | -1.326 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 1 of 3, pending |
+| servo_vint_tracking | at most -65 | -77.83 | -75.5 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | servo_injector_rails | at least 200 | 67.43 | 212.2 | Mohm | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3, pending |
 | servo_injector_rout | at least 200 | 105.7 | 144.8 | Mohm | 3 (ff_hot, ss_cold, tt) | schematic | missed in 3 of 3, pending |
 | servo_noise | at most 1.06 | 0.8943 | 1.008 | pA/rtHz | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | servo_current | at most 5 | 3.38 | 4.325 | uA | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| servo_check_frame | at most 10 | 6.899 | 27.55 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3, pending |
-| servo_frame_drift | at most 0.5 | 4.671 | 7.456 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 3 of 3, pending |
-| startup_mismatch | at most 50 | 19.88 | 26.37 | us | 60 (ff_hot, ss_cold, tt) | schematic | met |
-| late_references | at most 15 | 7.896 | 12.21 | us | 60 (ff_hot, ss_cold, tt) | schematic | met |
-| input_dip | at most 10 | 3.054 | 5.282 | us | 60 (ff_hot, ss_cold, tt) | schematic | met |
-| thd_peak | at least 196, at most 204 | 200 | 200 | mV | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| thd_shifted | at most 1 | 0.4198 | 0.5017 | % | 2 (ss_cold) | schematic | met |
-| thd_shifted_peak | at least 196, at most 204 | 199.9 | 200 | mV | 2 (ss_cold) | schematic | met |
+| servo_check_frame | at most 10 | 6.545 | 27.51 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3, pending |
+| servo_frame_drift | at most 0.5 | 4.623 | 7.533 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 3 of 3, pending |
+| startup_mismatch | at most 50 | 18.08 | 26.71 | us | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| late_references | at most 15 | 7.886 | 13.08 | us | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| input_dip | at most 10 | 3.599 | 5.429 | us | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| thd_peak | at least 196, at most 204 | 200 | 200.1 | mV | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| thd_mismatch | at most 1 | 0.2885 | 0.551 | % | 30 (ff_hot, ss_cold, tt) | schematic | met |
+| thd_mismatch_peak | at least 196, at most 204 | 200 | 200.3 | mV | 30 (ff_hot, ss_cold, tt) | schematic | met |
+| thd_shifted | at most 1 | 0.5702 | 0.6697 | % | 2 (ss_cold) | schematic | met |
+| thd_shifted_peak | at least 196, at most 204 | 200.1 | 200.1 | mV | 2 (ss_cold) | schematic | met |
 | detector_flip | at least 88.5, at most 91.5 | 89.53 | 90.47 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met |
-| vout_step | at most 2 | 0.1098 | 0.177 | mV | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| thd_vout_step | at most 2 | 1.957 | 4.151 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3, pending |
-| phase_cal_model_short | at least 86, at most 94 | 89.56 | 91.01 | deg | 3 (tt) | schematic | met |
-| model_match_corners | at most 1 (stretch) | 0.01201 | 2.076 | deg | 3 (ff_hot, ss_cold, tt) | schematic | missed in 1 of 3 |
-| phase_untrimmed_sigma_model | reported (stretch) | 1.067 | 1.348 | deg | 3 (ff_hot,, ss_cold,, tt,) | schematic | reported |
-| phase_untrimmed_sigma | reported (stretch) | 0.8164 | 0.9806 | deg | 3 (ff_hot,, ss_cold,, tt,) | schematic | reported |
+| vout_step | at most 2 | 0.1231 | 0.1511 | mV | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| thd_vout_step | at most 2 | 1.986 | 4.15 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3, pending |
+| phase_cal_model_short | at least 86, at most 94 | 90.04 | 90.6 | deg | 3 (tt) | schematic | met |
+| model_match_corners | at most 1 (stretch) | 0.1453 | 0.2889 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| phase_untrimmed_sigma_model | reported (stretch) | 0.6064 | 0.723 | deg | 3 (ff_hot,, ss_cold,, tt,) | schematic | reported |
+| phase_untrimmed_sigma | reported (stretch) | 0.5989 | 0.7253 | deg | 3 (ff_hot,, ss_cold,, tt,) | schematic | reported |
 
 ## Model against the transistors
 
@@ -75,9 +77,9 @@ The model's calibrated lag against the calibrate testbench's at each CI corner (
 
 | corner | model minus transistors, absolute (deg) | netlist |
 |---|---|---|
-| ff_hot | 0.0120112 | schematic |
-| ss_cold | 2.07624 | schematic |
-| tt | 0.0456078 | schematic |
+| ff_hot | 0.145252 | schematic |
+| ss_cold | 0.288895 | schematic |
+| tt | 0.178824 | schematic |
 
 ## Run time
 
@@ -85,23 +87,24 @@ Seconds from the start to the end of each ngspice run of the same signoff run, f
 
 | bench | ff_hot | ss_cold | ss_cold_shift_-12.1m | ss_cold_shift_12.1m | tt |
 |---|---|---|---|---|---|
-| calibrate | 251 | 274 | - | - | 257 |
-| current | - | - | - | - | 750 |
-| detector | 52 | 80 | - | - | 68 |
-| flip | 311 (20 runs) | 369 (20 runs) | - | - | 342 (20 runs) |
-| gain | 1045 (20 runs) | 1039 (20 runs) | - | - | 1245 (20 runs) |
-| late_check | 45 | 45 | - | - | 46 |
+| calibrate | 253 | 199 | - | - | 247 |
+| current | - | - | - | - | 706 |
+| detector | 73 | 66 | - | - | 79 |
+| flip | 275 (20 runs) | 267 (20 runs) | - | - | 279 (20 runs) |
+| gain | 976 (20 runs) | 984 (20 runs) | - | - | 1089 (20 runs) |
+| late_check | 41 | 49 | - | - | 43 |
 | logic_flow | - | - | - | - | 0 |
 | logic_reset | - | - | - | - | 1 |
 | logic_sim | - | - | - | - | 1 |
-| model_check | 221 | 210 | - | - | 328 |
-| model_mc | 2438 (20 runs) | 2600 (20 runs) | - | - | 2666 (20 runs) |
-| psrr | 255 | 243 | - | - | 201 |
-| recovery | 1488 (20 runs) | 1199 (20 runs) | - | - | 1200 (20 runs) |
-| servo_loop | 210 | 220 | - | - | 247 |
-| servo_step | 231 | 263 | - | - | 260 |
-| startup | 790 (21 runs) | 1200 (21 runs) | - | - | 1369 (21 runs) |
-| sweep | 79 | 90 | - | - | 93 |
-| thd | 123 | 156 | 154 | 138 | 129 |
-| trim | - | - | - | - | 277 |
-| xloop | 157 | 128 | - | - | 148 |
+| model_check | 233 | 242 | - | - | 351 |
+| model_mc | 3135 (20 runs) | 2816 (20 runs) | - | - | 3140 (20 runs) |
+| psrr | 271 | 186 | - | - | 289 |
+| recovery | 956 (20 runs) | 1321 (20 runs) | - | - | 1357 (20 runs) |
+| servo_loop | 529 | 285 | - | - | 624 |
+| servo_step | 250 | 290 | - | - | 274 |
+| startup | 1267 (21 runs) | 1177 (21 runs) | - | - | 1041 (21 runs) |
+| sweep | 77 | 57 | - | - | 78 |
+| thd | 97 | 96 | 70 | 86 | 101 |
+| thd_cal | 1337 (10 runs) | 1466 (10 runs) | - | - | 1541 (10 runs) |
+| trim | - | - | - | - | 213 |
+| xloop | 213 | 161 | - | - | 175 |
