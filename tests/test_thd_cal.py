@@ -15,10 +15,11 @@ STOP_PERIODS = 31
 
 
 def rest_record(path, second=0.0, second_phase_deg=0.0, third=0.0, peak=0.2, code=11,
-                stop_periods=STOP_PERIODS, done_from=23.0, error_from=None, track_at=None, strobe_at=None, step=5e-9):
-    """A thd_cal record from period 24: vout at peak volts lagging a 20 mV vin by 90 degrees with the given
-    second and third harmonics, cal_done high from done_from, cal_err high from error_from, and one
-    30 ns track or strobe pulse at the periods track_at and strobe_at."""
+                stop_periods=STOP_PERIODS, done_from=23.0, error_from=None, track_at=None,
+                strobe_at=None, step=5e-9):
+    """A thd_cal record from period 24: vout at peak volts lagging a 20 mV vin by 90 degrees with
+    the given second and third harmonics, cal_done high from done_from, cal_err high from
+    error_from, and one 30 ns track or strobe pulse at the periods track_at and strobe_at."""
     time = np.linspace(START_PERIODS * PERIOD, stop_periods * PERIOD,
                        int(round((stop_periods - START_PERIODS) * PERIOD / step)) + 1)
     angle = 2 * math.pi * FREQUENCY * time
@@ -45,7 +46,8 @@ def rest_record(path, second=0.0, second_phase_deg=0.0, third=0.0, peak=0.2, cod
 
 
 def run(directory, capsys, rest_from=REST_FROM):
-    options = ["thd_cal", "--dir", str(directory), "--stop-periods", str(STOP_PERIODS), "--vdd", str(VDD)]
+    options = ["thd_cal", "--dir", str(directory), "--stop-periods", str(STOP_PERIODS),
+               "--vdd", str(VDD)]
     if rest_from is not None:
         options += ["--rest-from-period", str(rest_from)]
     status = measure.main(options)
@@ -70,15 +72,24 @@ def test_second_and_third_add_as_powers(tmp_path, capsys):
     assert int(found["code"]) == 22
 
 
-def test_track_pulse_in_the_rest_window_fails(tmp_path, capsys):
-    rest_record(tmp_path / "wave.txt", track_at=29.75)
-    status, found = run(tmp_path, capsys)
-    assert status != 0 and "thd_pct" not in found
+# Records that must give no figure: (the record's options, the rest window's start)
+NO_FIGURE = {
+    "track pulse in the rest window": ({"track_at": 29.75}, REST_FROM),
+    "strobe pulse in the rest window": ({"strobe_at": 25.5}, REST_FROM),
+    "calibration not done": ({"done_from": 26}, REST_FROM),
+    "calibration error": ({"error_from": 30}, REST_FROM),
+    "record starting inside the rest window": ({}, 23.5),
+    "no rest window given": ({}, None),
+    "truncated record": ({"stop_periods": STOP_PERIODS - 0.5}, REST_FROM),
+    "dead output": ({"peak": 0.002}, REST_FROM),
+}
 
 
-def test_strobe_pulse_in_the_rest_window_fails(tmp_path, capsys):
-    rest_record(tmp_path / "wave.txt", strobe_at=25.5)
-    status, found = run(tmp_path, capsys)
+@pytest.mark.parametrize("case", NO_FIGURE)
+def test_record_gives_no_figure(tmp_path, capsys, case):
+    options, rest_from = NO_FIGURE[case]
+    rest_record(tmp_path / "wave.txt", **options)
+    status, found = run(tmp_path, capsys, rest_from=rest_from)
     assert status != 0 and "thd_pct" not in found
 
 
@@ -87,39 +98,3 @@ def test_strobe_before_the_rest_window_is_allowed(tmp_path, capsys):
     status, found = run(tmp_path, capsys)
     assert status == 0
     assert float(found["thd_pct"]) < 0.01
-
-
-def test_calibration_not_done_fails(tmp_path, capsys):
-    rest_record(tmp_path / "wave.txt", done_from=26)
-    status, found = run(tmp_path, capsys)
-    assert status != 0 and "thd_pct" not in found
-
-
-def test_calibration_error_fails(tmp_path, capsys):
-    rest_record(tmp_path / "wave.txt", error_from=30)
-    status, found = run(tmp_path, capsys)
-    assert status != 0 and "thd_pct" not in found
-
-
-def test_record_starting_inside_the_rest_window_fails(tmp_path, capsys):
-    rest_record(tmp_path / "wave.txt")
-    status, found = run(tmp_path, capsys, rest_from=23.5)
-    assert status != 0 and "thd_pct" not in found
-
-
-def test_missing_rest_window_fails(tmp_path, capsys):
-    rest_record(tmp_path / "wave.txt")
-    status, found = run(tmp_path, capsys, rest_from=None)
-    assert status != 0 and "thd_pct" not in found
-
-
-def test_truncated_record_fails(tmp_path, capsys):
-    rest_record(tmp_path / "wave.txt", stop_periods=STOP_PERIODS - 0.5)
-    status, found = run(tmp_path, capsys)
-    assert status != 0 and "thd_pct" not in found
-
-
-def test_dead_output_fails(tmp_path, capsys):
-    rest_record(tmp_path / "wave.txt", peak=0.002)
-    status, found = run(tmp_path, capsys)
-    assert status != 0 and "thd_pct" not in found
