@@ -35,7 +35,7 @@ Whole-chain runs at tt in manual mode with the detector held at rest, code 11, s
 
 ## Results
 
-In the CI run of commit e0d96a2 (extracted core), thd_mismatch read 0.29 to 0.47 % at tt, 0.29 to 0.53 % at ss_cold and 0.43 to 0.55 % at ff_hot over ten samples each. On the same run the nominal thd row read 0.41 to 0.59 %, thd_shifted 0.57 to 0.67 %, gain 18.91 to 20.24 dB over 60 samples, and pm_ddcc2 65.8 to 74.0 degrees. At the six crossings of the specification's ranges, ten samples each on the extracted core, thd_mismatch read 0.32 to 0.77 %, the most at ff_hot_low_supply (0.55 to 0.77 %) and the least at ss_hot_passives_high (0.32 to 0.51 %). That run is outside CI: `signoff sim build/crossings_thd.toml thd_cal --corner ss_cold_passives_low,ff_hot_low_supply,ff_hot_low_supply_passives_high,ss_hot_passives_high,ff_cold_passives_low,ss_hot_passives_low -j 8` on commit 3d83cb5, where the scratch configuration includes signoff/ocaqps.toml and adds the crossings' corners as signoff/ocaqps_crossings.toml gives them. The schematic read higher at ss_cold (0.38 to 0.93 %, `signoff sim signoff/ocaqps.toml thd_cal --corner tt,ss_cold,ff_hot --schematic`), so we looked at what is left there.
+In the CI run of commit e0d96a2 (extracted core), thd_mismatch read 0.29 to 0.47 % at tt, 0.29 to 0.53 % at ss_cold and 0.43 to 0.55 % at ff_hot over ten samples each. On the same run the nominal thd row read 0.41 to 0.59 %, thd_shifted 0.57 to 0.67 %, gain 18.91 to 20.24 dB over 60 samples, and pm_ddcc2 65.8 to 74.0 degrees. At the six crossings of the specification's ranges, ten samples each on the extracted core, thd_mismatch read 0.32 to 0.77 %, the most at ff_hot_low_supply (0.55 to 0.77 %) and the least at ss_hot_passives_high (0.32 to 0.51 %). That run is outside CI: `signoff sim build/crossings_thd.toml thd_cal --corner ss_cold_passives_low,ff_hot_low_supply,ff_hot_low_supply_passives_high,ss_hot_passives_high,ff_cold_passives_low,ss_hot_passives_low -j 8` with the cells, layout and testbenches of commit e942759, where the scratch configuration includes signoff/ocaqps.toml and adds the crossings' corners as signoff/ocaqps_crossings.toml gives them. The schematic read higher at ss_cold (0.38 to 0.93 %, `signoff sim signoff/ocaqps.toml thd_cal --corner tt,ss_cold,ff_hot --schematic`), so we looked at what is left there.
 
 ## What is left
 
