@@ -147,32 +147,26 @@ class Netlist:
             ends.append((second, first) if index % 2 == 0 else (first, second))
         return Res(width, length, [(body, body) if e is None else e for e in ends], body)
 
-    def split(self, name, count, turned=False):
+    def split(self, name, count, turned=False, enter_bottom=False):
         """One resistor drawn as count equal straight units in series, with a dummy at each end."""
         model, (first, second, body), params = self.get(name)
-        units = series(params["w"], round(params["l"] / count, 3), first, second, f"{name}_", count, body)
+        units = series(params["w"], round(params["l"] / count, 3), first, second, f"{name}_", count, body,
+                       enter_bottom=enter_bottom)
         units.turned = turned
         return units
-
-    def folded(self, name, count):
-        """One resistor drawn as an odd count of equal units in series, entering at the bottom of the
-        first and leaving at the top of the last, with a dummy at each end."""
-        model, (first, second, body), params = self.get(name)
-        nodes = [first] + [f"{name}_{i}" for i in range(1, count)] + [second]
-        ends = [(nodes[i], nodes[i + 1]) if i % 2 == 0 else (nodes[i + 1], nodes[i]) for i in range(count)]
-        return Res(params["w"], round(params["l"] / count, 3), [(body, body)] + ends + [(body, body)], body)
 
     def mim(self, name, side, pieces=1):
         model, (top, bottom), params = self.get(name)
         return [Mim(params["w"] / pieces, params["l"] / pieces, top, bottom, side) for _ in range(pieces * pieces)]
 
 
-def series(w, l, first, last, prefix, count, body="vssa", dummies=1):
-    """Stripes joined end to end, alternately at the top and the bottom, with dummies outside."""
+def series(w, l, first, last, prefix, count, body="vssa", dummies=1, enter_bottom=False):
+    """Stripes joined end to end, alternately at the top and the bottom, with dummies outside. first
+    stands at the top of the first stripe, or at its bottom with enter_bottom."""
     nodes = [first] + [f"{prefix}{i}" for i in range(1, count)] + [last]
     ends = [(body, body)] * dummies
     for i in range(count):
-        ends.append((nodes[i + 1], nodes[i]) if i % 2 == 0 else (nodes[i], nodes[i + 1]))
+        ends.append((nodes[i + 1], nodes[i]) if (i % 2 == 0) != enter_bottom else (nodes[i], nodes[i + 1]))
     return Res(w, l, ends + [(body, body)] * dummies, body)
 
 
@@ -209,7 +203,8 @@ def ddcc2(net):
     # A driver's degeneration resistor stands beside it, entering at the bottom, where the driver's
     # source strip reaches, and leaving at the top for the limiters' node.
     def stage(side, unit):
-        return mos(f"xk{side}{unit}", 20) + mos(f"xn{side}{unit}", 4) + [net.folded(f"xd2.xr{side}{unit}", 5)]
+        return (mos(f"xk{side}{unit}", 20) + mos(f"xn{side}{unit}", 4)
+                + [net.split(f"xd2.xr{side}{unit}", 5, enter_bottom=True)])
 
     r2 = [f"xr2{u}" for u in "abcdefghij"]
     r3 = [f"xr3{u}" for u in "abcdefghi"]
