@@ -18,6 +18,13 @@ RESIDUAL_LIMIT = 0.03  # rms misfit of a nine-harmonic fit over the fundamental'
 STEP_SPAN = 50e-9  # span within which a change of vout's residual counts as a step
 
 
+def supply_of(arguments):
+    """The bench's supply voltage; a run without one gives no figure."""
+    if not math.isfinite(arguments.vdd):
+        raise WaveformError("no supply voltage given (--vdd or SIGNOFF_VDD)")
+    return arguments.vdd
+
+
 def output_of(table, path):
     """vout about vcm where the table has vcm, else vout alone (DC drops out of every fit)."""
     vout = column(table, "v(vout)", path)
@@ -106,9 +113,7 @@ def thd_cal(arguments):
     comparator's strobe low, so the figure is that of the calibrated code with nothing switching.
     """
     path, table = load(arguments)
-    if not math.isfinite(arguments.vdd):
-        raise WaveformError("no supply voltage given (--vdd or SIGNOFF_VDD)")
-    vdd = arguments.vdd
+    vdd = supply_of(arguments)
     time = table["time"]
     if arguments.rest_from_period is None:
         raise WaveformError("no start of the rest window given (--rest-from-period)")
@@ -191,10 +196,9 @@ def settled(time, output, start, end, arguments, label):
 def check_vcm(table, path, arguments):
     """vcm itself must have arrived, or the output about vcm says nothing."""
     vcm = column(table, "v(vcm)", path)[-1]
-    if not math.isfinite(arguments.vdd):
-        raise WaveformError("no supply voltage given (--vdd or SIGNOFF_VDD)")
-    if abs(vcm - arguments.vdd / 2) > 0.05 * arguments.vdd / 2:
-        raise WaveformError(f"{path}: vcm ends at {vcm:.4g} V, not at half of {arguments.vdd:.4g} V")
+    vdd = supply_of(arguments)
+    if abs(vcm - vdd / 2) > 0.05 * vdd / 2:
+        raise WaveformError(f"{path}: vcm ends at {vcm:.4g} V, not at half of {vdd:.4g} V")
 
 
 def startup(arguments):
@@ -232,9 +236,7 @@ def calibrate(arguments):
     the fitted periods.
     """
     path, table = load(arguments)
-    if not math.isfinite(arguments.vdd):
-        raise WaveformError("no supply voltage given (--vdd or SIGNOFF_VDD)")
-    vdd = arguments.vdd
+    vdd = supply_of(arguments)
     time = table["time"]
     done = column(table, "v(cal_done)", path)
     error = column(table, "v(cal_err)", path)

@@ -3,6 +3,8 @@ import math
 import numpy as np
 import pytest
 
+from ocaqps import measure
+
 FREQUENCY = 159e3
 
 
@@ -39,3 +41,10 @@ def make_table(tmp_path):
     def make(name="wave.txt", **options):
         return sine_table(tmp_path / name, **options)
     return make
+
+
+def measured(capsys, options):
+    """Run the measurement command; return its exit status and the figures it printed."""
+    status = measure.main(options)
+    printed = capsys.readouterr().out
+    return status, dict(line.split(" = ") for line in printed.splitlines() if " = " in line)

@@ -3,9 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from ocaqps import measure, sinefit
+from ocaqps import sinefit
 
-from conftest import FREQUENCY
+from conftest import FREQUENCY, measured
 
 PERIOD = 1 / FREQUENCY
 VDD = 1.8
@@ -39,10 +39,8 @@ def calibration_record(path, done_period=24.0, error_period=None, code=12, lag_d
 
 
 def run(directory, capsys, stop_periods=STOP_PERIODS):
-    status = measure.main(["calibrate", "--dir", str(directory), "--stop-periods", str(stop_periods),
-                           "--vdd", str(VDD)])
-    captured = capsys.readouterr()
-    return status, dict(line.split(" = ") for line in captured.out.splitlines() if " = " in line)
+    return measured(capsys, ["calibrate", "--dir", str(directory), "--stop-periods", str(stop_periods),
+                             "--vdd", str(VDD)])
 
 
 def test_calibration_gives_lag_done_time_and_code(tmp_path, capsys):

@@ -1,8 +1,6 @@
 import pytest
 
-from ocaqps import measure
-
-from conftest import FREQUENCY
+from conftest import FREQUENCY, measured
 
 PERIOD = 1 / FREQUENCY
 STOP_PERIODS = 16
@@ -20,9 +18,7 @@ def kick(height, width=30e-9, at_deg=0.0):
 def run(make_table, capsys, periods=STOP_PERIODS, **options):
     path = make_table(periods=periods, points=POINTS, **options)
     directory = path.rsplit("/", 1)[0]
-    status = measure.main(["thd", "--dir", directory, "--stop-periods", str(STOP_PERIODS)])
-    captured = capsys.readouterr()
-    return status, dict(line.split(" = ") for line in captured.out.splitlines() if " = " in line)
+    return measured(capsys, ["thd", "--dir", directory, "--stop-periods", str(STOP_PERIODS)])
 
 
 def test_clean_sine_has_no_step(make_table, capsys):

@@ -3,9 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from ocaqps import measure
-
-from conftest import FREQUENCY
+from conftest import FREQUENCY, measured
 
 PERIOD = 1 / FREQUENCY
 VDD = 1.62
@@ -50,9 +48,7 @@ def run(directory, capsys, rest_from=REST_FROM):
                "--vdd", str(VDD)]
     if rest_from is not None:
         options += ["--rest-from-period", str(rest_from)]
-    status = measure.main(options)
-    captured = capsys.readouterr()
-    return status, dict(line.split(" = ") for line in captured.out.splitlines() if " = " in line)
+    return measured(capsys, options)
 
 
 def test_second_harmonic_reads_at_its_size(tmp_path, capsys):
