@@ -86,7 +86,10 @@ A frame is two periods: the bank settles within one period of the largest code s
 and the second period is sampled. The final code is the trial word rounded to the nearest whole
 step, so the residual of the code step is half a step. A check pair other than short then past
 (a quadrant slip at reset, a range that misses 90 degrees, a dead or stuck comparator) raises
-cal_err, holds code 16 and never raises cal_done. While cal_en is low the bank takes code_in.
+cal_err, holds code 16 and never raises cal_done. While cal_en is low the bank takes code_in. The
+code is found at the die temperature and supply of the calibration and then held, so the lag
+follows later changes of die temperature. After a large change of temperature, take cal_en low and
+then high to calibrate again.
 
 Reset must be released between 300 and 330 degrees of the excitation. A release outside that
 window either calibrates correctly or ends in cal_err (logic_sim covers every quadrant).

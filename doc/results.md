@@ -4,7 +4,7 @@
 
 Every figure below comes from one run: the CI run (.ci/run, signoff run signoff/ocaqps.toml, apf_core extracted) on a fresh clone of commit e942759, finished 2026-12-26 17:44 UTC.
 Least and greatest are taken over corners and mismatch samples.
-Supply rejection (psrr, psrr_stretch and psrr_derived) takes the output as vout against vcm, the reference that the synchronous demodulator shares. The psrr bench also prints psrr_gnd_db, vout against ground, for the record.
+Supply rejection (psrr, psrr_stretch and psrr_derived) takes the output as vout against vcm, the reference that the synchronous demodulator shares. The psrr bench also prints psrr_gnd_db, vout against ground, for the record. pm_buf is read from the buffer's closed-loop response H as H/(1 - H) with the hold switch tracking, which reads above the buffer's margin with the detector at rest.
 
 | row | limit | least | greatest | unit | runs | netlist | status |
 |---|---|---|---|---|---|---|---|
