@@ -40,7 +40,7 @@ xlbb na nb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58
 
 * COMPENSATION
 xrz na nc vssa sky130_fd_pr__res_high_po w=1.41 l=42.3
-xcc nc vdda sky130_fd_pr__cap_mim_m3_1 w=54 l=54 $ shunt to vdda, no Miller cap whose current Z would copy into the bank; sized for the 106 kohm R1
+xcc nc vdda sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ shunt to vdda, no Miller cap whose current Z would copy into the bank; sized for the X loop into R1 and the XS gates
 
 * X STAGE
 xpx x na vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 uA at the mirror's current density

@@ -183,8 +183,8 @@ signoff configurations.
    * - F7
      - The poly resistors were 1 um wide, a width the kit does not characterise.
      - moderate
-     - Every res_high_po is 1.41 um wide, R2 and R3 as equal interdigitated units, and R1 was
-       centred again.
+     - Every res_high_po is 1.41 um wide but R2 and R3, which are equal interdigitated units 2.85 um
+       wide, and R1 was centred again.
      - LVS of the drawn core; sweep at every corner and at the crossings
    * - F8
      - The start-up bench began from the nodesets under uic, and a start-up that settled 700 mV
@@ -401,3 +401,9 @@ change, by hand arithmetic and four small operating-point runs (V1 to V8).
      - serious
      - One limiter node for the X2 and Z2 sinks, 20 kohm each (failure note on THD over mismatch).
      - thd_mismatch, ten samples a corner
+   * - M2
+     - pm_ddcc1 read 52.3 degrees with the XS gates on x1; the gain's mean less 3 sigma read
+       18.36 dB at ss_cold.
+     - moderate
+     - Cc 60 um; R2 and R3 as 21 and 19 units 2.85 um wide; R1 436.3 um.
+     - pm_ddcc1, crossing_pm_ddcc1, gain_3sigma, gain_3sigma_slow

@@ -190,6 +190,17 @@ def ddcc1(net):
     ]
 
 
+def interdigitated(first, second):
+    """Units of first and second alternating, first at both ends, and first's one unit more in the
+    middle beside one of second's, so the two centroids lie within a twentieth of a pitch. Each list
+    fills its places in its own order, so a chain's successive units stand in order along the row."""
+    assert len(first) == len(second) + 2 and len(second) % 2 == 1
+    kinds = [0, 1] * len(second) + [0]
+    kinds.insert(len(second), 0)
+    units = (iter(first), iter(second))
+    return [next(units[kind]) for kind in kinds]
+
+
 def ddcc2(net):
     def mos(names, finger):
         return [net.mos(f"xd2.{name}", finger) for name in names.split()]
@@ -206,8 +217,8 @@ def ddcc2(net):
         return (mos(f"xk{side}{unit}", 20) + mos(f"xn{side}{unit}", 4)
                 + [net.split(f"xd2.xr{side}{unit}", 5, enter_bottom=True)])
 
-    r2 = [f"xr2{u}" for u in "abcdefghij"]
-    r3 = [f"xr3{u}" for u in "abcdefghi"]
+    r2 = [f"xr2{u}" for u in "abcdefghijklmnopqrstu"]
+    r3 = [f"xr3{u}" for u in "abcdefghijklmnopqrs"]
     return [
         # bias, mirror and P pair turnaround
         mos("xmla xmra xmrb xmlb", 4) + mos("xme xmc xmb", 20) + mos("xub xvb xvd xud", 4),
@@ -230,7 +241,7 @@ def ddcc2(net):
         mos("xpzf xpxf xpzg xpxg xpzh xpxh xpzi xpxi xpzj xpxj", 16),
         [net.split("xd2.xrz", 2, turned=True), net.split("xd2.xra", 2), net.split("xd2.xrp", 2),
          net.split("xd2.xrb", 2)],
-        [net.resistors([None] + [u for pair in zip(r2, r3 + [None]) for u in pair if u] + [None])],
+        [net.resistors([None] + interdigitated(r2, r3) + [None])],
         net.mim("xd2.xcc", "left") + net.mim("xcx", "left") + net.mim("xcz", "right", 2),
     ]
 

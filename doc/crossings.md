@@ -181,7 +181,7 @@ the new bank, at 88.46 degrees and 19.54 dB.
 
 ### After the compensation change
 
-The larger compensation capacitor of DDCC2 (see the failure note on the X2 margin of the extracted core) added about 1 degree of lag, and a 3.8 pF fixed part then missed the 3-sigma rows. The bank's fixed part is now 3.5 pF (3.5 to 9.5 pF, a ratio of 2.7) and R1 459.7 um. These rows are kept in signoff/ocaqps_crossings.toml, which runs in CI with the loop rows at every crossing. Over 20 samples, extracted core (`signoff sim signoff/ocaqps_crossings.toml sweep --corner ss_hot_passives_high,ff_cold_passives_low -j 7`):
+The larger compensation capacitor of DDCC2 (see the failure note on the X2 margin of the extracted core) added about 1 degree of lag, and a 3.8 pF fixed part then missed the 3-sigma rows. The bank's fixed part is now 3.5 pF (3.5 to 9.5 pF, a ratio of 2.7); R1 was 459.7 um for the runs below and is 436.3 um since the change of the failure note on the gain's spread. These rows are kept in signoff/ocaqps_crossings.toml, which runs in CI with the loop rows at every crossing. Over 20 samples, extracted core (`signoff sim signoff/ocaqps_crossings.toml sweep --corner ss_hot_passives_high,ff_cold_passives_low -j 7`):
 
 | crossing | code 0 (deg) | code 31 (deg) | tight end at 3 sigma |
 |---|---|---|---|

@@ -14,7 +14,9 @@ netlist at transistor level in the supply-current testbench.
 ## Operation
 
 The signal path is a first-order all-pass of two DDCCs with grounded passives. Its gain is
-K = R2 / (R2 - R3) and its lag 2 atan(w R1 C) plus the DDCCs' own extra lag. C is the bank between
+K = R2 / (R2 - R3) and its lag 2 atan(w R1 C) plus the DDCCs' own extra lag. R2 and R3 are 21 and
+19 equal units, so K is 10.5 with ideal DDCCs, and the Z2 loop's lag at 159 kHz brings the gain to
+about 20 dB. C is the bank between
 vc and vcm, 3.5 pF plus 0.1935 pF a code step at tt (code 0 to 31), with a half-step unit that the
 calibration switches in during its search. Every passive returns to vcm except three small
 balance MIMs. out_buf, a unity follower folded onto cascodes, drives vout, the S/H and the

@@ -19,7 +19,7 @@ The rows run from DDCC1 at the bottom to DDCC2 at the top, each DDCC followed by
 - DDCC2's N pairs (four units a side) are common-centroid in one row with the handover devices (ABBA) and the eight handover reference units, with an end dummy at each end.
 - DDCC2's P pair is common-centroid (ABBA) in its own row between two dummies tied to vdda. Each of its four devices and both dummies has a ring and an n-well of its own, so the wells of the two sides are drawn alike.
 - DDCC2's X2 and Z2 drivers alternate X and Z over two rows, each beside its current-limit unit and its degeneration resistor, and so do the twenty X and Z tops. Each degeneration resistor is drawn as five units in series, with a dummy at each end, entering at the bottom where the driver's source strip reaches.
-- R2 and R3 are one row of 1.41 um stripes, R2 and R3 units alternating, with a dummy stripe tied to vssa at each end.
+- R2 and R3 are one row of 2.85 um stripes, 21 R2 units and 19 R3 units alternating with R2 at both ends and R2's extra unit in the middle, so the two centroids lie within a twentieth of a stripe pitch, with a dummy stripe tied to vssa at each end.
 - R1 and the compensation and degeneration resistors are each one device in the schematic. Every extra unit in the layout adds about 280 ohm of head resistance that LVS does not see, so they are drawn with few units: R1 as three straight units turned along its row, DDCC2's compensation resistor as two turned units, its pair degeneration resistors as two units each, and DDCC1's compensation resistor as one unit, all with dummies at both ends. The X2 and Z2 drivers' 20 kohm resistors take five units each to stand no taller than their row, which adds heads alike on the X and Z sides.
 - MIMs wider than the generator's 30 um are split into four equal parts (DDCC1's Cc and Cz). Note that each part carries the model's edge term, so Cz drawn as four 16.01 um parts is about 19 fF (0.9 %) above the schematic's one 32.02 um device.
 - Every MOSFET and resistor has the generator's guard ring. Devices of one kind, size and body share ring sides, so each row is a tap-ringed strip, and the pfet rows share one n-well.
@@ -40,24 +40,24 @@ Antenna and density rules are not run, and wire resistance is not extracted (par
 
 ## Results
 
-From `signoff run signoff/apf_core.toml` in the CI run of commit e942759, extracted, tables by `python3 layout/figures.py`:
+From `signoff run signoff/apf_core.toml -j 2` on the cells and layout script of commit COMMIT, extracted, tables by `python3 layout/figures.py`:
 
 | check | result |
 |---|---|
 | verdict | PASS |
 | LVS | match, 96 devices and 47 nets after netgen's parallel merging |
-| extraction | 4826 fF of wiring capacitance in all |
-| area | 94221 um2 |
-| core_gain at the worst corner | 19.50 dB |
+| extraction | 5000 fF of wiring capacitance in all |
+| area | 94597 um2 |
+| core_gain at the worst corner | 20.73 dB |
 
 Extracted capacitance on the signal nodes, in fF, with each loop port counted with its node. It includes the MIMs' extra plate capacitance described below, which is most of z2's 103 fF to vcm (Cz) and part of x2's to vssa (xcx).
 
 | node | to vssa | to vdda | to vcm | total |
 |---|---|---|---|---|
-| x1 with xs1 | 31.7 | 4.8 | 0.0 | 65.9 |
-| vc | 26.9 | 2.1 | 13.2 | 90.5 |
-| x2 with xs2 | 68.0 | 38.3 | 0.3 | 234.4 |
-| z2 with y3 | 50.6 | 36.3 | 102.8 | 290.9 |
+| x1 with xs1 | 31.4 | 4.8 | 0.0 | 65.6 |
+| vc | 27.0 | 2.2 | 13.4 | 90.9 |
+| x2 with xs2 | 69.4 | 38.3 | 0.3 | 242.7 |
+| z2 with y3 | 50.9 | 36.3 | 102.6 | 300.9 |
 
 ## MIM extraction
 
@@ -65,7 +65,7 @@ Magic's extraction of a lone cap_mim_m3_1 cell gives the kit's device and, besid
 
 | MIM | plates | pieces | drawn size (um) | model (fF) | extracted beside it (fF) | per um2 of plate (fF) | share of the model |
 |---|---|---|---|---|---|---|---|
-| mim_27_27 | xd1_nc, vdda | 4 | 27 | 5897.0 | 257.1 | 0.0882 | 4.4 % |
+| mim_30_30 | xd1_nc, vdda | 4 | 30 | 7272.2 | 316.0 | 0.0878 | 4.3 % |
 | mim_18_18 | xd2_nc, x2 | 1 | 18 | 658.8 | 29.2 | 0.0902 | 4.4 % |
 | mim_16p01_16p01 | z2, vcm | 4 | 16.01 | 2089.2 | 93.2 | 0.0909 | 4.5 % |
 | mim_11p787_11p787 | x2, vssa | 1 | 11.79 | 285.1 | 13.0 | 0.0933 | 4.5 % |
