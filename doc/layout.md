@@ -40,7 +40,7 @@ Antenna and density rules are not run, and wire resistance is not extracted (par
 
 ## Results
 
-From `signoff run signoff/apf_core.toml -j 2` on the cells and layout script of commit COMMIT, extracted, tables by `python3 layout/figures.py`:
+From `signoff run signoff/apf_core.toml -j 2` on the cells and layout script of commit 35859ff, extracted, tables by `python3 layout/figures.py`:
 
 | check | result |
 |---|---|
