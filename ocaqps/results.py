@@ -75,7 +75,7 @@ def table(limits, values, pending, schematic=None):
         records = values.get(name, [])
         numbers = numbers_of(records)
         netlists = sorted({record["netlist"] for record in records}) or ["-"]
-        corners = sorted({record["where"].split()[0] for record in records if record["where"]})
+        corners = sorted({record["where"].split()[0].rstrip(",") for record in records if record["where"]})
         status = row_status(name, row, numbers, pending)
         line = "| {} | {} | {} | {} | {} | {} | {} | {} |".format(
             name, limit_text(row), *span(numbers),
@@ -93,6 +93,8 @@ DATASHEET_ROWS = (
     ("untrimmed lag, code 16", "phase_untrimmed", None),
     ("untrimmed lag sigma over 20 samples", "phase_untrimmed_sigma", "phase_untrimmed_sigma_model"),
     ("gain at 159 kHz", "gain", None),
+    ("gain at 90 degrees, mean less and plus 3 sigma over 40 samples", "gain_3sigma", None),
+    ("gain at 90 degrees, mean less and plus 3 sigma over 100 samples at ss_cold", "gain_3sigma_slow", None),
     ("THD at 200 mV peak", "thd", None),
     ("THD at 200 mV peak over 10 samples, calibrated", "thd_mismatch", None),
     ("supply rejection, vout against vcm", "psrr", None),

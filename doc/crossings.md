@@ -231,3 +231,20 @@ unchanged within 0.1 degree (85.35 degrees at code 0 at ss_hot_passives_high, 94
 Run times on this machine at `-j 2`: psrr at seven corners 158 s, thd at seven corners about 190 s,
 psrr over 10 samples at ss_cold 229 s, xloop at six crossings 121 s. With the new rows the
 configuration adds about 20 minutes of single-core simulation to CI, about 3 minutes on 8 cores.
+
+## X loops with the XS gates kept, and the gain's new centre
+
+The loop bench now reads each X loop by a double injection at its X-to-XS join, and the crossings
+gained ss_cold_high_supply (ss, 1.98 V, 0 C, passives high), where DDCC1's X loop has its least
+margin. With DDCC1's 60 um Cc, R2 and R3 as 21 and 19 units 2.85 um wide and R1 436.3 um (failure
+notes on DDCC1's margin with the XS gates kept and on the gain's spread), the crossings
+configuration in the CI run of commit 6f7be4e read, on nominal devices:
+
+- pm1 60.8 to 68.3 degrees (least at ss_cold_high_supply), pm2 58.6 to 69.7 degrees (least at
+  ss_cold_passives_low), pm_buf 86.4 degrees or more and the Z2 loop's margin 0.79 to 0.85 dB.
+- Code 0 lags 86.30 degrees at most (ff_hot_low_supply_passives_high; 85.92 at
+  ss_hot_passives_high) and code 31 94.02 degrees at least (ff_cold_passives_low).
+- THD 0.43 to 0.66 % and supply rejection 32.3 to 41.1 dB (least at ff_hot_low_supply).
+- Over 20 samples code 0 lags 88.03 degrees at 3 sigma at ss_hot_passives_high and code 31
+  92.33 degrees at 3 sigma at ff_cold_passives_low; over 10 samples at ss_cold supply rejection
+  reads 34.30 to 36.45 dB.

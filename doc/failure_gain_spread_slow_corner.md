@@ -30,3 +30,7 @@ Each from gain_ac on the extracted core, 100 samples at ss_cold and 40 at ff_hot
 ## Results
 
 On the built core (Cc 60 um, R1 436.3 um, R2 and R3 of 2.85 um units), `signoff sim signoff/ocaqps.toml gain_ac --corner ss_cold --samples 100 -j 4` reads 19.19 to 19.96 dB, mean 19.57 dB, sigma 0.161 dB, so the mean less 3 sigma is 19.09 dB; `--corner ff_hot --samples 40` reads 20.20 to 20.92 dB, mean 20.49 dB, sigma 0.173 dB, so the mean plus 3 sigma is 21.01 dB. On nominal devices the gain reads 19.56 dB at ss_cold, 20.02 dB at tt and 20.47 dB at ff_hot, and code 0 lags 85.92 degrees at ss_hot_passives_high and code 31 94.02 degrees at ff_cold_passives_low (sweep). The CI corners' figures over mismatch are in the results.
+
+## What is left
+
+In the CI run of commit 6f7be4e the listed miss servo_frame_drift read 8.35 mV at tt against 7.53 mV in the CI run of commit e942759, 10.8 % worse, more than the tenth that a change may add to a listed miss. The change of this note and of the note on DDCC1's margin with the XS gates kept therefore stands as a failed attempt on that count until the part that moved the drift is found and the drift is brought back within a tenth, or the change is taken out. No run has yet separated the higher K, the larger Cc and the shorter R1 on this figure. The other listed misses moved by less: servo_check_frame 27.51 to 29.12 mV, servo_held_low -23.87 to -24.14 mV, thd_vout_step 4.15 to 4.21 mV, and servo_held_high 8.96 to 7.45 mV.

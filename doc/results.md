@@ -2,74 +2,76 @@
 
 # Results
 
-Every figure below comes from one run: the CI run (.ci/run, signoff run signoff/ocaqps.toml, apf_core extracted) on a fresh clone of commit e942759, finished 2026-12-26 17:44 UTC.
+Every figure below comes from one run: the CI run (.ci/run, signoff run signoff/ocaqps.toml, apf_core extracted) on a fresh clone of commit 6f7be4e, finished 2026-12-27 03:12 UTC.
 Least and greatest are taken over corners and mismatch samples.
 Supply rejection (psrr, psrr_stretch and psrr_derived) takes the output as vout against vcm, the reference that the synchronous demodulator shares. The psrr bench also prints psrr_gnd_db, vout against ground, for the record. pm_buf is read from the buffer's closed-loop response H as H/(1 - H) with the hold switch tracking, which reads above the buffer's margin with the detector at rest.
 
 | row | limit | least | greatest | unit | runs | netlist | status |
 |---|---|---|---|---|---|---|---|
-| phase_cal | at least 86, at most 94 | 89.2 | 90.1 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| phase_cal_stretch | at least 88, at most 92 (stretch) | 89.2 | 90.1 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| phase_cal_model | at least 86, at most 94 | 88.66 | 91.08 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met |
-| phase_cal_model_stretch | at least 88, at most 92 (stretch) | 88.66 | 91.08 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met |
-| phase_untrimmed | reported (stretch) | 81.72 | 114.5 | deg | 60 (ff_hot, ss_cold, tt) | schematic | reported |
-| gain | at least 18.5, at most 21.5 | 18.91 | 20.24 | dB | 60 (ff_hot, ss_cold, tt) | schematic | met |
-| thd | at most 1 | 0.4079 | 0.5912 | % | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| psrr | at least 30 | 36.04 | 43.45 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| psrr_stretch | at least 40 (stretch) | 36.04 | 43.45 | dB | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3 |
+| phase_cal | at least 86, at most 94 | 89.63 | 90.02 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| phase_cal_stretch | at least 88, at most 92 (stretch) | 89.63 | 90.02 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| phase_cal_model | at least 86, at most 94 | 89.2 | 91.34 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| phase_cal_model_stretch | at least 88, at most 92 (stretch) | 89.2 | 91.34 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| phase_untrimmed | reported (stretch) | 80.29 | 113.6 | deg | 60 (ff_hot, ss_cold, tt) | schematic | reported |
+| gain | at least 18.5, at most 21.5 | 19.45 | 20.72 | dB | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| thd | at most 1 | 0.4146 | 0.5587 | % | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| psrr | at least 30 | 34.89 | 41.91 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| psrr_stretch | at least 40 (stretch) | 34.89 | 41.91 | dB | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3 |
 | cal_time | at most 200 | 145.4 | 145.4 | us | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| pm_ddcc1 | at least 55 | 64.62 | 70.61 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| pm_ddcc2 | at least 55 | 65.78 | 74.02 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| zloop_margin | at least 0.5 | 0.845 | 0.8959 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| startup | at most 50 | 19.88 | 24.72 | us | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| supply_current | at most 300 | 204.5 | 204.5 | uA | 1 (tt) | schematic | met |
-| trim_tt | at least 86, at most 94 | 88.43 | 88.43 | deg | 1 (tt) | schematic | met |
-| trim_range_low | at most 90 | 59.09 | 82.67 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| trim_range_high | at least 90 | 100.4 | 132.6 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| model_match | at most 1 | 0.1788 | 0.1788 | deg | 1 (tt) | schematic | met |
+| pm_ddcc1 | at least 55 | 62.57 | 66.53 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| pm_ddcc2 | at least 55 | 61.07 | 68.67 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| zloop_margin | at least 0.5 | 0.7992 | 0.8504 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| startup | at most 50 | 19.88 | 24.33 | us | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| supply_current | at most 300 | 204.4 | 204.4 | uA | 1 (tt) | schematic | met |
+| trim_tt | at least 86, at most 94 | 88.38 | 88.38 | deg | 1 (tt) | schematic | met |
+| trim_range_low | at most 90 | 58.35 | 81.57 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| trim_range_high | at least 90 | 98.6 | 131.1 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| model_match | at most 1 | 0.1749 | 0.1749 | deg | 1 (tt) | schematic | met |
 | logic_bench | at most 0 | 0 | 0 |  | 1 (tt) | configured | met |
 | logic_checks | at least 32 | 2806 | 2806 |  | 1 (tt) | configured | met |
 | logic_reset | at most 0 | 0 | 0 |  | 1 (tt) | configured | met |
 | flow_violations | at most 0 | 0 | 0 |  | 1 (tt) | configured | met |
 | flow_setup_slack | at least 0 | 2.844 | 2.844 | ns | 1 (tt) | configured | met |
 | flow_hold_slack | at least 0 | 0.1334 | 0.1334 | ns | 1 (tt) | configured | met |
-| psrr_derived | at least 30 | 36.9 | 45.48 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| psrr_derived | at least 30 | 36.25 | 44.78 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | sample_delay | at most 8 | 0.257 | 1.008 | ns | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | pm_buf | at least 55 | 86.98 | 88.1 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| peaking_ddcc1 | at most 2 | 0 | 0 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| peaking_ddcc2 | at most 2 | 0.01354 | 0.04606 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| peaking_ddcc1 | at most 2 | 0 | 0.009618 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| peaking_ddcc2 | at most 2 | 0.0189 | 0.1142 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | peaking_buf | at most 2 | 0 | 0 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| peaking_zloop | at most 1 | 0 | 0.008936 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| output_offset | at least -60, at most 60 | -31.52 | 5.282 | mV | 60 (ff_hot, ss_cold, tt) | schematic | met |
-| output_offset_sigma | at most 5 | 2.77 | 3.664 | mV | 3 (ff_hot,, ss_cold,, tt,) | schematic | met |
-| servo_pm_slow | at least 55 | 89.28 | 89.38 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| servo_pm_fast | at least 55 | 67.91 | 68.71 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| servo_fast_tau | at least 4, at most 20 | 4.844 | 6.883 | us | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| servo_slow_unity | at least 200, at most 1000 | 264.1 | 452.4 | Hz | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| servo_held_high | at least -5, at most 5 | 0.04252 | 8.964 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 1 of 3, pending |
-| servo_held_low | at least -5, at most 5 | -23.87 | -1.326 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 1 of 3, pending |
-| servo_vint_tracking | at most -65 | -77.83 | -75.5 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| peaking_zloop | at most 1 | 0 | 0.01046 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| gain_3sigma | at least 18.5, at most 21.5 | 19.54 | 21.01 | dB | 4 (ff_hot, tt) | schematic | met |
+| gain_3sigma_slow | at least 18.5, at most 21.5 | 19.09 | 20.06 | dB | 2 (ss_cold) | schematic | met |
+| output_offset | at least -60, at most 60 | -34.65 | 3.514 | mV | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| output_offset_sigma | at most 5 | 2.03 | 4.034 | mV | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| servo_pm_slow | at least 55 | 89.17 | 89.27 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| servo_pm_fast | at least 55 | 66.18 | 66.95 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| servo_fast_tau | at least 4, at most 20 | 4.915 | 6.812 | us | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| servo_slow_unity | at least 200, at most 1000 | 266.8 | 449.2 | Hz | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| servo_held_high | at least -5, at most 5 | 0.005991 | 7.446 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 1 of 3, pending |
+| servo_held_low | at least -5, at most 5 | -24.14 | -1.294 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 1 of 3, pending |
+| servo_vint_tracking | at most -65 | -78.31 | -75.5 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | servo_injector_rails | at least 200 | 67.43 | 212.2 | Mohm | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3, pending |
 | servo_injector_rout | at least 200 | 105.7 | 144.8 | Mohm | 3 (ff_hot, ss_cold, tt) | schematic | missed in 3 of 3, pending |
 | servo_noise | at most 1.06 | 0.8943 | 1.008 | pA/rtHz | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | servo_current | at most 5 | 3.38 | 4.325 | uA | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| servo_check_frame | at most 10 | 6.545 | 27.51 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3, pending |
-| servo_frame_drift | at most 0.5 | 4.623 | 7.533 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 3 of 3, pending |
-| startup_mismatch | at most 50 | 18.08 | 26.71 | us | 60 (ff_hot, ss_cold, tt) | schematic | met |
-| late_references | at most 15 | 7.886 | 13.08 | us | 60 (ff_hot, ss_cold, tt) | schematic | met |
-| input_dip | at most 10 | 3.599 | 5.429 | us | 60 (ff_hot, ss_cold, tt) | schematic | met |
-| thd_peak | at least 196, at most 204 | 200 | 200.1 | mV | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| thd_mismatch | at most 1 | 0.2885 | 0.551 | % | 30 (ff_hot, ss_cold, tt) | schematic | met |
-| thd_mismatch_peak | at least 196, at most 204 | 200 | 200.3 | mV | 30 (ff_hot, ss_cold, tt) | schematic | met |
-| thd_shifted | at most 1 | 0.5702 | 0.6697 | % | 2 (ss_cold) | schematic | met |
+| servo_check_frame | at most 10 | 5.195 | 29.12 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3, pending |
+| servo_frame_drift | at most 0.5 | 5.354 | 8.349 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 3 of 3, pending |
+| startup_mismatch | at most 50 | 17.72 | 25.2 | us | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| late_references | at most 15 | 7.651 | 12.17 | us | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| input_dip | at most 10 | 3.538 | 5.388 | us | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| thd_peak | at least 196, at most 204 | 200 | 200 | mV | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| thd_mismatch | at most 1 | 0.282 | 0.7376 | % | 30 (ff_hot, ss_cold, tt) | schematic | met |
+| thd_mismatch_peak | at least 196, at most 204 | 200 | 200.1 | mV | 30 (ff_hot, ss_cold, tt) | schematic | met |
+| thd_shifted | at most 1 | 0.5411 | 0.6418 | % | 2 (ss_cold) | schematic | met |
 | thd_shifted_peak | at least 196, at most 204 | 200.1 | 200.1 | mV | 2 (ss_cold) | schematic | met |
 | detector_flip | at least 88.5, at most 91.5 | 89.53 | 90.47 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met |
-| vout_step | at most 2 | 0.1231 | 0.1511 | mV | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| thd_vout_step | at most 2 | 1.986 | 4.15 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3, pending |
-| phase_cal_model_short | at least 86, at most 94 | 90.04 | 90.6 | deg | 3 (tt) | schematic | met |
-| model_match_corners | at most 1 (stretch) | 0.1453 | 0.2889 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| phase_untrimmed_sigma_model | reported (stretch) | 0.6064 | 0.723 | deg | 3 (ff_hot,, ss_cold,, tt,) | schematic | reported |
-| phase_untrimmed_sigma | reported (stretch) | 0.5989 | 0.7253 | deg | 3 (ff_hot,, ss_cold,, tt,) | schematic | reported |
+| vout_step | at most 2 | 0.1365 | 0.1851 | mV | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| thd_vout_step | at most 2 | 2.029 | 4.214 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 3 of 3, pending |
+| phase_cal_model_short | at least 86, at most 94 | 90.34 | 90.92 | deg | 3 (tt) | schematic | met |
+| model_match_corners | at most 1 (stretch) | 0.09315 | 0.3177 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| phase_untrimmed_sigma_model | reported (stretch) | 0.5591 | 0.7288 | deg | 3 (ff_hot, ss_cold, tt) | schematic | reported |
+| phase_untrimmed_sigma | reported (stretch) | 0.5729 | 0.7634 | deg | 3 (ff_hot, ss_cold, tt) | schematic | reported |
 
 ## Model against the transistors
 
@@ -77,9 +79,9 @@ The model's calibrated lag against the calibrate testbench's at each CI corner (
 
 | corner | model minus transistors, absolute (deg) | netlist |
 |---|---|---|
-| ff_hot | 0.145252 | schematic |
-| ss_cold | 0.288895 | schematic |
-| tt | 0.178824 | schematic |
+| ff_hot | 0.0931518 | schematic |
+| ss_cold | 0.317749 | schematic |
+| tt | 0.174855 | schematic |
 
 ## Run time
 
@@ -87,24 +89,25 @@ Seconds from the start to the end of each ngspice run of the same signoff run, f
 
 | bench | ff_hot | ss_cold | ss_cold_shift_-12.1m | ss_cold_shift_12.1m | tt |
 |---|---|---|---|---|---|
-| calibrate | 253 | 199 | - | - | 247 |
-| current | - | - | - | - | 706 |
-| detector | 73 | 66 | - | - | 79 |
-| flip | 275 (20 runs) | 267 (20 runs) | - | - | 279 (20 runs) |
-| gain | 976 (20 runs) | 984 (20 runs) | - | - | 1089 (20 runs) |
-| late_check | 41 | 49 | - | - | 43 |
+| calibrate | 457 | 471 | - | - | 515 |
+| current | - | - | - | - | 886 |
+| detector | 75 | 83 | - | - | 76 |
+| flip | 370 (20 runs) | 377 (20 runs) | - | - | 390 (20 runs) |
+| gain | 1915 (20 runs) | 2297 (20 runs) | - | - | 2513 (20 runs) |
+| gain_ac | 513 (40 runs) | 1583 (100 runs) | - | - | 609 (40 runs) |
+| late_check | 63 | 121 | - | - | 75 |
 | logic_flow | - | - | - | - | 0 |
 | logic_reset | - | - | - | - | 1 |
 | logic_sim | - | - | - | - | 1 |
-| model_check | 233 | 242 | - | - | 351 |
-| model_mc | 3135 (20 runs) | 2816 (20 runs) | - | - | 3140 (20 runs) |
-| psrr | 271 | 186 | - | - | 289 |
-| recovery | 956 (20 runs) | 1321 (20 runs) | - | - | 1357 (20 runs) |
-| servo_loop | 529 | 285 | - | - | 624 |
-| servo_step | 250 | 290 | - | - | 274 |
-| startup | 1267 (21 runs) | 1177 (21 runs) | - | - | 1041 (21 runs) |
-| sweep | 77 | 57 | - | - | 78 |
-| thd | 97 | 96 | 70 | 86 | 101 |
-| thd_cal | 1337 (10 runs) | 1466 (10 runs) | - | - | 1541 (10 runs) |
-| trim | - | - | - | - | 213 |
-| xloop | 213 | 161 | - | - | 175 |
+| model_check | 450 | 512 | - | - | 540 |
+| model_mc | 6353 (20 runs) | 6351 (20 runs) | - | - | 6235 (20 runs) |
+| psrr | 358 | 360 | - | - | 376 |
+| recovery | 3180 (20 runs) | 3567 (20 runs) | - | - | 3468 (20 runs) |
+| servo_loop | 794 | 712 | - | - | 910 |
+| servo_step | 343 | 374 | - | - | 397 |
+| startup | 2861 (21 runs) | 2103 (21 runs) | - | - | 1593 (21 runs) |
+| sweep | 119 | 114 | - | - | 108 |
+| thd | 177 | 209 | 209 | 177 | 168 |
+| thd_cal | 3577 (10 runs) | 4096 (10 runs) | - | - | 5077 (10 runs) |
+| trim | - | - | - | - | 285 |
+| xloop | 271 | 321 | - | - | 504 |
