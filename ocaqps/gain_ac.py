@@ -9,9 +9,9 @@ import math
 import os
 import sys
 
+from .measure import EXCITATION_HZ
 from .waveform import FIELD, WaveformError, print_figures
 
-EXCITATION_HZ = 159e3
 CODES = (0, 8, 16, 24, 31)
 TARGET_LAG_DEG = 90
 LEAST_GAIN_DB = 0  # a tenth of the nominal gain of 10: below it the chain is dead
