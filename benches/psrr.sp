@@ -37,7 +37,9 @@ save v(vin) v(vout) v(vcm)
 let period = 1/159e3
 let tstop = 24.0001*period
 let tsave = 9.5*period
-tran 5n $&tstop $&tsave 10n
+* A 40 ns step limit moved the supply rejection by 0.02 dB against 10 ns at tt, and took the run
+* from 253 s to 175 s
+tran 5n $&tstop $&tsave 40n
 wrdata wave.txt v(vin) v(vout) v(vcm)
 .endc
 .end

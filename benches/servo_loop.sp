@@ -24,7 +24,8 @@ cload vout 0 2p
 .ends servo_chain
 
 * The loop is opened at the servo's sense input, which takes vout's DC through a 1e9 s low-pass and
-* a unity VCVS with the AC test source on top, as in the DDCC loop bench.
+* a unity VCVS with the AC test source on top, as in the DDCC loop bench. Each low-pass is 1 ohm and
+* 1e9 F behind a unity VCVS, which leaves its node unloaded and the operating point quick to find.
 
 * SLOW LOOP, OPEN AT THE SENSE INPUT
 vcms vcm_ss 0 {vdd/2}
@@ -32,8 +33,9 @@ rcms vcm_ss vcm_s 20
 vins vin_ss 0 {vdd/2}
 rins vin_ss vin_s 1k
 xs vdda vin_s vcm_s vout_s sense_s 0 servo_chain
-rlps vout_s lp_s 1e9
-clps lp_s 0 1
+elps lpin_s 0 vout_s 0 1
+rlps lpin_s lp_s 1
+clps lp_s 0 1e9
 esens sense_s inj_s lp_s 0 1
 vinjs inj_s 0 dc 0 ac 1
 
@@ -43,8 +45,9 @@ rcmf vcm_sf vcm_f 20
 vinf vin_sf 0 {vdd/2}
 rinf vin_sf vin_f 1k
 xf vdda vin_f vcm_f vout_f sense_f vdda servo_chain
-rlpf vout_f lp_f 1e9
-clpf lp_f 0 1
+elpf lpin_f 0 vout_f 0 1
+rlpf lpin_f lp_f 1
+clpf lp_f 0 1e9
 esenf sense_f inj_f lp_f 0 1
 vinjf inj_f 0 dc 0 ac 1
 
@@ -93,8 +96,9 @@ xpb pb pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 xinj vdda vssa vint vcm z2 ibias pb dc_servo_injector
 vz2 z2 0 dc {z2dc} ac {acz}
 hnulling nulling 0 vz2 -1e6
-rlp nulling lp 1e9
-clp lp 0 1
+elp lpin 0 nulling 0 1
+rlp lpin lp 1
+clp lp 0 1e9
 eint vint vcm lp 0 1
 hcur cur 0 vz2 1
 .ends injector_test
@@ -123,6 +127,8 @@ xc3 vdda vssa_c injector_test z2dc={vdd/2}
 xc4 vdda vssa_c injector_test z2dc={vdd/2+0.1}
 xc5 vdda vssa_c injector_test z2dc={vdd/2+0.2}
 xc6 vdda vssa_c injector_test z2dc={vdd/2+0.3}
+
+.option klu
 
 .control
 set num_threads=1
@@ -220,6 +226,7 @@ echo "injector_rvss_mohm = $&injector_rvss_mohm"
 echo "injector_rails_mohm = $&injector_rails_mohm"
 
 * INJECTOR NOISE INTO Z2
+* The noise analysis runs on the default solver.
 option sparse
 noise v(xa3.cur) vsupb lin 1 159k 159k
 setplot noise1

@@ -35,7 +35,9 @@ let w = 2*pi*159e3
 
 * GAIN AT 20 MV
 stop when time = $&t_to
-tran 5n $&tstop $&tsave 10n
+* A 40 ns step limit moved the THD by 0.0002 points and the peak by 0.02 mV against 10 ns at tt,
+* with the same code, and took the run from 274 s to 163 s
+tran 5n $&tstop $&tsave 40n
 let output = v(vout) - v(vcm)
 let out_sin = output*sin(w*time)
 let out_cos = output*cos(w*time)

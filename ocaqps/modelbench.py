@@ -116,10 +116,13 @@ cload vout 0 2p
 
 BREAKS = """
 * LOOP BREAKS
-* Y3 takes vz's DC through a 1e9 s low-pass, with the test source on top. vc and vz are held at AC
-* ground through 1 F, which leaves their DC free, and the holding sources carry the Z currents.
-rlp vz lowpass 1e9
-clp lowpass 0 1
+* Y3 takes vz's DC through a 1e9 s low-pass, with the test source on top. The low-pass is 1 ohm and
+* 1e9 F behind a unity VCVS, which leaves vz unloaded; a 1e9 ohm low-pass on vz took three times the
+* Newton iterations to find the operating point. vc and vz are held at AC ground through 1 F, which
+* leaves their DC free, and the holding sources carry the Z currents.
+elp lp_in 0 vz 0 1
+rlp lp_in lowpass 1
+clp lowpass 0 1e9
 ey3 y3 y3_test lowpass 0 1
 vy3 y3_test 0 dc 0 ac 0
 cvc vc vc_test 1
@@ -169,6 +172,8 @@ STAGE = """
 * DDCC and the buffer alone carry the working swing. rcm keeps its 20 ohm in both analyses.
 vvcd vc vcm dc {vc_dc} ac {vc_magnitude} {vc_phase} sin({vc_dc} {vc_amplitude} {frequency} 0 0 {vc_phase})
 
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -182,7 +187,7 @@ let out_im = imag(out)
 echo "stage_ac_re = $&out_re"
 echo "stage_ac_im = $&out_im"
 alter @vin[acmag] = 0
-tran {step} {stop} {start} {step}
+tran {step} {stop} {start} {tmax}
 wrdata stage.txt v(vin) v(vout) v(vcm)
 .endc
 .end
@@ -261,7 +266,9 @@ def stage_deck(header, netlist, root, vdd, vc_phasor, vc_dc, settle_periods=1, f
         vc_dc=f"{vc_dc:.6e}", vc_magnitude=f"{abs(vc_phasor):.6e}",
         vc_phase=f"{math.degrees(cmath.phase(vc_phasor)):.6f}",
         vc_amplitude=f"{model.INPUT_PEAK * abs(vc_phasor):.6e}", frequency=f"{EXCITATION_HZ:g}",
-        step="10n", stop=f"{(settle_periods + fit_periods) * period:.9e}",
+        # A 40 ns step limit moved the stage's lag by 0.003 degree and h3 by 0.001 points against
+        # 10 ns at tt, and KLU with it took the deck from 43 s to 14 s
+        step="10n", tmax="40n", stop=f"{(settle_periods + fit_periods) * period:.9e}",
         start=f"{(settle_periods - 0.5) * period:.9e}")
     return chain_circuit(header, netlist, root, vdd,
                          "ocaqps model: gain DDCC and buffer at the working swing, vc driven",
