@@ -248,3 +248,20 @@ configuration in the CI run of commit 6f7be4e read, on nominal devices:
 - Over 20 samples code 0 lags 88.03 degrees at 3 sigma at ss_hot_passives_high and code 31
   92.33 degrees at 3 sigma at ff_cold_passives_low; over 10 samples at ss_cold supply rejection
   reads 34.30 to 36.45 dB.
+
+## CI run of commit bea11f1
+
+The crossing rows run at the seven crossings; ss_cold stays in this configuration for the supply
+rejection's mismatch row alone. The code range over mismatch runs the gain testbench with the code
+pins at 0 or 31 from reset (12 periods) in place of the 16-period sweep of both codes; at tt on
+nominal devices the two read 69.236 and 69.238 degrees at code 0. Supply rejection takes a 40 ns step
+limit (34.887 against 34.880 dB at ss_cold). In the CI run on a fresh clone of commit bea11f1:
+
+- pm1 60.8 to 68.3 degrees (least at ss_cold_high_supply), pm2 58.6 to 69.7 degrees (least at
+  ss_cold_passives_low), pm_buf 86.4 to 88.2 degrees and the Z2 loop's margin 0.79 to 0.85 dB.
+- Code 0 lags 86.30 degrees at most (ff_hot_low_supply_passives_high) and code 31 94.02 degrees at
+  least (ff_cold_passives_low).
+- THD 0.43 to 0.66 % and supply rejection 32.3 to 41.2 dB (least at ff_hot_low_supply).
+- Over 20 samples code 0 lags 88.03 degrees at 3 sigma at ss_hot_passives_high and code 31
+  92.50 degrees at 3 sigma at ff_cold_passives_low; over 10 samples at ss_cold supply rejection
+  reads 34.29 to 36.43 dB.

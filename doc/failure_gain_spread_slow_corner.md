@@ -33,4 +33,14 @@ On the built core (Cc 60 um, R1 436.3 um, R2 and R3 of 2.85 um units), `signoff 
 
 ## What is left
 
-In the CI run of commit 6f7be4e the listed miss servo_frame_drift read 8.35 mV at tt against 7.53 mV in the CI run of commit e942759, 10.8 % worse, more than the tenth that a change may add to a listed miss. The change of this note and of the note on DDCC1's margin with the XS gates kept therefore stands as a failed attempt on that count until the part that moved the drift is found and the drift is brought back within a tenth, or the change is taken out. No run has yet separated the higher K, the larger Cc and the shorter R1 on this figure. The other listed misses moved by less: servo_check_frame 27.51 to 29.12 mV, servo_held_low -23.87 to -24.14 mV, thd_vout_step 4.15 to 4.21 mV, and servo_held_high 8.96 to 7.45 mV.
+In the CI run of commit 6f7be4e the listed miss servo_frame_drift read 8.35 mV at tt against 7.53 mV in the CI run of commit e942759, 10.8 % worse, more than the tenth that a change may add to a listed miss. The change of this note and of the note on DDCC1's margin with the XS gates kept therefore stands as a failed attempt on that count until the part that moved the drift is found and the drift is brought back within a tenth, or the change is taken out. On the schematic core at tt (`signoff sim signoff/ocaqps.toml late_check --corner tt --samples 0 --schematic`, one copy of the project for each case, outside CI) the drift reads 7.60 mV with all three parts as before the change and 8.37 mV with all three as built (8.35 mV extracted), and with one part put back at a time:
+
+| part put back | frame_drift_mv | that part's share of the rise |
+|---|---|---|
+| none (as built) | 8.37 | |
+| R2 and R3 as 10 and 9 units of 1.41 by 7.86 um (K = 10) | 7.84 | 0.54 mV, 6.9 % |
+| R1 459.7 um | 8.15 | 0.22 mV, 2.7 % |
+| Cc 54 um | 8.33 | 0.05 mV, 0.5 % |
+| all three | 7.60 | |
+
+The higher K carries most of the rise: the drift is read at vout, and K raises the gain from the frozen step to vout by about 0.4 dB. No part alone adds a tenth; the three together do. The other listed misses moved by less: servo_check_frame 27.51 to 29.12 mV, servo_held_low -23.87 to -24.14 mV, thd_vout_step 4.15 to 4.21 mV, and servo_held_high 8.96 to 7.45 mV.

@@ -2,7 +2,7 @@
 
 # Results
 
-Every figure below comes from one run: the CI run (.ci/run, signoff run signoff/ocaqps.toml, apf_core extracted) on a fresh clone of commit 6f7be4e, finished 2026-12-27 03:12 UTC.
+Every figure below comes from one run: the CI run (.ci/run, signoff run signoff/ocaqps.toml, apf_core extracted) on a fresh clone of commit bea11f1, finished 2026-12-27 09:25 UTC.
 Least and greatest are taken over corners and mismatch samples.
 Supply rejection (psrr, psrr_stretch and psrr_derived) takes the output as vout against vcm, the reference that the synchronous demodulator shares. The psrr bench also prints psrr_gnd_db, vout against ground, for the record. pm_buf is read from the buffer's closed-loop response H as H/(1 - H) with the hold switch tracking, which reads above the buffer's margin with the detector at rest.
 
@@ -10,13 +10,13 @@ Supply rejection (psrr, psrr_stretch and psrr_derived) takes the output as vout 
 |---|---|---|---|---|---|---|---|
 | phase_cal | at least 86, at most 94 | 89.63 | 90.02 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | phase_cal_stretch | at least 88, at most 92 (stretch) | 89.63 | 90.02 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| phase_cal_model | at least 86, at most 94 | 89.2 | 91.34 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met |
-| phase_cal_model_stretch | at least 88, at most 92 (stretch) | 89.2 | 91.34 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| phase_cal_model | at least 86, at most 94 | 89.21 | 91.35 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| phase_cal_model_stretch | at least 88, at most 92 (stretch) | 89.21 | 91.35 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met |
 | phase_untrimmed | reported (stretch) | 80.29 | 113.6 | deg | 60 (ff_hot, ss_cold, tt) | schematic | reported |
 | gain | at least 18.5, at most 21.5 | 19.45 | 20.72 | dB | 60 (ff_hot, ss_cold, tt) | schematic | met |
 | thd | at most 1 | 0.4146 | 0.5587 | % | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| psrr | at least 30 | 34.89 | 41.91 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| psrr_stretch | at least 40 (stretch) | 34.89 | 41.91 | dB | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3 |
+| psrr | at least 30 | 34.88 | 41.92 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| psrr_stretch | at least 40 (stretch) | 34.88 | 41.92 | dB | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3 |
 | cal_time | at most 200 | 145.4 | 145.4 | us | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | pm_ddcc1 | at least 55 | 62.57 | 66.53 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | pm_ddcc2 | at least 55 | 61.07 | 68.67 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
@@ -26,14 +26,14 @@ Supply rejection (psrr, psrr_stretch and psrr_derived) takes the output as vout 
 | trim_tt | at least 86, at most 94 | 88.38 | 88.38 | deg | 1 (tt) | schematic | met |
 | trim_range_low | at most 90 | 58.35 | 81.57 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | trim_range_high | at least 90 | 98.6 | 131.1 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| model_match | at most 1 | 0.1749 | 0.1749 | deg | 1 (tt) | schematic | met |
+| model_match | at most 1 | 0.1687 | 0.1687 | deg | 1 (tt) | schematic | met |
 | logic_bench | at most 0 | 0 | 0 |  | 1 (tt) | configured | met |
 | logic_checks | at least 32 | 2806 | 2806 |  | 1 (tt) | configured | met |
 | logic_reset | at most 0 | 0 | 0 |  | 1 (tt) | configured | met |
 | flow_violations | at most 0 | 0 | 0 |  | 1 (tt) | configured | met |
 | flow_setup_slack | at least 0 | 2.844 | 2.844 | ns | 1 (tt) | configured | met |
 | flow_hold_slack | at least 0 | 0.1334 | 0.1334 | ns | 1 (tt) | configured | met |
-| psrr_derived | at least 30 | 36.25 | 44.78 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| psrr_derived | at least 30 | 36.25 | 44.83 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | sample_delay | at most 8 | 0.257 | 1.008 | ns | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | pm_buf | at least 55 | 86.98 | 88.1 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | peaking_ddcc1 | at most 2 | 0 | 0.009618 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
@@ -61,16 +61,16 @@ Supply rejection (psrr, psrr_stretch and psrr_derived) takes the output as vout 
 | late_references | at most 15 | 7.651 | 12.17 | us | 60 (ff_hot, ss_cold, tt) | schematic | met |
 | input_dip | at most 10 | 3.538 | 5.388 | us | 60 (ff_hot, ss_cold, tt) | schematic | met |
 | thd_peak | at least 196, at most 204 | 200 | 200 | mV | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| thd_mismatch | at most 1 | 0.282 | 0.7376 | % | 30 (ff_hot, ss_cold, tt) | schematic | met |
+| thd_mismatch | at most 1 | 0.2817 | 0.7366 | % | 30 (ff_hot, ss_cold, tt) | schematic | met |
 | thd_mismatch_peak | at least 196, at most 204 | 200 | 200.1 | mV | 30 (ff_hot, ss_cold, tt) | schematic | met |
 | thd_shifted | at most 1 | 0.5411 | 0.6418 | % | 2 (ss_cold) | schematic | met |
 | thd_shifted_peak | at least 196, at most 204 | 200.1 | 200.1 | mV | 2 (ss_cold) | schematic | met |
 | detector_flip | at least 88.5, at most 91.5 | 89.53 | 90.47 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met |
 | vout_step | at most 2 | 0.1365 | 0.1851 | mV | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | thd_vout_step | at most 2 | 2.029 | 4.214 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 3 of 3, pending |
-| phase_cal_model_short | at least 86, at most 94 | 90.34 | 90.92 | deg | 3 (tt) | schematic | met |
-| model_match_corners | at most 1 (stretch) | 0.09315 | 0.3177 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| phase_untrimmed_sigma_model | reported (stretch) | 0.5591 | 0.7288 | deg | 3 (ff_hot, ss_cold, tt) | schematic | reported |
+| phase_cal_model_short | at least 86, at most 94 | 90.33 | 90.93 | deg | 3 (tt) | schematic | met |
+| model_match_corners | at most 1 (stretch) | 0.0875 | 0.3126 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| phase_untrimmed_sigma_model | reported (stretch) | 0.558 | 0.7307 | deg | 3 (ff_hot, ss_cold, tt) | schematic | reported |
 | phase_untrimmed_sigma | reported (stretch) | 0.5729 | 0.7634 | deg | 3 (ff_hot, ss_cold, tt) | schematic | reported |
 
 ## Model against the transistors
@@ -79,9 +79,9 @@ The model's calibrated lag against the calibrate testbench's at each CI corner (
 
 | corner | model minus transistors, absolute (deg) | netlist |
 |---|---|---|
-| ff_hot | 0.0931518 | schematic |
-| ss_cold | 0.317749 | schematic |
-| tt | 0.174855 | schematic |
+| ff_hot | 0.0874984 | schematic |
+| ss_cold | 0.312561 | schematic |
+| tt | 0.168697 | schematic |
 
 ## Run time
 
@@ -89,25 +89,25 @@ Seconds from the start to the end of each ngspice run of the same signoff run, f
 
 | bench | ff_hot | ss_cold | ss_cold_shift_-12.1m | ss_cold_shift_12.1m | tt |
 |---|---|---|---|---|---|
-| calibrate | 457 | 471 | - | - | 515 |
-| current | - | - | - | - | 886 |
-| detector | 75 | 83 | - | - | 76 |
-| flip | 370 (20 runs) | 377 (20 runs) | - | - | 390 (20 runs) |
-| gain | 1915 (20 runs) | 2297 (20 runs) | - | - | 2513 (20 runs) |
-| gain_ac | 513 (40 runs) | 1583 (100 runs) | - | - | 609 (40 runs) |
-| late_check | 63 | 121 | - | - | 75 |
+| calibrate | 338 | 370 | - | - | 324 |
+| current | - | - | - | - | 872 |
+| detector | 82 | 66 | - | - | 63 |
+| flip | 324 (20 runs) | 318 (20 runs) | - | - | 310 (20 runs) |
+| gain | 1877 (20 runs) | 1880 (20 runs) | - | - | 1405 (20 runs) |
+| gain_ac | 546 (40 runs) | 1255 (100 runs) | - | - | 572 (40 runs) |
+| late_check | 102 | 89 | - | - | 67 |
 | logic_flow | - | - | - | - | 0 |
-| logic_reset | - | - | - | - | 1 |
+| logic_reset | - | - | - | - | 2 |
 | logic_sim | - | - | - | - | 1 |
-| model_check | 450 | 512 | - | - | 540 |
-| model_mc | 6353 (20 runs) | 6351 (20 runs) | - | - | 6235 (20 runs) |
-| psrr | 358 | 360 | - | - | 376 |
-| recovery | 3180 (20 runs) | 3567 (20 runs) | - | - | 3468 (20 runs) |
-| servo_loop | 794 | 712 | - | - | 910 |
-| servo_step | 343 | 374 | - | - | 397 |
-| startup | 2861 (21 runs) | 2103 (21 runs) | - | - | 1593 (21 runs) |
-| sweep | 119 | 114 | - | - | 108 |
-| thd | 177 | 209 | 209 | 177 | 168 |
-| thd_cal | 3577 (10 runs) | 4096 (10 runs) | - | - | 5077 (10 runs) |
-| trim | - | - | - | - | 285 |
-| xloop | 271 | 321 | - | - | 504 |
+| model_check | 280 | 272 | - | - | 403 |
+| model_mc | 1662 (20 runs) | 1858 (20 runs) | - | - | 2135 (20 runs) |
+| psrr | 185 | 208 | - | - | 199 |
+| recovery | 1488 (20 runs) | 1910 (20 runs) | - | - | 2013 (20 runs) |
+| servo_loop | 514 | 371 | - | - | 598 |
+| servo_step | 298 | 364 | - | - | 383 |
+| startup | 1805 (21 runs) | 1775 (21 runs) | - | - | 1723 (21 runs) |
+| sweep | 90 | 76 | - | - | 94 |
+| thd | 172 | 176 | 164 | 158 | 189 |
+| thd_cal | 1457 (10 runs) | 1486 (10 runs) | - | - | 1486 (10 runs) |
+| trim | - | - | - | - | 277 |
+| xloop | 244 | 240 | - | - | 466 |
