@@ -255,7 +255,8 @@ The crossing rows run at the seven crossings; ss_cold stays in this configuratio
 rejection's mismatch row alone. The code range over mismatch runs the gain testbench with the code
 pins at 0 or 31 from reset (12 periods) in place of the 16-period sweep of both codes; at tt on
 nominal devices the two read 69.236 and 69.238 degrees at code 0. Supply rejection takes a 40 ns step
-limit (34.887 against 34.880 dB at ss_cold). In the CI run on a fresh clone of commit bea11f1:
+limit (34.887 against 34.880 dB at ss_cold, extracted core). In the CI run on a fresh clone of commit
+bea11f1, apf_core extracted and the other blocks schematic:
 
 - pm1 60.8 to 68.3 degrees (least at ss_cold_high_supply), pm2 58.6 to 69.7 degrees (least at
   ss_cold_passives_low), pm_buf 86.4 to 88.2 degrees and the Z2 loop's margin 0.79 to 0.85 dB.

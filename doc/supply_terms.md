@@ -142,6 +142,7 @@ following, in dB.
 
 So the figure moves by up to 0.9 dB with the solver alone, which is the testbench's resolution
 rather than the circuit's. The testbench takes a 40 ns step limit on the default solver, which
-moved the figure by 0.016 dB at tt and 0.007 dB at ss_cold against 10 ns on commit c10b346, and the
+moved the figure by 0.016 dB at tt and 0.007 dB at ss_cold against 10 ns (extracted core of commit
+c10b346), and the
 rows are read with this spread in mind; a larger ripple would resolve the figure better and was not
 tried.
