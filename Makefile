@@ -72,11 +72,9 @@ startup-ramps: cosim layout
 	    --out build/ramps/ramp$$ramp || exit 1; \
 	done
 
-# Supply rejection over 10 mismatch samples at tt, outside CI
+# Supply rejection over 10 mismatch samples at tt, outside CI (CI runs them at ss_cold)
 psrr-mismatch: cosim layout
-	mkdir -p build
-	printf 'include = "signoff/ocaqps.toml"\n[[spec]]\nname = "psrr_mismatch"\nfigure = "psrr.psrr_db"\nmin = 30\nunit = "dB"\nsamples = 10\ncorners = ["tt"]\nreason = "run once outside CI"\n' > build/psrr_mismatch.toml
-	signoff sim build/psrr_mismatch.toml psrr --corner tt -j 2 --out build/psrr_mismatch
+	signoff sim $(CONFIG) psrr --corner tt --samples 10 -j 2 --out build/psrr_mismatch
 
 # Each block's supply term at 159 kHz at the CI corners and the two crossings where supply rejection
 # is least, outside CI. The table goes into the note on supply terms.

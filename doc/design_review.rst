@@ -359,7 +359,7 @@ change, by hand arithmetic and four small operating-point runs (V1 to V8).
        shunt compensation). With ideal bias lines ss_cold reads 3 dB lower in the derived case, so
        one bias-line term still cancels part of the others there (open item).
      - psrr and psrr_derived at every corner, crossing_psrr at every crossing,
-       crossing_psrr_mismatch over 10 samples at ss_cold; `make psrr-terms` outside CI
+       psrr_mismatch over 10 samples at ss_cold; `make psrr-terms` outside CI
    * - S5
      - The calibrate measurement had no test and no fit's residual was checked; comparator,
        out_buf and sample_hold carried no wire loads; D2 and the datasheet described a removed

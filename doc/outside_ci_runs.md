@@ -34,7 +34,7 @@ at 0 V then, and connecting it pulled vout down by 254 to 275 mV for about 30 ns
 ## Supply rejection over mismatch
 
 These figures are from the build before the folded out_buf and the servo. CI now runs its own row
-over 10 mismatch samples at ss_cold (crossing_psrr_mismatch in the crossings configuration), whose
+over 10 mismatch samples at ss_cold (psrr_mismatch in the main configuration), whose
 figures are in the results page.
 
 `make psrr-mismatch` runs the supply-rejection testbench over 10 mismatch samples at tt. The output
