@@ -27,10 +27,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(vout) v(vcm) v(xdut.servo_fast)
+save v(vout) v(vcm) v(xdut.servo_fast) v(xdut.c4)
 let tstop = 75u
 * A 40 ns step limit moved the frame figures by under 0.05 mV against 20 ns at tt
 tran 10n $&tstop 0 40n uic
-wrdata wave.txt v(vout) v(vcm) v(xdut.servo_fast)
+wrdata wave.txt v(vout) v(vcm) v(xdut.servo_fast) v(xdut.c4)
 .endc
 .end

@@ -208,10 +208,10 @@ module ocaqps_ctrl_harness #(
     if (cal_done === 1'b1 && code === 5'(target) && done_rises == 1) calibrated[target] = 1'b1;
   endtask
 
-  // From a reset, the servo leaves its fast speed exactly where the settle wait ends
+  // From a reset, the servo leaves its fast speed exactly a period before the settle wait ends
   task automatic check_servo_speed(input real first_edge, input string label);
     real expected_fall;
-    expected_fall = first_edge + SETTLE_PERIODS * PERIOD_NS;
+    expected_fall = first_edge + (SETTLE_PERIODS - 1) * PERIOD_NS;
     verify(servo_fast === 1'b0 && fast_falls == 1
                && magnitude(fast_fall_time - expected_fall) < TIME_TOLERANCE,
            $sformatf("%s: servo_fast %b fell %0d times, last at %0.3f us, not once at %0.3f us",

@@ -252,7 +252,7 @@ change, by hand arithmetic and four small operating-point runs (V1 to V8).
        and the output 115 mV low.
      - serious
      - dc_servo holds vout's DC level at vcm by a current into z2, fast through reset and the
-       settle wait and slow from the first check frame (note on the DC servo). thd_shifted now
+       settle wait but its last period and slow from then on (note on the DC servo). thd_shifted now
        takes its shift from 3 sigma of the servo's own offset, measured, through a widened sense
        device; the figures at 115 mV stay in the failure note on distortion with the output moved
        3 sigma low.
@@ -319,8 +319,9 @@ change, by hand arithmetic and four small operating-point runs (V1 to V8).
      - Measured rather than assumed; the detector's held-minus-live comparison cancels a constant
        level, and the drift across the first check frame is what moves the balance point. With
        the fast transconductor the step is the fast loop's ripple on vint frozen at the switch
-       (about -30 mV on vint at tt). A tail that fades over a few periods was tried and moved the
-       drift the wrong way (note on the DC servo).
+       (about -26 mV on vint at tt); servo_fast falls a period before the check frames, so that
+       step settles first. A tail that fades over a few periods was tried and moved the drift the
+       wrong way (note on the DC servo).
      - servo_frame_drift (open)
    * - V8
      - The servo's noise budget is 1.06 pA/rtHz into z2.
@@ -393,8 +394,8 @@ change, by hand arithmetic and four small operating-point runs (V1 to V8).
        calibration mode and toggle every 8 periods in manual mode.
      - moderate
      - servo_fast is its own register, set by reset and cleared by a saturating count of frame
-       edges at the end of the settle wait, in both modes.
-     - logic_sim (one fall, exactly at the end of the settle wait, from reset in both modes),
+       edges a period before the end of the settle wait, in both modes.
+     - logic_sim (one fall, exactly a period before the end of the settle wait, from reset in both modes),
        logic_reset
    * - M1
      - THD passed 1 % on a third of mismatch samples: a Z2 sink's offset met its limiter's knee.
@@ -405,5 +406,6 @@ change, by hand arithmetic and four small operating-point runs (V1 to V8).
      - pm_ddcc1 read 52.3 degrees with the XS gates on x1; the gain's mean less 3 sigma read
        18.36 dB at ss_cold.
      - moderate
-     - Cc 60 um; R2 and R3 as 21 and 19 units 2.85 um wide; R1 436.3 um.
-     - pm_ddcc1, crossing_pm_ddcc1, gain_3sigma, gain_3sigma_slow
+     - Cc 60 um; R2 and R3 as 21 and 19 units 2.85 um wide; R1 436.3 um; servo_fast a period
+       earlier, since the higher K raised the check frame's drift.
+     - pm_ddcc1, crossing_pm_ddcc1, gain_3sigma, gain_3sigma_slow, servo_frame_drift

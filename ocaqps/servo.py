@@ -96,31 +96,44 @@ def step(arguments):
     return figures
 
 
+def falling_edges(signal, vdd):
+    """Indices where a logic signal crosses half the supply downwards."""
+    return np.nonzero((signal[:-1] > vdd / 2) & (signal[1:] <= vdd / 2))[0]
+
+
 def check_frame(arguments):
     """vout's DC level against vcm over the period before and the two periods of the first check frame.
 
-    servo_fast falls at the frame edge that starts the first check frame.
+    The first check frame starts at the frame edge where the bank leaves the reset code 16 for code 0,
+    where its top bit c4 falls. servo_fast must fall once, a period or more before that edge, so that
+    the last period of the settle wait takes the step of the switch to the slow speed.
     """
     path = os.path.join(arguments.dir, "wave.txt")
     table = read_table(path, arguments.stop_us * 1e-6)
     time = table["time"]
-    fast = column(table, "v(xdut.servo_fast)", path)
     vdd = arguments.vdd
     if not math.isfinite(vdd):
         raise WaveformError("no supply voltage given (--vdd or SIGNOFF_VDD)")
-    falling = np.nonzero((fast[:-1] > vdd / 2) & (fast[1:] <= vdd / 2))[0]
-    if len(falling) != 1:
-        raise WaveformError(f"{path}: servo_fast fell {len(falling)} times, not once")
-    edge = time[falling[0]]
-    output = column(table, "v(vout)", path) - column(table, "v(vcm)", path)
     period = 1 / EXCITATION_HZ
+    fast = falling_edges(column(table, "v(xdut.servo_fast)", path), vdd)
+    if len(fast) != 1:
+        raise WaveformError(f"{path}: servo_fast fell {len(fast)} times, not once")
+    bank = falling_edges(column(table, "v(xdut.c4)", path), vdd)
+    if len(bank) == 0:
+        raise WaveformError(f"{path}: the bank's top bit never fell, so no check frame began")
+    fast_end, edge = time[fast[0]], time[bank[0]]
+    if edge - fast_end < 0.99 * period:
+        raise WaveformError(f"{path}: servo_fast fell at {1e6 * fast_end:.4g} us, not a period before "
+                            f"the first check frame at {1e6 * edge:.4g} us")
+    output = column(table, "v(vout)", path) - column(table, "v(vcm)", path)
     window = (time > edge) & (time < edge + 2 * period)
     amplitude = 0.5 * (output[window].max() - output[window].min())
     if amplitude < 0.1:
         raise WaveformError(f"{path}: output {1e3 * amplitude:.3g} mV peak in the first check frame")
     before, first, second = period_means(time, output, edge - period, 3)
-    return {"fast_end_us": 1e6 * edge, "frame_offset_mv": 1e3 * max(abs(first), abs(second)),
-            "fast_last_mv": 1e3 * before, "frame_drift_mv": 1e3 * abs(second - first)}
+    return {"fast_end_us": 1e6 * fast_end, "frame_start_us": 1e6 * edge,
+            "frame_offset_mv": 1e3 * max(abs(first), abs(second)),
+            "settle_last_mv": 1e3 * before, "frame_drift_mv": 1e3 * abs(second - first)}
 
 
 BENCHES = {"loop": loop, "step": step, "check": check_frame}

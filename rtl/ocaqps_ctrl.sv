@@ -16,7 +16,7 @@ module ocaqps_ctrl #(
     output logic       cal_err,
     output logic       decision,
     output logic       half,      // half-LSB bank unit, in during the search
-    output logic       servo_fast // DC servo at its fast speed, through reset and the settle wait
+    output logic       servo_fast // DC servo at its fast speed, through reset and the settle wait but its last period
 );
 
   localparam logic [4:0] RESET_CODE = 5'd16;
@@ -189,8 +189,12 @@ module ocaqps_ctrl #(
   assign code_out = code;
 
   // SERVO SPEED
-  // Fast from reset until the frame edge that ends the settle wait, where the check frames begin.
-  // The count runs in manual mode too, so the servo settles the same way whatever cal_en holds.
+  // Fast from reset until the frame edge that starts the settle wait's last period. The switch to
+  // the slow speed freezes the integrator where the fast loop's ripple stands and stops the fast
+  // loop's share of the output at the excitation, and vout's period mean takes about a period to
+  // settle from that; the last period of the wait takes it, so that the check frames begin on the
+  // slow speed's settled level. The count runs in manual mode too, so the servo settles the same
+  // way whatever cal_en holds.
   logic [COUNT_WIDTH-1:0] warm_count;  // frame edges since reset
 
   always_ff @(posedge clk or negedge reset_n)
@@ -199,7 +203,7 @@ module ocaqps_ctrl #(
       servo_fast <= 1'b1;
     end else if (frame_edge && servo_fast) begin
       warm_count <= warm_count + 1'b1;
-      if (warm_count == COUNT_WIDTH'(SETTLE_PERIODS)) servo_fast <= 1'b0;
+      if (warm_count == COUNT_WIDTH'(SETTLE_PERIODS - 1)) servo_fast <= 1'b0;
     end
 
 endmodule

@@ -83,10 +83,44 @@ def test_loop_margin_from_integrator(tmp_path):
     assert figures["pm_slow_deg"] == pytest.approx(89, abs=1.5)
 
 
-def test_check_frame_needs_one_fall(tmp_path):
+def frame_record(tmp_path, fast_end, frame_start, levels):
+    """A check-frame record: a 200 mV sine on DC levels that change at whole periods from
+    frame_start - PERIOD, one level a period; servo_fast and the bank's top bit fall where given."""
     time = np.linspace(0, 70e-6, 7001)
-    columns = {"time": time, "v(vout)": 0.9 + 0.2 * np.sin(2 * np.pi * F * time),
-               "v(vcm)": np.full_like(time, 0.9), "v(xdut.servo_fast)": np.full_like(time, 1.8)}
+    shift = np.clip(np.floor((time - frame_start) / PERIOD).astype(int) + 1, 0, len(levels) - 1)
+    columns = {"time": time, "v(vout)": 0.9 + np.asarray(levels)[shift] + 0.2 * np.sin(2 * np.pi * F * time),
+               "v(vcm)": np.full_like(time, 0.9),
+               "v(xdut.servo_fast)": np.where(time < fast_end, 1.8, 0.0),
+               "v(xdut.c4)": np.where(time < frame_start, 1.8, 0.0)}
     write_table(tmp_path / "wave.txt", columns)
+
+
+def test_check_frame_reads_the_frame_after_the_bank_edge(tmp_path):
+    frame_start = 8 * PERIOD + 2e-6
+    frame_record(tmp_path, frame_start - PERIOD, frame_start, [0.004, -0.020, -0.012, 0.030])
+    figures = servo.check_frame(arguments(tmp_path))
+    assert figures["frame_start_us"] == pytest.approx(1e6 * frame_start, abs=0.02)
+    assert figures["settle_last_mv"] == pytest.approx(4, abs=0.1)
+    assert figures["frame_offset_mv"] == pytest.approx(20, abs=0.1)
+    assert figures["frame_drift_mv"] == pytest.approx(8, abs=0.2)
+
+
+def test_check_frame_needs_the_fast_speed_off_a_period_before(tmp_path):
+    frame_start = 8 * PERIOD + 2e-6
+    frame_record(tmp_path, frame_start, frame_start, [0.0, -0.020, -0.012, 0.0])
+    with pytest.raises(WaveformError, match="not a period before"):
+        servo.check_frame(arguments(tmp_path))
+
+
+def test_check_frame_needs_one_fall(tmp_path):
+    frame_start = 8 * PERIOD + 2e-6
+    frame_record(tmp_path, 1.0, frame_start, [0.0, 0.0, 0.0, 0.0])
     with pytest.raises(WaveformError, match="fell 0 times"):
+        servo.check_frame(arguments(tmp_path))
+
+
+def test_check_frame_needs_a_bank_edge(tmp_path):
+    frame_start = 8 * PERIOD + 2e-6
+    frame_record(tmp_path, frame_start - PERIOD, 1.0, [0.0, 0.0, 0.0, 0.0])
+    with pytest.raises(WaveformError, match="top bit never fell"):
         servo.check_frame(arguments(tmp_path))

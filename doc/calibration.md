@@ -32,7 +32,7 @@ degree window, because the reset synchroniser lets go only after the 0 and 90 de
 | step | bank | periods | us at 159 kHz |
 |---|---|---|---|
 | release to first frame edge | code 16, half out | 1.08 to 1.17 | 6.8 to 7.3 |
-| settle wait | code 16, half out | 6 | 37.7 |
+| settle wait (the DC servo on its slow speed in the last period) | code 16, half out | 6 | 37.7 |
 | check frame | code 0, half out | 2 | 12.6 |
 | check frame | code 31, half out | 2 | 12.6 |
 | search, six frames | trial word | 12 | 75.5 |

@@ -23,11 +23,12 @@ balance MIMs. out_buf, a unity follower folded onto cascodes, drives vout, the S
 comparator, so that the 2 pF load stays out of DDCC2's regenerative Z2 loop.
 
 A DC servo (dc_servo) holds vout's DC level at vcm by a current of up to about 1 uA into DDCC2's Z
-node. From reset to the end of the settle wait a second transconductor of its own makes it fast
-(a time constant near 5 us with the excitation on), and from the first check frame on only the slow
-one drives it, with its loop's unity gain at a few hundred hertz, so its lead at 159 kHz is a
-fraction of a degree and is absorbed by the calibration. It starts about 4 us after vcm arrives,
-once the core's own start-up step has passed (note on the DC servo).
+node. From reset to the start of the settle wait's last period a second transconductor of its own
+makes it fast (a time constant near 5 us with the excitation on). From then on only the slow one
+drives it, with its loop's unity gain at a few hundred hertz, so its lead at 159 kHz is a fraction
+of a degree and is absorbed by the calibration; the settle wait's last period takes the step of the
+switch, so the check frames begin on the slow speed's level. It starts about 4 us after vcm
+arrives, once the core's own start-up step has passed (note on the DC servo).
 
 The detector compares the output held at 90 degrees with the live output at 270 degrees. For
 vout = A sin(wt - lag) the difference is 2 A cos(lag), so the comparator reads "short" while the lag
@@ -78,7 +79,7 @@ searches in half steps. The sequence and its reasons are in the calibration note
 | step | bank | periods | time at 159 kHz |
 |---|---|---|---|
 | release to the first frame edge | code 16 | 1.08 to 1.17 | 6.8 to 7.3 us |
-| settle wait | code 16 | 6 | 37.7 us |
+| settle wait, the DC servo slow in its last period | code 16 | 6 | 37.7 us |
 | check frame, must read short | code 0 | 2 | 12.6 us |
 | check frame, must read past | code 31 | 2 | 12.6 us |
 | search, one frame a bit | trial code and half unit | 12 | 75.5 us |

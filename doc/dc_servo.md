@@ -2,7 +2,7 @@
 
 dc_servo holds vout's DC level at vcm. It senses vout against vcm, integrates the error on a
 capacitor and turns the integrator's voltage into a current into z2, DDCC2's Z node. A current into
-z2 reaches vout through K R3, about 189 kohm, so the injector's +-1 uA covers about +-190 mV at the
+z2 reaches vout through K R3, about 200 kohm, so the injector's +-1 uA covers about +-200 mV at the
 output, against a raw offset of 30 to 40 mV sigma without the servo. What is left at vout is the
 servo's own sense offset.
 
@@ -44,16 +44,20 @@ edge. The slow transconductor keeps its current through the switch, so none of i
 
 | servo_fast | transconductors on | use |
 |---|---|---|
-| high | fast (1.6 uA tail) and slow | from reset to the end of the settle wait, about 7 periods after reset release |
-| low | slow (about 7 nA tail) | from the first check frame on |
+| high | fast (1.6 uA tail) and slow | from reset to the start of the settle wait's last period, about 6 periods after reset release |
+| low | slow (about 7 nA tail) | from the settle wait's last period on |
 
-The fast speed settles the output's DC level before the first check frame, including after late
+The fast speed settles the output's DC level before the check frames, including after late
 references. The slow speed keeps the servo's lead at 159 kHz near f_u / f, about 0.2 degree, which
 the trim absorbs.
 
-With the excitation on, vint carries the fast loop's ripple at 159 kHz (about 30 mV at tt). The
-transmission gate freezes vint wherever the ripple stands at the switch, and the slow loop removes
-that step over milliseconds. This is most of the check-frame figures below.
+With the excitation on, vint carries the fast loop's ripple at 159 kHz, and the fast loop adds its
+own share to vout's 159 kHz swing (about 245 mV peak against 200 mV on the slow speed at tt). The
+transmission gate freezes vint wherever the ripple stands at the switch (about -26 mV at tt), and
+the slow loop removes that step over milliseconds. The switch also ends the fast loop's share of the
+swing, and vout's period mean takes about a period to settle from both, so servo_fast falls a period
+before the settle wait ends and the check frames begin on the settled level. The frame edge that
+moves the bank from code 16 to code 0 then adds a step of its own to the first frame's first period.
 
 ## Ports
 
@@ -106,9 +110,11 @@ step that the transmission gate freezes out of vint's ripple. The gain over the 
 - At ss_cold the injector sinks at most about 0.73 uA, and at ff_hot vint cannot rise far enough
   above vcm for more than about 0.75 uA of sourcing, so a 15 mV input offset is held only to 8.6 mV
   at ss_cold and -22.8 mV at ff_hot. The raw 3-sigma offset (about 120 mV at the output) is inside both limits.
-- The first check frame starts up to 28 mV from vcm and moves up to 7.5 mV across the frame. Two
-  steps make it: the freeze of vint's ripple at the switch (about -30 mV on vint at tt), and the frame
-  edge that moves the bank to code 0. A fast transconductor whose current fades over a few periods
+- The first check frame starts up to 27.8 mV from vcm and moves up to 6.5 mV across the frame
+  (late_check on the extracted core at the three corners, with servo_fast falling a period before
+  the frame). The level is mostly the freeze of vint's ripple at the switch (about -26 mV on vint at
+  tt), which the slow loop removes over milliseconds, and the change across the frame mostly the
+  frame edge that moves the bank to code 0. A fast transconductor whose current fades over a few periods
   was tried (a ramp of 0.125 uA into 2 pF on the tail switch's gate) and read 10.0 to 12.8 mV at the
   frame but 11 to 14 mV of change across it, so it was not kept.
 - The slow transconductor's mirror runs at about 3.5 nA a side, and its nodes take about 100 us to
@@ -125,7 +131,8 @@ step that the transmission gate freezes out of vint's ripple. The gain over the 
 - servo_step steps the input's DC level by 3 mV with the excitation on, at each speed, against a
   twin chain without the step (failure note on the step testbench's baseline).
 - late_check brings the references 10 us after the supply with the excitation running and reads
-  vout's period means over the first check frame, which starts where servo_fast falls.
+  vout's period means over the first check frame, which starts where the bank's top bit falls
+  (code 16 to code 0), a period after servo_fast.
 - gain, thd and psrr now fit after the fast phase (periods 10 to 12, 12 to 16 and 8 to 24).
 - The servo removes a DC shift at the input, so the shifted distortion runs move the output's DC
   level through the sense pairs themselves. The skew parameter widens the vout side of both pairs,

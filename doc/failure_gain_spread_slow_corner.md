@@ -31,9 +31,9 @@ Each from gain_ac on the extracted core, 100 samples at ss_cold and 40 at ff_hot
 
 On the built core (Cc 60 um, R1 436.3 um, R2 and R3 of 2.85 um units), `signoff sim signoff/ocaqps.toml gain_ac --corner ss_cold --samples 100 -j 4` reads 19.19 to 19.96 dB, mean 19.57 dB, sigma 0.161 dB, so the mean less 3 sigma is 19.09 dB; `--corner ff_hot --samples 40` reads 20.20 to 20.92 dB, mean 20.49 dB, sigma 0.173 dB, so the mean plus 3 sigma is 21.01 dB. On nominal devices the gain reads 19.56 dB at ss_cold, 20.02 dB at tt and 20.47 dB at ff_hot, and code 0 lags 85.92 degrees at ss_hot_passives_high and code 31 94.02 degrees at ff_cold_passives_low (sweep). The CI corners' figures over mismatch are in the results.
 
-## What is left
+## The check frame's drift
 
-In the CI run of commit 6f7be4e the listed miss servo_frame_drift read 8.35 mV at tt against 7.53 mV in the CI run of commit e942759, 10.8 % worse, more than the tenth that a change may add to a listed miss. The change of this note and of the note on DDCC1's margin with the XS gates kept therefore stands as a failed attempt on that count until the part that moved the drift is found and the drift is brought back within a tenth, or the change is taken out. On the schematic core at tt (`signoff sim signoff/ocaqps.toml late_check --corner tt --samples 0 --schematic`, one copy of the project for each case, outside CI) the drift reads 7.60 mV with all three parts as before the change and 8.37 mV with all three as built (8.35 mV extracted), and with one part put back at a time:
+In the CI run of commit 6f7be4e the listed miss servo_frame_drift read 8.35 mV at tt against 7.53 mV in the CI run of commit e942759, 10.8 % worse, more than the tenth that a change may add to a listed miss. On the schematic core at tt (`signoff sim signoff/ocaqps.toml late_check --corner tt --samples 0 --schematic`, one copy of the project for each case, outside CI) the drift reads 7.60 mV with all three parts as before the change and 8.37 mV with all three as built (8.35 mV extracted), and with one part put back at a time:
 
 | part put back | frame_drift_mv | that part's share of the rise |
 |---|---|---|
@@ -43,4 +43,28 @@ In the CI run of commit 6f7be4e the listed miss servo_frame_drift read 8.35 mV a
 | Cc 54 um | 8.33 | 0.05 mV, 0.5 % |
 | all three | 7.60 | |
 
-The higher K carries most of the rise: the drift is read at vout, and K raises the gain from the frozen step to vout by about 0.4 dB. No part alone adds a tenth; the three together do. The other listed misses moved by less: servo_check_frame 27.51 to 29.12 mV, servo_held_low -23.87 to -24.14 mV, thd_vout_step 4.15 to 4.21 mV, and servo_held_high 8.96 to 7.45 mV.
+The higher K carries most of the rise: K raises the gain from the servo's injection and from the bank to vout by about 0.4 dB. No part alone adds a tenth; the three together do.
+
+### Cause
+
+The row compares vout's period means over the two periods of the first check frame. Until this change servo_fast fell at the frame edge that starts that frame, and two steps fell into its first period. Read from a copy of the late_check deck at tt on the schematic core with vint, vz and the bank's bits saved and the record run to 120 us:
+
+- The switch to the slow speed froze vint at -26 mV, where the fast loop's 159 kHz ripple stood, and ended the fast loop's own share of vout's swing (245 mV peak before the switch, 200 mV after). The period mean took about a period to settle from both. With cal_en low, so that the bank stays at code 16, the first and second periods after the switch read -14.64 and -11.83 mV, a change of 2.8 mV.
+- The frame edge moved the bank from code 16 to code 0, and its step added the rest: -20.17 against -11.79 mV with cal_en high.
+
+The slow loop itself moves the period mean by under 1 mV a period there (-11.83, -11.07, -10.66 mV in the next periods with cal_en low).
+
+### Attempts
+
+| attempt | frame_drift_mv at tt | kept |
+|---|---|---|
+| integrator 10.56 pF (schematic) | 8.21 | no |
+| integrator 11 pF (schematic) | 8.09 | no |
+| integrator 12 pF (schematic) | 7.85 | no |
+| servo_fast a period before the settle wait ends (extracted core) | 6.51 | yes |
+
+A larger integrator lowers the fast loop's ripple and the slow loop's speed, but the drift follows it only weakly, and with 11 pF servo_slow_unity read 187.2 and 185.1 Hz at ss_cold_passives_low and ss_hot_passives_low against the row's 200 Hz (206.2 and 203.9 Hz with 10 pF; servo_step on the extracted core, outside CI), so the integrator stays at 10 pF. The logic now drops servo_fast at the frame edge that starts the settle wait's last period, so the switch's step passes before the first check frame.
+
+### Results
+
+With servo_fast a period before the settle wait ends (`signoff sim signoff/ocaqps.toml late_check --corner tt,ss_cold,ff_hot`, extracted core, outside CI), the drift reads 6.51, 4.54 and 5.18 mV at tt, ss_cold and ff_hot (8.35, 5.35 and 7.96 mV in the CI run of commit bea11f1), 13.5 % below the 7.53 mV before the change of this note. What is left is mostly the bank's step at code 0. The first check frame's largest period mean (servo_check_frame) reads 20.53, 27.80 and 3.36 mV (23.28, 29.12 and 5.19 mV before). The CI run's figures are in the results.
