@@ -251,8 +251,8 @@ configuration in the CI run of commit 6f7be4e read, on nominal devices:
 
 ## CI run of commit bea11f1
 
-The crossing rows run at the seven crossings; ss_cold stays in this configuration for the supply
-rejection's mismatch row alone. The code range over mismatch runs the gain testbench with the code
+The crossing rows ran at the seven crossings, and ss_cold stood in this configuration for the
+supply rejection's mismatch row alone. The code range over mismatch runs the gain testbench with the code
 pins at 0 or 31 from reset (12 periods) in place of the 16-period sweep of both codes; at tt on
 nominal devices the two read 69.236 and 69.238 degrees at code 0. Supply rejection takes a 40 ns step
 limit (34.887 against 34.880 dB at ss_cold, extracted core). In the CI run on a fresh clone of commit
@@ -266,3 +266,20 @@ bea11f1, apf_core extracted and the other blocks schematic:
 - Over 20 samples code 0 lags 88.03 degrees at 3 sigma at ss_hot_passives_high and code 31
   92.50 degrees at 3 sigma at ff_cold_passives_low; over 10 samples at ss_cold supply rejection
   reads 34.29 to 36.43 dB.
+
+## CI run of commit 945ee8c
+
+The seven crossings are now the configuration's only corners, and the supply rejection's mismatch
+row at ss_cold is the main configuration's psrr_mismatch. No block of the chain changed for the
+crossings' rows; the logic drops servo_fast a period earlier, before the frames that these rows do
+not read. In the CI run on a fresh clone of commit 945ee8c, apf_core extracted and the other blocks
+schematic:
+
+- pm1 60.8 to 68.3 degrees (least at ss_cold_high_supply), pm2 58.6 to 69.7 degrees (least at
+  ss_cold_passives_low), pm_buf 86.4 to 88.2 degrees and the Z2 loop's margin 0.79 to 0.85 dB.
+- Code 0 lags 86.30 degrees at most (ff_hot_low_supply_passives_high) and code 31 94.02 degrees at
+  least (ff_cold_passives_low).
+- THD 0.43 to 0.66 % and supply rejection 32.3 to 41.1 dB (least at ff_hot_low_supply).
+- Over 20 samples code 0 lags 88.03 degrees at 3 sigma at ss_hot_passives_high and code 31
+  92.50 degrees at 3 sigma at ff_cold_passives_low. In the main configuration supply rejection
+  reads 34.25 to 36.37 dB over 10 samples at ss_cold.

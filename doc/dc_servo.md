@@ -111,8 +111,8 @@ step that the transmission gate freezes out of vint's ripple. The gain over the 
   above vcm for more than about 0.75 uA of sourcing, so a 15 mV input offset is held only to 8.6 mV
   at ss_cold and -22.8 mV at ff_hot. The raw 3-sigma offset (about 120 mV at the output) is inside both limits.
 - The first check frame starts up to 27.8 mV from vcm and moves up to 6.5 mV across the frame
-  (late_check on the extracted core at the three corners, with servo_fast falling a period before
-  the frame). The level is mostly the freeze of vint's ripple at the switch (about -26 mV on vint at
+  (late_check at the three corners in the CI run of commit 945ee8c, extracted core, with servo_fast
+  falling a period before the frame). The level is mostly the freeze of vint's ripple at the switch (about -26 mV on vint at
   tt), which the slow loop removes over milliseconds, and the change across the frame mostly the
   frame edge that moves the bank to code 0. A fast transconductor whose current fades over a few periods
   was tried (a ramp of 0.125 uA into 2 pF on the tail switch's gate) and read 10.0 to 12.8 mV at the

@@ -67,4 +67,4 @@ A larger integrator lowers the fast loop's ripple and the slow loop's speed, but
 
 ### Results
 
-With servo_fast a period before the settle wait ends (`signoff sim signoff/ocaqps.toml late_check --corner tt,ss_cold,ff_hot`, extracted core, outside CI), the drift reads 6.51, 4.54 and 5.18 mV at tt, ss_cold and ff_hot (8.35, 5.35 and 7.96 mV in the CI run of commit bea11f1), 13.5 % below the 7.53 mV before the change of this note. What is left is mostly the bank's step at code 0. The first check frame's largest period mean (servo_check_frame) reads 20.53, 27.80 and 3.36 mV (23.28, 29.12 and 5.19 mV before). The CI run's figures are in the results.
+With servo_fast a period before the settle wait ends (`signoff sim signoff/ocaqps.toml late_check --corner tt,ss_cold,ff_hot`, extracted core, outside CI), the drift reads 6.51, 4.54 and 5.18 mV at tt, ss_cold and ff_hot (8.35, 5.35 and 7.96 mV in the CI run of commit bea11f1), 13.5 % below the 7.53 mV before the change of this note. What is left is mostly the bank's step at code 0. The first check frame's largest period mean (servo_check_frame) reads 20.53, 27.80 and 3.36 mV (23.28, 29.12 and 5.19 mV before). The CI run of commit 945ee8c read the same figures at the three corners.

@@ -2,7 +2,7 @@
 
 # Results
 
-Every figure below comes from one run: the CI run (.ci/run, signoff run signoff/ocaqps.toml, apf_core extracted) on a fresh clone of commit bea11f1, finished 2026-12-27 09:25 UTC.
+Every figure below comes from one run: the CI run (.ci/run, signoff run signoff/ocaqps.toml, apf_core extracted) on a fresh clone of commit 945ee8c, finished 2026-12-27 13:13 UTC.
 Least and greatest are taken over corners and mismatch samples.
 Supply rejection (psrr, psrr_stretch and psrr_derived) takes the output as vout against vcm, the reference that the synchronous demodulator shares. The psrr bench also prints psrr_gnd_db, vout against ground, for the record. pm_buf is read from the buffer's closed-loop response H as H/(1 - H) with the hold switch tracking, which reads above the buffer's margin with the detector at rest.
 
@@ -14,26 +14,27 @@ Supply rejection (psrr, psrr_stretch and psrr_derived) takes the output as vout 
 | phase_cal_model_stretch | at least 88, at most 92 (stretch) | 89.21 | 91.35 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met |
 | phase_untrimmed | reported (stretch) | 80.29 | 113.6 | deg | 60 (ff_hot, ss_cold, tt) | schematic | reported |
 | gain | at least 18.5, at most 21.5 | 19.45 | 20.72 | dB | 60 (ff_hot, ss_cold, tt) | schematic | met |
-| thd | at most 1 | 0.4146 | 0.5587 | % | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| psrr | at least 30 | 34.88 | 41.92 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| psrr_stretch | at least 40 (stretch) | 34.88 | 41.92 | dB | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3 |
+| thd | at most 1 | 0.4146 | 0.558 | % | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| psrr | at least 30 | 34.81 | 41.92 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| psrr_stretch | at least 40 (stretch) | 34.81 | 41.92 | dB | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3 |
 | cal_time | at most 200 | 145.4 | 145.4 | us | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | pm_ddcc1 | at least 55 | 62.57 | 66.53 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | pm_ddcc2 | at least 55 | 61.07 | 68.67 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | zloop_margin | at least 0.5 | 0.7992 | 0.8504 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| startup | at most 50 | 19.88 | 24.33 | us | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| startup | at most 50 | 19.88 | 24.45 | us | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | supply_current | at most 300 | 204.4 | 204.4 | uA | 1 (tt) | schematic | met |
 | trim_tt | at least 86, at most 94 | 88.38 | 88.38 | deg | 1 (tt) | schematic | met |
-| trim_range_low | at most 90 | 58.35 | 81.57 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| trim_range_low | at most 90 | 58.34 | 81.56 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | trim_range_high | at least 90 | 98.6 | 131.1 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| model_match | at most 1 | 0.1687 | 0.1687 | deg | 1 (tt) | schematic | met |
+| model_match | at most 1 | 0.1678 | 0.1678 | deg | 1 (tt) | schematic | met |
 | logic_bench | at most 0 | 0 | 0 |  | 1 (tt) | configured | met |
 | logic_checks | at least 32 | 2806 | 2806 |  | 1 (tt) | configured | met |
 | logic_reset | at most 0 | 0 | 0 |  | 1 (tt) | configured | met |
 | flow_violations | at most 0 | 0 | 0 |  | 1 (tt) | configured | met |
-| flow_setup_slack | at least 0 | 2.844 | 2.844 | ns | 1 (tt) | configured | met |
-| flow_hold_slack | at least 0 | 0.1334 | 0.1334 | ns | 1 (tt) | configured | met |
-| psrr_derived | at least 30 | 36.25 | 44.83 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| flow_setup_slack | at least 0 | 2.873 | 2.873 | ns | 1 (tt) | configured | met |
+| flow_hold_slack | at least 0 | 0.1378 | 0.1378 | ns | 1 (tt) | configured | met |
+| psrr_derived | at least 30 | 36.25 | 44.87 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| psrr_mismatch | at least 30 | 34.25 | 36.37 | dB | 10 (ss_cold) | schematic | met |
 | sample_delay | at most 8 | 0.257 | 1.008 | ns | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | pm_buf | at least 55 | 86.98 | 88.1 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | peaking_ddcc1 | at most 2 | 0 | 0.009618 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
@@ -42,8 +43,8 @@ Supply rejection (psrr, psrr_stretch and psrr_derived) takes the output as vout 
 | peaking_zloop | at most 1 | 0 | 0.01046 | dB | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | gain_3sigma | at least 18.5, at most 21.5 | 19.54 | 21.01 | dB | 4 (ff_hot, tt) | schematic | met |
 | gain_3sigma_slow | at least 18.5, at most 21.5 | 19.09 | 20.06 | dB | 2 (ss_cold) | schematic | met |
-| output_offset | at least -60, at most 60 | -34.65 | 3.514 | mV | 60 (ff_hot, ss_cold, tt) | schematic | met |
-| output_offset_sigma | at most 5 | 2.03 | 4.034 | mV | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| output_offset | at least -60, at most 60 | -34.23 | 3.427 | mV | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| output_offset_sigma | at most 5 | 2.005 | 3.969 | mV | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | servo_pm_slow | at least 55 | 89.17 | 89.27 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | servo_pm_fast | at least 55 | 66.18 | 66.95 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | servo_fast_tau | at least 4, at most 20 | 4.915 | 6.812 | us | 3 (ff_hot, ss_cold, tt) | schematic | met |
@@ -55,23 +56,23 @@ Supply rejection (psrr, psrr_stretch and psrr_derived) takes the output as vout 
 | servo_injector_rout | at least 200 | 105.7 | 144.8 | Mohm | 3 (ff_hot, ss_cold, tt) | schematic | missed in 3 of 3, pending |
 | servo_noise | at most 1.06 | 0.8943 | 1.008 | pA/rtHz | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | servo_current | at most 5 | 3.38 | 4.325 | uA | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| servo_check_frame | at most 10 | 5.195 | 29.12 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3, pending |
-| servo_frame_drift | at most 0.5 | 5.354 | 8.349 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 3 of 3, pending |
-| startup_mismatch | at most 50 | 17.72 | 25.2 | us | 60 (ff_hot, ss_cold, tt) | schematic | met |
-| late_references | at most 15 | 7.651 | 12.17 | us | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| servo_check_frame | at most 10 | 3.356 | 27.8 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3, pending |
+| servo_frame_drift | at most 0.5 | 4.536 | 6.51 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 3 of 3, pending |
+| startup_mismatch | at most 50 | 17.72 | 25.32 | us | 60 (ff_hot, ss_cold, tt) | schematic | met |
+| late_references | at most 15 | 7.691 | 12.29 | us | 60 (ff_hot, ss_cold, tt) | schematic | met |
 | input_dip | at most 10 | 3.538 | 5.388 | us | 60 (ff_hot, ss_cold, tt) | schematic | met |
 | thd_peak | at least 196, at most 204 | 200 | 200 | mV | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| thd_mismatch | at most 1 | 0.2817 | 0.7366 | % | 30 (ff_hot, ss_cold, tt) | schematic | met |
+| thd_mismatch | at most 1 | 0.282 | 0.7366 | % | 30 (ff_hot, ss_cold, tt) | schematic | met |
 | thd_mismatch_peak | at least 196, at most 204 | 200 | 200.1 | mV | 30 (ff_hot, ss_cold, tt) | schematic | met |
-| thd_shifted | at most 1 | 0.5411 | 0.6418 | % | 2 (ss_cold) | schematic | met |
+| thd_shifted | at most 1 | 0.541 | 0.6391 | % | 2 (ss_cold) | schematic | met |
 | thd_shifted_peak | at least 196, at most 204 | 200.1 | 200.1 | mV | 2 (ss_cold) | schematic | met |
 | detector_flip | at least 88.5, at most 91.5 | 89.53 | 90.47 | deg | 60 (ff_hot, ss_cold, tt) | schematic | met |
-| vout_step | at most 2 | 0.1365 | 0.1851 | mV | 3 (ff_hot, ss_cold, tt) | schematic | met |
-| thd_vout_step | at most 2 | 2.029 | 4.214 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 3 of 3, pending |
+| vout_step | at most 2 | 0.1364 | 0.1849 | mV | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| thd_vout_step | at most 2 | 1.993 | 4.214 | mV | 3 (ff_hot, ss_cold, tt) | schematic | missed in 2 of 3, pending |
 | phase_cal_model_short | at least 86, at most 94 | 90.33 | 90.93 | deg | 3 (tt) | schematic | met |
-| model_match_corners | at most 1 (stretch) | 0.0875 | 0.3126 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
+| model_match_corners | at most 1 (stretch) | 0.08793 | 0.3114 | deg | 3 (ff_hot, ss_cold, tt) | schematic | met |
 | phase_untrimmed_sigma_model | reported (stretch) | 0.558 | 0.7307 | deg | 3 (ff_hot, ss_cold, tt) | schematic | reported |
-| phase_untrimmed_sigma | reported (stretch) | 0.5729 | 0.7634 | deg | 3 (ff_hot, ss_cold, tt) | schematic | reported |
+| phase_untrimmed_sigma | reported (stretch) | 0.5729 | 0.7631 | deg | 3 (ff_hot, ss_cold, tt) | schematic | reported |
 
 ## Model against the transistors
 
@@ -79,9 +80,9 @@ The model's calibrated lag against the calibrate testbench's at each CI corner (
 
 | corner | model minus transistors, absolute (deg) | netlist |
 |---|---|---|
-| ff_hot | 0.0874984 | schematic |
-| ss_cold | 0.312561 | schematic |
-| tt | 0.168697 | schematic |
+| ff_hot | 0.0879282 | schematic |
+| ss_cold | 0.311445 | schematic |
+| tt | 0.167836 | schematic |
 
 ## Run time
 
@@ -89,25 +90,25 @@ Seconds from the start to the end of each ngspice run of the same signoff run, f
 
 | bench | ff_hot | ss_cold | ss_cold_shift_-12.1m | ss_cold_shift_12.1m | tt |
 |---|---|---|---|---|---|
-| calibrate | 338 | 370 | - | - | 324 |
-| current | - | - | - | - | 872 |
-| detector | 82 | 66 | - | - | 63 |
-| flip | 324 (20 runs) | 318 (20 runs) | - | - | 310 (20 runs) |
-| gain | 1877 (20 runs) | 1880 (20 runs) | - | - | 1405 (20 runs) |
-| gain_ac | 546 (40 runs) | 1255 (100 runs) | - | - | 572 (40 runs) |
-| late_check | 102 | 89 | - | - | 67 |
+| calibrate | 324 | 388 | - | - | 331 |
+| current | - | - | - | - | 922 |
+| detector | 95 | 78 | - | - | 78 |
+| flip | 247 (20 runs) | 243 (20 runs) | - | - | 288 (20 runs) |
+| gain | 1761 (20 runs) | 1724 (20 runs) | - | - | 1774 (20 runs) |
+| gain_ac | 574 (40 runs) | 1722 (100 runs) | - | - | 560 (40 runs) |
+| late_check | 74 | 83 | - | - | 75 |
 | logic_flow | - | - | - | - | 0 |
-| logic_reset | - | - | - | - | 2 |
+| logic_reset | - | - | - | - | 1 |
 | logic_sim | - | - | - | - | 1 |
-| model_check | 280 | 272 | - | - | 403 |
-| model_mc | 1662 (20 runs) | 1858 (20 runs) | - | - | 2135 (20 runs) |
-| psrr | 185 | 208 | - | - | 199 |
-| recovery | 1488 (20 runs) | 1910 (20 runs) | - | - | 2013 (20 runs) |
-| servo_loop | 514 | 371 | - | - | 598 |
-| servo_step | 298 | 364 | - | - | 383 |
-| startup | 1805 (21 runs) | 1775 (21 runs) | - | - | 1723 (21 runs) |
-| sweep | 90 | 76 | - | - | 94 |
-| thd | 172 | 176 | 164 | 158 | 189 |
-| thd_cal | 1457 (10 runs) | 1486 (10 runs) | - | - | 1486 (10 runs) |
-| trim | - | - | - | - | 277 |
-| xloop | 244 | 240 | - | - | 466 |
+| model_check | 197 | 197 | - | - | 414 |
+| model_mc | 1879 (20 runs) | 2197 (20 runs) | - | - | 2187 (20 runs) |
+| psrr | 270 | 2206 (11 runs) | - | - | 220 |
+| recovery | 1164 (20 runs) | 1142 (20 runs) | - | - | 1324 (20 runs) |
+| servo_loop | 502 | 423 | - | - | 613 |
+| servo_step | 355 | 359 | - | - | 353 |
+| startup | 962 (21 runs) | 1249 (21 runs) | - | - | 1919 (21 runs) |
+| sweep | 130 | 144 | - | - | 162 |
+| thd | 254 | 201 | 124 | 104 | 176 |
+| thd_cal | 1261 (10 runs) | 1519 (10 runs) | - | - | 1319 (10 runs) |
+| trim | - | - | - | - | 331 |
+| xloop | 316 | 314 | - | - | 510 |
