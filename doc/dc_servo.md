@@ -52,7 +52,8 @@ references. The slow speed keeps the servo's lead at 159 kHz near f_u / f, about
 the trim absorbs.
 
 With the excitation on, vint carries the fast loop's ripple at 159 kHz, and the fast loop adds its
-own share to vout's 159 kHz swing (about 245 mV peak against 200 mV on the slow speed at tt). The
+own share to vout's 159 kHz swing (about 245 mV peak against 200 mV on the slow speed at tt, read
+from a copy of the late_check deck with vint saved, failure note on the gain's spread). The
 transmission gate freezes vint wherever the ripple stands at the switch (about -26 mV at tt), and
 the slow loop removes that step over milliseconds. The switch also ends the fast loop's share of the
 swing, and vout's period mean takes about a period to settle from both, so servo_fast falls a period
